@@ -1,0 +1,97 @@
+# Largest code error of the whole-converter benches.
+# Reads the "conversion" lines that benches/converter.spice prints into run.log and
+# prints max_error_lsb, the largest distance of a code from the ideal code of its
+# sampled input, in LSB; the ideal code of a code-centre input is exact.
+
+namespace eval code_error {
+    variable lsb 1.5625e-3
+    variable half_scale 0.8
+    variable top_code 1023
+}
+
+# one record a conversion: {index vin code stage1 stage2 valid}
+proc code_error::parse {text} {
+    set records {}
+    foreach line [split $text \n] {
+        if {![regexp {^conversion\M} $line]} continue
+        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $fields] != 6} {
+            error "garbled conversion line: $line"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                error "garbled conversion line: $line"
+            }
+        }
+        lassign $fields index vin code stage1 stage2 valid
+        foreach value [list $index $code $stage1 $stage2 $valid] {
+            if {$value != round($value)} {
+                error "garbled conversion line: $line"
+            }
+        }
+        lappend records [list [expr {int($index)}] $vin [expr {int($code)}] \
+            [expr {int($stage1)}] [expr {int($stage2)}] [expr {int($valid)}]]
+    }
+    if {[llength $records] == 0} {
+        error "no conversion lines"
+    }
+    return $records
+}
+
+# ideal code of a differential input, as a real number, clipped to the code range
+proc code_error::ideal {vin} {
+    variable lsb
+    variable half_scale
+    variable top_code
+    set code [expr {($vin + $half_scale) / $lsb - 0.5}]
+    return [expr {min(max($code, 0.0), double($top_code))}]
+}
+
+proc code_error::error_lsb {record} {
+    lassign $record index vin code
+    return [expr {$code - [ideal $vin]}]
+}
+
+# {largest absolute error, index of its conversion}
+proc code_error::worst {records} {
+    set worst -1.0
+    set where {}
+    foreach record $records {
+        set magnitude [expr {abs([error_lsb $record])}]
+        if {$magnitude > $worst} {
+            set worst $magnitude
+            set where [lindex $record 0]
+        }
+    }
+    return [list $worst $where]
+}
+
+proc code_error::main {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set records [parse $text]
+    foreach record $records {
+        lassign $record index vin code stage1 stage2 valid
+        puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d stage2 %d)" \
+            $index $vin $code [ideal $vin] [error_lsb $record] $stage1 $stage2]
+    }
+    lassign [worst $records] worst where
+    puts "worst_conversion = $where"
+    puts [format "max_error_lsb = %.3f" $worst]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "code_error.tcl"} {
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) run.log]
+    } else {
+        puts stderr "usage: tclsh benches/code_error.tcl RUN_LOG"
+        exit 2
+    }
+    if {[catch {code_error::main $path} message]} {
+        puts stderr "code_error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,138 @@
+# Readers and helpers shared by the post scripts of the benches.
+
+namespace eval measure {}
+
+proc measure::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc measure::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "garbled value of $what: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# values of the given names from lines "name = number", each printed exactly once
+proc measure::read_values {path names} {
+    set found [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {$name ni $names} continue
+        if {[dict exists $found $name]} {
+            error "$name printed twice in $path"
+        }
+        dict set found $name [number $value "$name in $path"]
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no value of $name in $path"
+        }
+    }
+    return $found
+}
+
+# a table written by wrdata with wr_vecnames and wr_singlescale, as a dict from each name
+# to its columns: one for a real vector, two (real and imaginary) for a complex one
+proc measure::read_table {path} {
+    set header {}
+    set rows {}
+    foreach line [split [read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "garbled row in $path: $line"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [number $field "a row of $path"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "no data rows in $path"
+    }
+
+    set table [dict create]
+    for {set index 0} {$index < [llength $header]} {incr index} {
+        set column {}
+        foreach row $rows {
+            lappend column [lindex $row $index]
+        }
+        dict lappend table [lindex $header $index] $column
+    }
+    return $table
+}
+
+proc measure::real {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    set columns [dict get $table $name]
+    if {[llength $columns] != 1} {
+        error "$name is not a real vector"
+    }
+    return [lindex $columns 0]
+}
+
+# {re im} pairs of a complex vector
+proc measure::complex {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    set columns [dict get $table $name]
+    if {[llength $columns] != 2} {
+        error "$name is not a complex vector"
+    }
+    set pairs {}
+    foreach re [lindex $columns 0] im [lindex $columns 1] {
+        lappend pairs [list $re $im]
+    }
+    return $pairs
+}
+
+# linear interpolation of ys at x, xs ascending
+proc measure::at {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    if {$last < 1 || $x < [lindex $xs 0] || $x > [lindex $xs $last]} {
+        error "$x lies outside the data"
+    }
+    for {set index 1} {$index < $last && [lindex $xs $index] < $x} {incr index} {}
+    set x0 [lindex $xs [expr {$index - 1}]]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set y1 [lindex $ys $index]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# runs a post script's main on the run folder given as argument or by signoff
+proc measure::command {name main} {
+    global argv env
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "usage: tclsh benches/$name.tcl RUN_FOLDER"
+        exit 2
+    }
+    if {[catch {$main $folder} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,170 @@
+noise: input-referred noise estimate at 125 C from kT/C and .noise of the residue amplifier and comp2
+
+* This is an estimate. ngspice devices are silent in transient, so every clocked term is
+* taken from capacitor values and from .noise at a held operating point:
+*   stage 1      2kT/C1, C1 = 64 half units of the stage-1 array
+*   amplifier    .noise of the product resamp in amplify on stand-ins of both arrays, output
+*                over G = C1/CF
+*   reset        kT(CF + Cx)/CF^2 a side, Cx the rest of the summing node in reset, over G
+*   stage 2      2kT/C2 over G, C2 = 64 half units of the stage-2 array
+*   comp2        .noise at its evaluation tail current, its integration and latch nodes held
+*                through 1 GH, band-limited to 1/(2 Tint), Tint from a transient, over G
+* Nodes that only capacitors define in amplify are held through 1 GH as in ota_loop, and ctrl
+* is found by the same bisection.
+
+vdda avdd 0 {vdd}
+
+* references through 10 ohm and 1 nH into 20 pF of decoupling
+vrp vrp_s 0 {vrefp}
+rrp vrp_s vrp_l 10
+lrp vrp_l vrefp 1n
+xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vcmx vcm_s 0 {vcm}
+rcm vcm_s vcm_l 10
+lcm vcm_l vcm 1n
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+vpd pd 0 0
+xbias ibias pd avdd 0 bias
+vamp amp 0 {vdd}
+
+* stage-1 array stand-in of 1 pF a side, bottom plates held at vcm through 50 ohm in place
+* of the reference switches, top-plate switches off
+vbp bp_s 0 dc {vcm} ac 0
+rbp bp_s bp 50
+vbn bn_s 0 {vcm}
+rbn bn_s bn 50
+xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xtsp topp avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtsn topn avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ctpp topp 0 15f
+ctpn topn 0 15f
+
+xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
+
+* stage-2 stand-in, 0.35 pF a side
+xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+
+* charge state held through 1 GH
+vfs fs 0 {vrefp}
+lfsp fs xdut.sump 1g
+lfsn fs xdut.sumn 1g
+* the first-stage outputs are tied together at DC only, or the operating point may settle
+* on either side of the open-loop transfer
+lfo1 xdut.xota.xcore.o1a xdut.xota.xcore.o1b 1g
+vfct fct 0 {vdd/2}
+lfct fct xdut.xota.ctrl 1g
+vfg fg 0 {vcm+0.9*vdd}
+lfg1 fg xdut.xcore.xbsp.g 1g
+lfg2 fg xdut.xcore.xbsn.g 1g
+lfg3 fg xdut.xcore.xbsp.bt 1g
+lfg4 fg xdut.xcore.xbsn.bt 1g
+
+* summing-node capacitance probe, used in reset
+icx 0 xdut.sump dc 0 ac 0
+
+* unit capacitors of both arrays, read by AC
+vu1 u1 0 dc 0 ac 1
+xu1 u1 0 sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
+vu2 u2 0 dc 0 ac 1
+xu2 u2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
+* kT from the thermal noise of a plain 1 kohm resistor
+vkt kts 0 dc 0 ac 0
+rkt1 kts kt 1e12
+rkt2 kt 0 1k
+
+* comp2 held in evaluation for .noise
+vc2cm c2cm 0 0.94
+vc2ac c2in c2cm dc 0 ac 0
+xc2n c2in c2cm avdd c2nout avdd 0 comp2
+vfd fd 0 {vdd-0.2}
+lfd1 fd xc2n.dp 1g
+lfd2 fd xc2n.dn 1g
+lco1 avdd xc2n.outp 1g
+lco2 avdd xc2n.outm 1g
+
+* comp2 in a transient for its integration time
+vc2clk c2clk 0 pwl(0 0 1n 0 1.1n {vdd})
+vc2p c2p 0 0.9405
+vc2n c2n 0 0.9395
+xc2t c2p c2n c2clk c2tout avdd 0 comp2
+
+.options itl1=500 rshunt=1e12
+.control
+* comp2 integration time: clk at half swing to the mean of its integration nodes 0.4 V down;
+* the holding inductors are made small for the transient, where 1 GH would leave the
+* integration badly conditioned
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfo1 lfd1 lfd2 lco1 lco2
+  alter $ind = 1n
+end
+tran 2p 4n
+let vsup = v(avdd)[0]
+set vsup = $&vsup
+let dmean = (v(xc2t.dp)+v(xc2t.dn))/2
+meas tran tclk when v(c2clk)=0.9 rise=1
+let dlev = $vsup - 0.4
+meas tran tint_end when dmean=$&dlev fall=1
+let tint = tint_end-tclk
+let fstop = 1/(2*tint)
+set fstop = $&fstop
+let tint_ps = 1e12*tint
+echo "tint_ps = $&tint_ps"
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfo1 lfd1 lfd2 lco1 lco2
+  alter $ind = 1g
+end
+
+* ctrl such that ctrl - vbl equals the output common mode less vcm
+op
+set lo = 0
+set hi = $vsup
+repeat 24
+  let mid = ($lo + $hi)/2
+  set m = $&mid
+  alter @vfct[dc] = $m
+  op
+  let f = (v(outp)+v(outn))/2-v(vcm)-($m - v(xdut.xota.vbl))
+  if f > 0
+    set lo = $m
+  else
+    set hi = $m
+  end
+end
+let out_cm_v = (v(outp)+v(outn))/2
+echo "out_cm_v = $&out_cm_v"
+
+* kT and the half units of both arrays
+alter @vkt[acmag] = 1
+noise v(kt) vkt lin 2 1k 10k
+let kt_j = onoise_total^2/(4*1000*9000)
+print kt_j > noise_values.txt
+alter @vkt[acmag] = 0
+ac lin 1 1meg 1meg
+let chalf1_f = imag(i(vu1))/(-2*pi*1meg)
+let chalf2_f = imag(i(vu2))/(-2*pi*1meg)
+print chalf1_f chalf2_f >> noise_values.txt
+
+* residue amplifier in amplify, from the stage-1 side to the differential output
+alter @vbp[acmag] = 1
+noise v(outp,outn) vbp dec 20 1k 10g
+alter @vbp[acmag] = 0
+let ota_noise_v = onoise_total
+print ota_noise_v >> noise_values.txt
+
+* summing node in reset
+alter @vamp[dc] = 0
+alter @icx[acmag] = 1
+ac lin 1 1meg 1meg
+let csum_f = imag(1/v(xdut.sump))/(2*pi*1meg)
+print csum_f >> noise_values.txt
+alter @icx[acmag] = 0
+
+* comp2 at its evaluation current
+alter @vc2ac[acmag] = 1
+noise v(xc2n.dp,xc2n.dn) vc2ac dec 20 1k $fstop
+let comp2_noise_v = inoise_total
+print comp2_noise_v >> noise_values.txt
+.endc
+.end

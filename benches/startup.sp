@@ -1,0 +1,69 @@
+startup: bias current after a supply ramp and after power-down release, with the residue amplifier converting
+
+* run 1: avdd ramps from 0 in 200 ns, conversions start at 400 ns
+* run 2: avdd on, pd high until 1 us, conversions start at 1 us
+.param on = 0
+.param v0 = {on*vdd}
+.param pdv = {on*vdd}
+.param tstart = {400n+on*600n}
+.param tpd = 1u
+
+vdda avdd 0 pwl(0 {v0} 200n {vdd})
+vpd pd 0 pwl(0 {pdv} {tpd} {pdv} {tpd+0.1n} 0)
+
+* references through 10 ohm and 1 nH into 20 pF of decoupling
+vrp vrp_s 0 {vrefp}
+rrp vrp_s vrp_l 10
+lrp vrp_l vrefp 1n
+xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vcmx vcm_s 0 {vcm}
+rcm vcm_s vcm_l 10
+lcm vcm_l vcm 1n
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+xbias ibias_b pd avdd 0 bias
+vmeas ibias_b ibias 0
+
+* conversions of 400 ns: top plates sampled for 100 ns, amplify in the last 150 ns
+vamp amp 0 pulse(0 {vdd} {tstart+250n} 100p 100p 149.9n 400n)
+vsmp smpb 0 pulse({vdd} 0 {tstart} 100p 100p 99.9n 400n)
+
+vbp bp_s 0 {vcm}
+rbp bp_s bp 50
+vbn bn_s 0 {vcm}
+rbn bn_s bn 50
+xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xtsp topp smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtsn topn smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ctpp topp 0 15f
+ctpn topn 0 15f
+
+xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
+xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+
+.control
+save i(vmeas) v(outp) v(outn)
+set wr_vecnames
+set wr_singlescale
+
+* supply ramp
+tran 1n 6u
+let bias_current = i(vmeas)
+wrdata startup_ramp.txt bias_current
+
+* power-down release
+alterparam on = 1
+reset
+tran 1n 6u
+let bias_current = i(vmeas)
+wrdata startup_pd.txt bias_current
+
+* output common mode at the end of the eighth amplify phase after release
+meas tran vop find v(outp) at=4.199u
+meas tran von find v(outn) at=4.199u
+let ota_out_cm_v = (vop+von)/2
+echo "ota_out_cm_v = $&ota_out_cm_v"
+.endc
+.end

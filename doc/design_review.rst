@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan. The findings, their fixes and the run of this project that
+covers each are listed below. A second reading of the plan added cases 15 to 18. Runs
+named "signoff" are benches of ``signoff/cahow.toml``, which ``signoff run`` executes at
+every corner of the locked limits; their figures and the corners at which they were run
+for this table are given in the Results section of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Switches passing 0.9 V are below threshold at ss_cold, so bottom plates at vcm,
+       isolation and stage-2 tracking switches settle far too slowly.
+     - high
+     - Split-capacitor switching in stage 1, monotonic switching from vrefn in stage 2,
+       top plates sampled at vrefp through pMOS, nMOS input pairs at 1.3 V, pMOS isolation
+       at 1.3 V, bootstrapped stage-2 tracking. Only slow reset and CMFB switches touch 0.9 V.
+     - convert_dc and residue at ss_cold; switch_ron at ss_cold (every switch type at its
+       real level)
+   * - 2
+     - The first SAR decision was taken on the edge that ends sampling.
+     - high
+     - smp falls at the falling edge of P4, so the first move settles 12.5 ns; stage 2 moves
+       to vrefn in P0 and decides in P1 to P6.
+     - comp1_offset (first decision in the real sequence); convert_dc levels at codes 511,
+       512, 500, 524 (within 20 mV of mid-scale) and 255, 257, 545 (beside stage-1
+       thresholds)
+   * - 3
+     - Per-capacitor sampling switches driven from avdd give a time constant that peaks at
+       mid-rail, and HD3 near 53 dB SNDR.
+     - high
+     - Every sampling switch gate is driven from the boosted node.
+     - sampling (1.2 MHz sine, HD3) at ss_cold and ff_hot; the model's block runs when the
+       model is built
+   * - 4
+     - Settling budgeted as one pole overruns the window at 60 degrees.
+     - high
+     - Design target of 70 degrees at every corner and a two-pole settling budget.
+     - residue and ota_loop at every corner
+   * - 5
+     - valid strobed codes from conversions that never sampled.
+     - medium
+     - rst_n and pd park the sequencer with smp and amp low; valid is held low after either
+       release (see case 15).
+     - logic bench cases for reset and pd (not built yet); startup prints the OTA output
+       common mode
+   * - 6
+     - amp falling and smp rising shared an edge.
+     - medium
+     - smp rises at the falling edge of P0, half a period after stage 2 has sampled.
+     - residue, run on through the next sampling edge
+   * - 7
+     - The stage-1 register took the first bit of the next conversion before the code was
+       formed.
+     - low
+     - D1 is held at the end of P9; code, stage codes and valid are registered together at
+       P7.
+     - convert_dc and convert_ramp (codes checked against inputs); logic bench with
+       alternating full-scale inputs (not built yet)
+   * - 8
+     - test or force_code changing mid-search mixed comparator and bus bits.
+     - low
+     - test and force_code are registered once a conversion, at P4.
+     - logic bench toggling test in every period (not built yet)
+   * - 9
+     - Feedback-capacitor reset noise was taken as kT/CF.
+     - low
+     - The budget uses kT(CF + Cx)/CF^2.
+     - noise, with Cx from the operating point
+   * - 10
+     - A StrongARM has no valid operating point for .noise.
+     - low
+     - .noise at the evaluation tail current with the latch held off, band-limited by the
+       integration time, labelled an estimate.
+     - noise
+   * - 11
+     - pMOS input pairs at 0.5 V leave no tail headroom at -40 C.
+     - high
+     - Top plates at vrefp (1.3 V) and nMOS input pairs.
+     - ota_gain and convert_dc at ss_cold; ota_gain prints the OTA tail drain-source
+       voltage and comp_time those of both comparators
+   * - 12
+     - Resetting the OTA open loop froze its offset, amplified, into CF.
+     - high
+     - Bootstrapped series switches cut the OTA from CF in reset, CF is charged between vrefp
+       and vcm, and the OTA's first-stage and output nodes are shorted differentially.
+     - residue with a 3-sigma OTA offset at ss_cold and ff_hot
+   * - 13
+     - End of amplify and stage-2 sampling shared an edge.
+     - medium
+     - A local non-overlap chain in resamp: stage-2 top plates, then bottom plates, then
+       isolation and series switches open, then reset closes.
+     - residue through that edge at ff_hot
+   * - 14
+     - comp2 works at 0.94 to 1.11 V with about 0.1 V for its tail at ss_cold.
+     - low
+     - comp2 is judged on decision time.
+     - comp_time (comp2 at 0.94 V) at ss_cold
+   * - 15
+     - After reset, valid could be asserted before the bias and CMFB had settled, since it
+       was held low for 2 conversions only.
+     - medium
+     - valid stays low for 8 conversions after the later release of rst_n or pd.
+     - startup prints the OTA output common mode at the first valid conversion; logic
+       bench (not built yet)
+   * - 16
+     - The model could pass the SNDR row with input noise and capacitor mismatch left out.
+     - medium
+     - The model is to take the noise bench's result and fixed-seed mismatch of both arrays
+       and CF, and report the worst SNDR over the seeds at each corner.
+     - model (not built yet)
+   * - 17
+     - comp1 could reset its output on the edge at which the logic captures it.
+     - medium
+     - comp1 holds its decision in an SR latch until the next one. The flow is to constrain
+       the minimum and maximum delay of c1_out and c2_out.
+     - comp_time and comp1_offset read the held output; flow (not built yet)
+   * - 18
+     - The tester procedure recovered the gain but not each threshold's margin.
+     - medium
+     - A step with test low finds each stage1_code transition and computes its margin from
+       stage2_code and the recovered gain, checked in the model against comp1 offsets of
+       both signs.
+     - tester procedure and model (not built yet)
+
+The reviewers also checked and found sound the DAC levels and correction formula, the
+capacitor values and mismatch, 1/(A beta) at 76 dB, the reference network, overrange and
+clipping, forced codes 0 and 31, the power and area budgets and the CPU arithmetic.

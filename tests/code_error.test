@@ -1,0 +1,66 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches code_error.tcl]
+set cases [file join $root tests cases]
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test code_error-ideal-1 {a code-centre input has no error} -body {
+    code_error::error_lsb {2 0.00078125 512 16 16 1}
+} -result 0.0
+
+test code_error-sign-1 {a code above its ideal gives a positive error} -body {
+    format %.3f [code_error::error_lsb {3 -0.4 257 8 18 1}]
+} -result 1.500
+
+test code_error-scale-1 {one LSB of input is one code} -body {
+    set low [code_error::ideal -0.1]
+    set high [code_error::ideal [expr {-0.1 + 1.5625e-3}]]
+    format %.6f [expr {$high - $low}]
+} -result 1.000000
+
+test code_error-clip-1 {inputs beyond full scale clip to the end codes} -body {
+    list [code_error::ideal -0.9] [code_error::ideal 0.9]
+} -result {0.0 1023.0}
+
+test code_error-case-1 {known answer from a case log} -body {
+    set records [code_error::parse [read_case convert_known.log]]
+    lassign [code_error::worst $records] worst where
+    list [llength $records] [format %.3f $worst] $where
+} -result {4 2.000 5}
+
+test code_error-order-1 {the worst is found in either order} -body {
+    set small {1 0.00078125 513 16 17 1}
+    set large {2 0.00078125 509 16 13 1}
+    list [code_error::worst [list $small $large]] [code_error::worst [list $large $small]]
+} -result {{3.0 2} {3.0 2}}
+
+test code_error-garbled-1 {a garbled conversion line fails} -body {
+    code_error::parse [read_case convert_garbled.log]
+} -returnCodes error -match glob -result {garbled conversion line*}
+
+test code_error-empty-1 {a log without conversion lines fails} -body {
+    code_error::parse "no figures here\n"
+} -returnCodes error -result {no conversion lines}
+
+test code_error-missing-1 {a missing log fails} -body {
+    code_error::main [file join $cases no_such_run.log]
+} -returnCodes error -match glob -result {couldn't open*}
+
+test code_error-script-1 {the script exits non-zero on a garbled log} -body {
+    set script [file join $root benches code_error.tcl]
+    catch {exec tclsh $script [file join $cases convert_garbled.log]} output options
+    dict get $options -errorcode
+} -match glob -result {CHILDSTATUS * 1}
+
+test code_error-script-2 {the script prints the figure for a good log} -body {
+    set script [file join $root benches code_error.tcl]
+    lindex [split [string trim [exec tclsh $script [file join $cases convert_known.log]]] \n] end
+} -result {max_error_lsb = 2.000}
