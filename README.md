@@ -28,16 +28,16 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and come from one
-`signoff run signoff/cahow.toml` of this tree on 2026-12-20 (35 minutes on 8 cores),
-except the four rows marked *sim*, which were added after it and were run with
-`signoff sim` at the corners named. The worst corner is given. Nothing is signed off yet:
-the open items are listed in signoff/pending.
+All figures below are from the schematic (no block is drawn yet) and come from one run of
+`.ci/run` on commit 73b045c in a clean clone, which ran `signoff run signoff/cahow.toml`
+at every corner of the locked limits in 25 minutes on 8 cores and ended SIGNOFF OPEN. The
+one entry marked *sim* is a separate `signoff sim` run at tt. The worst corner is given.
+Nothing is signed off: the open items are listed in signoff/pending.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
 | convert_typical, convert_ramp | at most 2 LSB | 0.50 LSB (quantization of the half-LSB ramp) | tt | met |
-| convert_corners, convert_dc | at most 3 LSB | 0.004 LSB | all five | met |
+| convert_corners, convert_dc | at most 3 LSB | 0.004 LSB at ff_hot | all five | met |
 | residue_settling | at most 3 mV | 0.82 mV at ff_hot, with a 3-sigma OTA offset | all five | met on the schematic |
 | ota_dc_gain | at least 70 dB | 98.3 dB at ff_hot | all five | met on the schematic |
 | ota_dm_phase_margin | at least 60 deg | 85.6 deg at ss_cold | all five | met on the schematic |
@@ -45,20 +45,20 @@ the open items are listed in signoff/pending.
 | comp1_offset_sigma | at most 5 mV | 3.41 mV, 30 seeds | tt | met |
 | comp1_offset_sigma_stretch | at most 3 mV | 3.41 mV | tt | stretch, missed |
 | input_noise (estimate from kT/C and .noise) | at most 180 uV at 125 C | 187.3 uV at ff | all five at 125 C | missed, pending |
-| power (synthesised logic on kit cells) | at most 4 mW | 0.75 mW | tt | met |
+| power (synthesised logic on kit cells) | at most 4 mW | 0.75 mW (0.83 mW with the kit cells' layout extracted, *sim*) | tt | met |
 | bias_startup | at most 2 us | 0.65 us at ss_cold | all five | met |
 | ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.810 V at ff_hot | all five | missed, pending |
-| comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | *sim* ss_cold, tt | met |
-| comp2_decision (project row) | at most 5 ns | 0.75 ns at ss_cold | *sim* ss_cold, tt | met |
-| sampling_hd3 (project row) | at most -62 dBc | -109.0 dBc at ff_hot | *sim* ss_cold, ff_hot, ff_cold | met |
-| slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | *sim* ss_cold | met |
+| comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | all five | met |
+| comp2_decision (project row) | at most 5 ns | 0.75 ns at ss_cold | all five | met |
+| sampling_hd3 (project row) | at most -62 dBc | -101.9 dBc at tt | all five | met |
+| slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | all five | met |
 | sndr, sfdr, tester_gain, model_residue | model | not built | | pending |
 | logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | logic | not built | | pending |
 
 The convert benches run the whole converter on transistors (every analog block, with the
-logic in Icarus through d_cosim) for 11 and 35 conversions. A corner of convert_dc took
-8.5 to 10 minutes of one thread in that run, and 6 minutes on an otherwise idle machine,
-against a target of 4 minutes.
+logic in Icarus through d_cosim) for 11 and 35 conversions. In that run a corner of
+convert_dc took 5.8 to 6.6 minutes of one thread, against a target of 4 minutes, and
+convert_ramp 17 minutes.
 
 ## Ports
 
@@ -108,6 +108,6 @@ The tests of the project's own measurements:
 
     make test
 
-The whole sign-off, as CI runs it (about 30 minutes on 8 cores):
+The whole sign-off, as CI runs it (about 25 minutes on 8 cores):
 
     make signoff
