@@ -49,9 +49,9 @@ xdb outn o1b avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 xla outp ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xlb outn ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* miller compensation
-xcca o1a za sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xccb o1b zb sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* miller compensation, 1.8 pF a side: the amplifier's noise at ff and 125 C sets it
+xcca o1a za sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xccb o1b zb sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 xrza za outp avss sky130_fd_pr__res_high_po_0p35 l=1.7
 xrzb zb outn avss sky130_fd_pr__res_high_po_0p35 l=1.7
 

@@ -75,6 +75,14 @@ Bootstrap gate below ground
 Residue amplifier and bias
 --------------------------
 
+Input noise at ff
+   The first cut, with 1.1 pF of Miller capacitance a side, gave 187.3 uV at ff and 125 C
+   against 180 uV (noise bench, CI run), with the amplifier term at 123 uV against its budget
+   of 60 uV. Noise, residue at ss_hot and ota_loop were then run with 1.6, 1.8 and 2.0 pF:
+   179.7, 177.7 and 176.0 uV, with a residue error at ss_hot of 0.36, 0.81 and 1.57 mV.
+   1.8 pF was kept, which leaves noise margin without giving away the settling margin that
+   the extracted layout will need.
+
 No bias current
    The OTA's bias diode sat on an internal node instead of the ibias port.
 
