@@ -29,7 +29,7 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 ## Results
 
 All figures below are from the schematic (no block is drawn yet) and come from one run of
-`.ci/run` on commit 73b045c in a clean clone, which ran `signoff run signoff/cahow.toml`
+`.ci/run` on commit 3337ec6 in a clean clone, which ran `signoff run signoff/cahow.toml`
 at every corner of the locked limits in 25 minutes on 8 cores and ended SIGNOFF OPEN. The
 one entry marked *sim* is a separate `signoff sim` run at tt. The worst corner is given.
 Nothing is signed off: the open items are listed in signoff/pending.
@@ -38,16 +38,16 @@ Nothing is signed off: the open items are listed in signoff/pending.
 |---|---|---|---|---|
 | convert_typical, convert_ramp | at most 2 LSB | 0.50 LSB (quantization of the half-LSB ramp) | tt | met |
 | convert_corners, convert_dc | at most 3 LSB | 0.004 LSB at ff_hot | all five | met |
-| residue_settling | at most 3 mV | 0.82 mV at ff_hot, with a 3-sigma OTA offset | all five | met on the schematic |
-| ota_dc_gain | at least 70 dB | 98.3 dB at ff_hot | all five | met on the schematic |
-| ota_dm_phase_margin | at least 60 deg | 85.6 deg at ss_cold | all five | met on the schematic |
-| ota_cm_phase_margin | at least 45 deg | 102.7 deg at ss_cold | all five | met on the schematic |
+| residue_settling | at most 3 mV | 0.86 mV at ff_hot, with a 3-sigma OTA offset | all five | met on the schematic |
+| ota_dc_gain | at least 70 dB | 97.2 dB at ff_hot | all five | met on the schematic |
+| ota_dm_phase_margin | at least 60 deg | 89.2 deg at ss_cold | all five | met on the schematic |
+| ota_cm_phase_margin | at least 45 deg | 109.4 deg at ss_cold | all five | met on the schematic |
 | comp1_offset_sigma | at most 5 mV | 3.41 mV, 30 seeds | tt | met |
 | comp1_offset_sigma_stretch | at most 3 mV | 3.41 mV | tt | stretch, missed |
-| input_noise (estimate from kT/C and .noise) | at most 180 uV at 125 C | 187.3 uV at ff | all five at 125 C | missed, pending |
+| input_noise (estimate from kT/C and .noise) | at most 180 uV at 125 C | 177.7 uV at ff | all five at 125 C | met |
 | power (synthesised logic on kit cells) | at most 4 mW | 0.75 mW (0.83 mW with the kit cells' layout extracted, *sim*) | tt | met |
 | bias_startup | at most 2 us | 0.65 us at ss_cold | all five | met |
-| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.810 V at ff_hot | all five | missed, pending |
+| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.815 V at ff_hot | all five | missed, pending |
 | comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | all five | met |
 | comp2_decision (project row) | at most 5 ns | 0.75 ns at ss_cold | all five | met |
 | sampling_hd3 (project row) | at most -62 dBc | -101.9 dBc at tt | all five | met |
@@ -57,8 +57,8 @@ Nothing is signed off: the open items are listed in signoff/pending.
 
 The convert benches run the whole converter on transistors (every analog block, with the
 logic in Icarus through d_cosim) for 11 and 35 conversions. In that run a corner of
-convert_dc took 5.8 to 6.6 minutes of one thread, against a target of 4 minutes, and
-convert_ramp 17 minutes.
+convert_dc took 5.8 to 6.9 minutes of one thread, against a target of 4 minutes, and
+convert_ramp 18 minutes.
 
 ## Ports
 
