@@ -46,7 +46,8 @@ Run time of the whole converter
    corner in the first full sign-off run, and 5.8 to 6.9 minutes in the CI runs, against a
    target of 4 minutes. Under 7 % of it is set-up; the rest is about 30 s a conversion,
    mostly the evaluation of about 600 BSIM4 devices at 1,400 time points a conversion, 50
-   to 60 of them for every comparator decision and DAC move. Gear integration and a longer step limit did not help. The target is not met.
+   to 60 of them for every comparator decision and DAC move. Gear integration and a longer
+   step limit did not help. The target is not met.
 
 Comparators and sampling switch
 -------------------------------
