@@ -72,26 +72,25 @@ proc measure::read_table {path} {
     return $table
 }
 
-proc measure::real {table name} {
+# the columns of one vector, which must be count wide
+proc measure::columns {table name count kind} {
     if {![dict exists $table $name]} {
         error "no column $name"
     }
     set columns [dict get $table $name]
-    if {[llength $columns] != 1} {
-        error "$name is not a real vector"
+    if {[llength $columns] != $count} {
+        error "$name is not a $kind vector"
     }
-    return [lindex $columns 0]
+    return $columns
+}
+
+proc measure::real {table name} {
+    return [lindex [columns $table $name 1 real] 0]
 }
 
 # {re im} pairs of a complex vector
 proc measure::complex {table name} {
-    if {![dict exists $table $name]} {
-        error "no column $name"
-    }
-    set columns [dict get $table $name]
-    if {[llength $columns] != 2} {
-        error "$name is not a complex vector"
-    }
+    set columns [columns $table $name 2 complex]
     set pairs {}
     foreach re [lindex $columns 0] im [lindex $columns 1] {
         lappend pairs [list $re $im]
