@@ -43,7 +43,7 @@ trtol
 
 Run time of the whole converter
    convert_dc took 6 minutes of one thread at tt on an idle machine, 8.5 to 10 minutes a
-   corner in the first full sign-off run, and 5.8 to 6.9 minutes in the CI runs, against a
+   corner in the first full sign-off run, and 4.6 to 6.9 minutes in the CI runs, against a
    target of 4 minutes. Under 7 % of it is set-up; the rest is about 30 s a conversion,
    mostly the evaluation of about 600 BSIM4 devices at 1,400 time points a conversion, 50
    to 60 of them for every comparator decision and DAC move. Gear integration and a longer
@@ -65,7 +65,8 @@ comp1 wrong at ss_cold with 1 mV
 comp1 offset sigma 6.5 mV
    The preamplifier gain was low with a strong tail, so latch mismatch dominated (30 seeds
    at tt). The weaker tail doubles the gain and the latch devices went from 2/0.15 to 3 and
-   4/0.3, which gives 2.9 mV on the array.
+   4/0.3, which gave 2.9 mV on the array (comp1_offset, 30 seeds, before the array's
+   drivers were reworked) and gives 3.4 mV in the CI runs.
 
 Bootstrap gate below ground
    At the start of tracking the boosted gate went 37 mV below ground at ff_hot, so the
