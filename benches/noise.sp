@@ -28,20 +28,20 @@ vpd pd 0 0
 xbias ibias pd avdd 0 bias
 vamp amp 0 {vdd}
 
-* stage-1 array stand-in of 1 pF a side, bottom plates held at vcm through 50 ohm in place
+* stage-1 array stand-in of 1.5 pF a side, bottom plates held at vcm through 50 ohm in place
 * of the reference switches, top-plate switches off
 vbp bp_s 0 dc {vcm} ac 0
 rbp bp_s bp 50
 vbn bn_s 0 {vcm}
 rbn bn_s bn 50
-xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 xtsp topp avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtsn topn avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ctpp topp 0 15f
 ctpn topn 0 15f
 
-xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
+xdut topp topn outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
 
 * stage-2 stand-in, 0.35 pF a side
 xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
@@ -67,7 +67,7 @@ icx 0 xdut.sump dc 0 ac 0
 
 * unit capacitors of both arrays, read by AC
 vu1 u1 0 dc 0 ac 1
-xu1 u1 0 sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
+xu1 u1 0 sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
 vu2 u2 0 dc 0 ac 1
 xu2 u2 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 

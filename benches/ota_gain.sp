@@ -32,15 +32,15 @@ vbn bn_s 0 pwl(0 {vcm} 1350n {vcm} 1350.1n {vcm-r} 3500n {vcm-r} 3500.1n {vcm} 3
 rbp bp_s bp 50
 rbn bn_s bn 50
 
-* stage-1 array stand-in: 1 pF a side, top plates sampled at vrefp through pMOS
-xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* stage-1 array stand-in: 1.5 pF a side, top plates sampled at vrefp through pMOS
+xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 xtsp topp smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtsn topn smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ctpp topp 0 15f
 ctpn topn 0 15f
 
-xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avddr 0 resamp
+xdut topp topn outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avddr 0 resamp
 
 * stage-2 stand-in: 0.35 pF a side
 xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2

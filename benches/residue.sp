@@ -9,12 +9,12 @@ residue: residue settling with the stage-1 array, the residue amplifier and the 
 * stage 2 samples and on the stage-2 top plates after its bottom plates have moved, scaled
 * back by that array's own attenuation.
 *
-* The ota carries a 3-sigma input offset as a 7.8 % wider xina (skew). From the kit's
-* mismatch at tt: input pair 1.06 mV, folding sources 0.77 mV and sinks 0.54 mV referred to
-* the input, 1.42 mV sigma in all, 4.25 mV at 3 sigma, and xina's width gives
-* dI/I = 4.25 mV * gm/Id = 4.25 mV * 18.4/V.
+* The ota carries a 3-sigma input offset, set as the extra current that xina would take with
+* a 7.8 % wider gate: 0.39 times the 10 uA reference, pulled from its drain node. From the
+* kit's mismatch at tt: input pair 1.06 mV, folding sources 0.77 mV and sinks 0.54 mV
+* referred to the input, 1.42 mV sigma in all, 4.25 mV at 3 sigma, and
+* dI/I = 4.25 mV * gm/Id = 4.25 mV * 18.4/V = 7.8 % of the 50 uA a side.
 
-.param skew3 = 0.078
 .param tamp = 150n
 .param ta = 1600n
 .param tb = {ta+250n+tamp}
@@ -39,7 +39,8 @@ xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 vpd pd 0 0
 vlo lo 0 0
-xbias ibias pd avdd 0 bias
+xbias ibias_b pd avdd 0 bias
+vib ibias_b ibias 0
 
 * input through 50 ohm
 vip vip_s 0 pwl(0 {vcm} {ta} {vcm} {ta+0.1n} {vcm+vin/2} {tb} {vcm+vin/2} {tb+0.1n} {vcm-vin/2})
@@ -78,7 +79,8 @@ xbs1n vinn vsn vgn trk avdd 0 bootstrap
 xdac1 vsp vsn vgp vgn topp topn smp trk set4 set3 set2 set1 set0 bhi bhi bhi bhi blo vrefp vrefn avdd 0
 + sar1_dac
 
-xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp skew={skew3}
+xdut topp topn outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
+foffset xdut.xota.xcore.fa 0 vib 0.39
 
 * stage 2, its search left idle
 xbs2p outp s2vsp s2vgp s2bot avdd 0 bootstrap

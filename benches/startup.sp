@@ -32,14 +32,14 @@ vbp bp_s 0 {vcm}
 rbp bp_s bp 50
 vbn bn_s 0 {vcm}
 rbn bn_s bn 50
-xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 xtsp topp smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtsn topn smpb vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ctpp topp 0 15f
 ctpn topn 0 15f
 
-xdut topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
+xdut topp topn outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
 xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 

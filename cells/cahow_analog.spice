@@ -15,7 +15,7 @@ xcomp1 top1n top1p c1_clk c1_out avdd avss comp1
 
 * residue amplifier and its bias
 xbias ibias pd avdd avss bias
-xres top1p top1n outp outn amp s2top s2bot ibias vcm vrefp pd avdd avss resamp
+xres top1p top1n outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avdd avss resamp
 
 * stage 2
 xbs2p outp vs2p vg2p s2bot avdd avss bootstrap

@@ -1,10 +1,11 @@
-.subckt ota inp inn outp outn vcm ibias rst rstb amp ampb pd pdb avdd avss skew=0
-xcore inp inn outp outn ctrl vbl ibias rst rstb pd pdb avdd avss ota_core skew={skew}
-xcmfb outp outn ctrl vbl vcm rst rstb amp ampb avdd avss ota_cmfb
+* the cmfb senses senp and senn, which the level above joins to the outputs
+.subckt ota inp inn outp outn senp senn vcm ibias rst rstb amp ampb pd pdb avdd avss
+xcore inp inn outp outn ctrl vbl ibias rst rstb pd pdb avdd avss ota_core
+xcmfb senp senn ctrl vbl vcm rst rstb amp ampb avdd avss ota_cmfb
 .ends ota
 
 * both stages, bias, reset shorts and power-down
-.subckt ota_core inp inn outp outn ctrl vbl ibias rst rstb pd pdb avdd avss skew=0
+.subckt ota_core inp inn outp outn ctrl vbl ibias rst rstb pd pdb avdd avss
 
 * bias from the 10 uA reference current
 * the tail and mirror gates couple switching steps into ibias, held here
@@ -23,7 +24,7 @@ xbnn vbnc vbnc avss avss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.
 
 * input pair, 100 uA tail
 xtail tail ibias avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xina fa inp tail avss sky130_fd_pr__nfet_01v8 w={40*(1+skew)} l=0.5 ad={11.6*(1+skew)} as={11.6*(1+skew)} pd={80*(1+skew)+0.58} ps={80*(1+skew)+0.58}
+xina fa inp tail avss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinb fb inn tail avss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * folding sources, 100 uA a side
@@ -46,8 +47,8 @@ xsbb sb o1b avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 * second stage, 50 uA a side, 1.25 times the sinks
 xda outp o1a avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdb outn o1b avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xla outp ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xlb outn ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xla outp ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xlb outn ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * miller compensation, 1.8 pF a side: the amplifier's noise at ff and 125 C sets it
 xcca o1a za sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
@@ -67,7 +68,8 @@ xpdnc vbnc pd avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdp vbp pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdl vbl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdpc vbpc pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdc ctrl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long, so that its leakage at 125 C does not pull the floating ctrl node
+xpdc ctrl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 cw_o1a o1a avss 10f
 cw_o1b o1b avss 10f

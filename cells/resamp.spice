@@ -1,6 +1,9 @@
-.subckt resamp topp topn outp outn amp s2top s2bot ibias vcm vrefp pd avdd avss skew=0
-xcore topp topn outp outn sump sumn amp s2top s2bot vcm vrefp pd rst rstb ph phb pdi pdb avdd avss resamp_core
-xota sump sumn outp outn vcm ibias rst rstb ph phb pdi pdb avdd avss ota skew={skew}
+* outp and outn are the ota outputs alone, loadp and loadn everything that they drive: the
+* level above joins each pair, and a loop-gain bench can open the amplifier between them
+.subckt resamp topp topn outp outn loadp loadn amp s2top s2bot ibias vcm vrefp pd avdd avss
+xcore topp topn loadp loadn sump sumn amp s2top s2bot vcm vrefp pd rst rstb ph phb pdi pdb avdd avss
++ resamp_core
+xota sump sumn outp outn loadp loadn vcm ibias rst rstb ph phb pdi pdb avdd avss ota
 .ends resamp
 
 * everything around the ota: phases, switches and feedback capacitors
@@ -53,30 +56,30 @@ xrsn sumn rstb vrefp avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * feedback capacitors, eight half units a side, from the topp summing node to outn and from topn's to outp
 * drawn as a 4 x 6 common-centroid block: p and n halves interleaved in the middle 4 x 4, dummy columns at both ends
-xcfp1 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp2 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp3 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp4 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp5 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp6 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp7 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfp8 sump cfn sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn1 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn2 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn3 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn4 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn5 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn6 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn7 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfn8 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd1 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd2 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd3 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd4 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd5 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd6 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd7 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
-xcfd8 avss avss sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645
+xcfp1 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp2 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp3 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp4 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp5 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp6 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp7 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfp8 sump cfn sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn1 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn2 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn3 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn4 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn5 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn6 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn7 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfn8 sumn cfp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd1 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd2 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd3 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd4 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd5 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd6 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd7 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xcfd8 avss avss sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
 
 * output plates to vcm in reset, slow
 xrcp cfp vcm rst rstb avdd avss ota_tg

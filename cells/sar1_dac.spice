@@ -72,20 +72,20 @@ xna vsn vgn topn han_b railp_n railn_n avdd avss sar1_half n={n}
 xnb vsn vgn topn hbn_b railp_n railn_n avdd avss sar1_half n={n}
 .ends sar1_weight
 
-* half weight of n half units (15.6 fF each) with its sampling switch and a driver from the
+* half weight of n half units (23.4 fF each) with its sampling switch and a driver from the
 * side's rails; drive low selects vrefp. Switch widths scale with n so every half settles
 * with the same time constant, and the gate swing of 0 to avdd against 1.3 V and 0.5 V
 * leaves a dead band in which neither device conducts
 .subckt sar1_half vs vg top drive railp railn avdd avss n=1
-xc top bp sky130_fd_pr__cap_mim_m3_1 w=2.645 l=2.645 m={n} mult={n}
+xc top bp sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 m={n} mult={n}
 * sampling switch, gate from the boosted node: 0.5 um a half unit
 xsin bp vg vs avss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*n)} l=0.15
 + ad={0.29*max(0.42,0.5*n)} as={0.29*max(0.42,0.5*n)} pd={2*max(0.42,0.5*n)+0.58} ps={2*max(0.42,0.5*n)+0.58}
-* vrefp: 1.3 V leaves 0.4 V of overdrive at ss_cold, 0.25 um a half unit
-xsp bp drive railp avdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.25*n)} l=0.15
-+ ad={0.29*max(0.42,0.25*n)} as={0.29*max(0.42,0.25*n)} pd={2*max(0.42,0.25*n)+0.58} ps={2*max(0.42,0.25*n)+0.58}
-* vrefn: 0.5 V leaves 0.6 V of overdrive, 0.125 um a half unit
-xsn bp drive railn avss sky130_fd_pr__nfet_01v8 w={max(0.42,0.125*n)} l=0.15
-+ ad={0.29*max(0.42,0.125*n)} as={0.29*max(0.42,0.125*n)} pd={2*max(0.42,0.125*n)+0.58} ps={2*max(0.42,0.125*n)+0.58}
+* vrefp: 1.3 V leaves 0.4 V of overdrive at ss_cold, 0.375 um a half unit
+xsp bp drive railp avdd sky130_fd_pr__pfet_01v8 w={max(0.42,0.375*n)} l=0.15
++ ad={0.29*max(0.42,0.375*n)} as={0.29*max(0.42,0.375*n)} pd={2*max(0.42,0.375*n)+0.58} ps={2*max(0.42,0.375*n)+0.58}
+* vrefn: 0.5 V leaves 0.6 V of overdrive, 0.1875 um a half unit
+xsn bp drive railn avss sky130_fd_pr__nfet_01v8 w={max(0.42,0.1875*n)} l=0.15
++ ad={0.29*max(0.42,0.1875*n)} as={0.29*max(0.42,0.1875*n)} pd={2*max(0.42,0.1875*n)+0.58} ps={2*max(0.42,0.1875*n)+0.58}
 cw_bp bp avss {0.5f*n+1f}
 .ends sar1_half
