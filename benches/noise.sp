@@ -2,15 +2,19 @@ noise: input-referred noise estimate at 125 C from kT/C and .noise of the residu
 
 * This is an estimate. ngspice devices are silent in transient, so every clocked term is
 * taken from capacitor values and from .noise at a held operating point:
-*   stage 1      2kT/C1, C1 = 64 half units of the stage-1 array
-*   amplifier    .noise of the product resamp in amplify on stand-ins of both arrays, output
+*   stage 1      2kT(C1 + Cp1)/C1^2, C1 = 64 half units of the stage-1 array and C1 + Cp1
+*                the whole top-plate node when its switch opens
+*   amplifier    .noise of the product resamp in amplify between both real stages, output
 *                over G = C1/CF
 *   reset        kT(CF + Cx)/CF^2 a side, Cx the rest of the summing node in reset, over G
-*   stage 2      2kT/C2 over G, C2 = 64 half units of the stage-2 array
+*   stage 2      2kT(C2 + Cp2)/C2^2 over G, likewise on the stage-2 array
 *   comp2        .noise at its evaluation tail current, its integration and latch nodes held
-*                through 1 GH, band-limited to 1/(2 Tint), Tint from a transient, over G
-* Nodes that only capacitors define in amplify are held through 1 GH as in ota_loop, and ctrl
-* is found by the same bisection.
+*                through 1 GH, band-limited to 1/(2 Tint), Tint from a transient, scaled up by
+*                the stage-2 top-plate attenuation (C2 + Cp2)/C2, over G
+* Both stages sit in their hold state with every weight neutral and both comparator clocks
+* low. Nodes that only capacitors define in amplify are held through 1 GH as in ota_loop,
+* and ctrl is found by the same bisection. The top-plate nodes and the summing node are
+* read in reset, where the isolation and top-plate switches are open.
 
 vdda avdd 0 {vdd}
 
@@ -28,24 +32,27 @@ vpd pd 0 0
 xbias ibias pd avdd 0 bias
 vamp amp 0 {vdd}
 
-* stage-1 array stand-in of 1.5 pF a side, bottom plates held at vcm through 50 ohm in place
-* of the reference switches, top-plate switches off
-vbp bp_s 0 dc {vcm} ac 0
-rbp bp_s bp 50
-vbn bn_s 0 {vcm}
-rbn bn_s bn 50
-xc1p bp topp sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xc1n bn topn sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xtsp topp avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtsn topn avdd vrefp avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ctpp topp 0 15f
-ctpn topn 0 15f
+* input through 50 ohm, held at vcm
+vip vip_s 0 dc {vcm} ac 0
+rip vip_s vinp 50
+vin vin_s 0 {vcm}
+rin vin_s vinn 50
+vlo lo 0 0
+
+* stage 1 holding a neutral code, comp1 on its top plates
+xbs1p vinp vs1p vg1p trk1 avdd 0 bootstrap
+xbs1n vinn vs1n vg1n trk1 avdd 0 bootstrap
+xdac1 vs1p vs1n vg1p vg1n topp topn lo trk1 lo lo lo lo lo lo lo lo lo lo vrefp vrefn avdd 0 sar1_dac
+xcomp1 topn topp lo c1out avdd 0 comp1
 
 xdut topp topn outp outn outp outn amp s2top s2bot ibias vcm vrefp pd avdd 0 resamp
 
-* stage-2 stand-in, 0.35 pF a side
-xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* stage 2 tracking the ota in amplify, comp2 on its top plates
+xbs2p outp vs2p vg2p s2bot avdd 0 bootstrap
+xbs2n outn vs2n vg2n s2bot avdd 0 bootstrap
+xdac2 vs2p vs2n vg2p vg2n top2p top2n s2top s2bot lo lo lo lo lo lo lo lo lo lo vrefp vrefn avdd 0
++ sar2_dac
+xcomp2 top2p top2n lo c2out avdd 0 comp2
 
 * charge state held through 1 GH
 vfs fs 0 {vrefp}
@@ -61,6 +68,17 @@ lfg1 fg xdut.xcore.xbsp.g 1g
 lfg2 fg xdut.xcore.xbsn.g 1g
 lfg3 fg xdut.xcore.xbsp.bt 1g
 lfg4 fg xdut.xcore.xbsn.bt 1g
+lfg5 fg xbs2p.vg 1g
+lfg6 fg xbs2n.vg 1g
+lfg7 fg xbs2p.boost_top 1g
+lfg8 fg xbs2n.boost_top 1g
+* stage-2 top plates, open in reset
+lft2p fs top2p 1g
+lft2n fs top2n 1g
+
+* top-plate probes, used in reset
+ict1 0 topp dc 0 ac 0
+ict2 0 top2p dc 0 ac 0
 
 * summing-node capacitance probe, used in reset
 icx 0 xdut.sump dc 0 ac 0
@@ -97,7 +115,7 @@ xc2t c2p c2n c2clk c2tout avdd 0 comp2
 * comp2 integration time: clk at half swing to the mean of its integration nodes 0.4 V down;
 * the holding inductors are made small for the transient, where 1 GH would leave the
 * integration badly conditioned
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfo1 lfd1 lfd2 lco1 lco2
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
   alter $ind = 1n
 end
 tran 2p 4n
@@ -112,7 +130,7 @@ let fstop = 1/(2*tint)
 set fstop = $&fstop
 let tint_ps = 1e12*tint
 echo "tint_ps = $&tint_ps"
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfo1 lfd1 lfd2 lco1 lco2
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
   alter $ind = 1g
 end
 
@@ -146,20 +164,30 @@ let chalf1_f = imag(i(vu1))/(-2*pi*1meg)
 let chalf2_f = imag(i(vu2))/(-2*pi*1meg)
 print chalf1_f chalf2_f >> noise_values.txt
 
-* residue amplifier in amplify, from the stage-1 side to the differential output
-alter @vbp[acmag] = 1
-noise v(outp,outn) vbp dec 20 1k 10g
-alter @vbp[acmag] = 0
+* residue amplifier in amplify, to the differential output
+alter @vip[acmag] = 1
+noise v(outp,outn) vip dec 20 1k 10g
+alter @vip[acmag] = 0
 let ota_noise_v = onoise_total
 print ota_noise_v >> noise_values.txt
 
-* summing node in reset
+* summing node and both top plates in reset
 alter @vamp[dc] = 0
 alter @icx[acmag] = 1
 ac lin 1 1meg 1meg
 let csum_f = imag(1/v(xdut.sump))/(2*pi*1meg)
 print csum_f >> noise_values.txt
 alter @icx[acmag] = 0
+alter @ict1[acmag] = 1
+ac lin 1 1meg 1meg
+let ctop1_f = imag(1/v(topp))/(2*pi*1meg)
+print ctop1_f >> noise_values.txt
+alter @ict1[acmag] = 0
+alter @ict2[acmag] = 1
+ac lin 1 1meg 1meg
+let ctop2_f = imag(1/v(top2p))/(2*pi*1meg)
+print ctop2_f >> noise_values.txt
+alter @ict2[acmag] = 0
 
 * comp2 at its evaluation current
 alter @vc2ac[acmag] = 1

@@ -22,13 +22,16 @@ proc noise::terms {values} {
         set c1 [expr {$array_halves * $chalf1_f}]
         set cf [expr {$feedback_halves * $chalf1_f}]
         set c2 [expr {$array_halves * $chalf2_f}]
+        if {$ctop1_f < $c1 || $ctop2_f < $c2} {
+            error "a top-plate node holds less than its array"
+        }
         set gain [expr {$c1 / $cf}]
         return [dict create \
-            s1 [expr {sqrt(2 * $kt_j / $c1)}] \
+            s1 [expr {sqrt(2 * $kt_j * $ctop1_f) / $c1}] \
             ota [expr {$ota_noise_v / $gain}] \
-            reset [expr {sqrt(2 * $kt_j * $csum_f / ($cf * $cf)) / $gain}] \
-            s2 [expr {sqrt(2 * $kt_j / $c2) / $gain}] \
-            comp2 [expr {$comp2_noise_v / $gain}]]
+            reset [expr {sqrt(2 * $kt_j * $csum_f) / $cf / $gain}] \
+            s2 [expr {sqrt(2 * $kt_j * $ctop2_f) / $c2 / $gain}] \
+            comp2 [expr {$comp2_noise_v * $ctop2_f / $c2 / $gain}]]
     }
 }
 
@@ -42,14 +45,18 @@ proc noise::total {terms} {
 
 proc noise::main {folder} {
     variable feedback_halves
+    variable array_halves
     set values [measure::read_values [file join $folder noise_values.txt] \
-        {kt_j chalf1_f chalf2_f csum_f ota_noise_v comp2_noise_v}]
+        {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp2_noise_v}]
     set terms [noise::terms $values]
     foreach name {s1 ota reset} {
         measure::figure ${name}_uv [expr {1e6 * [dict get $terms $name]}]
     }
-    set cf [expr {$feedback_halves * [dict get $values chalf1_f]}]
-    measure::figure cx_ff [expr {1e15 * ([dict get $values csum_f] - $cf)}]
+    dict with values {
+        measure::figure cx_ff [expr {1e15 * ($csum_f - $feedback_halves * $chalf1_f)}]
+        measure::figure top1_ratio [expr {$ctop1_f / ($array_halves * $chalf1_f)}]
+        measure::figure top2_ratio [expr {$ctop2_f / ($array_halves * $chalf2_f)}]
+    }
     foreach name {s2 comp2} {
         measure::figure ${name}_uv [expr {1e6 * [dict get $terms $name]}]
     }
