@@ -24,6 +24,14 @@ xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xbias ibias_b pd avdd 0 bias
 vmeas ibias_b ibias 0
 
+* reference copy on a steady supply, steered into its working state, into the ota's bias diode
+vddr avddr 0 {vdd}
+vpdr pdr 0 0
+xbiasr ibiasr_b pdr avddr 0 bias
+vmeasr ibiasr_b ibiasr 0
+xloadr ibiasr ibiasr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.nodeset v(xbiasr.n1)=0.78 v(xbiasr.n2)={vdd-1.27}
+
 * conversions of 400 ns: top plates sampled for 100 ns, amplify in the last 150 ns
 vamp amp 0 pulse(0 {vdd} {tstart+250n} 100p 100p 149.9n 400n)
 vsmp smpb 0 pulse({vdd} 0 {tstart} 100p 100p 99.9n 400n)
@@ -44,9 +52,14 @@ xc2p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
 .control
-save i(vmeas) v(outp) v(outn)
+save i(vmeas) i(vmeasr) v(outp) v(outn) v(xbiasr.n1) v(xbiasr.n2)
 set wr_vecnames
 set wr_singlescale
+
+* reference current from the operating point
+op
+let ibias_ref = i(vmeasr)
+print ibias_ref > startup_values.txt
 
 * supply ramp
 tran 1n 6u
