@@ -1,20 +1,25 @@
-* The including deck provides the parameter vd, the comparator output node decision and avdd.
+* The including deck provides the parameter vd, the comparator output node decision and avdd,
+* and as .csparam the search range (the switching point is sought within +-search_range), the
+* instant decide_at at which the decision is read, and polarity: 1 where the output is high
+* below the switching point, -1 where it is high above.
 * A run stops with an error, rather than print an offset, when the switching point lies outside
 * the search range, when the output sits at no logic level, or when it cannot be read (the level
 * then keeps its start value, a full supply below ground).
 .control
-set low = -24e-3
-set high = 24e-3
+let range = search_range
+set low = "-$&range"
+set high = "$&range"
+let tstop = decide_at + 1e-9
 let count = 0
 let raised = 0
 while count < 8
   let middle = ($low + $high) / 2
   alterparam vd = $&middle
   reset
-  tran 0.5n 133n
+  tran 0.5n $&tstop
   let supply = v(avdd)[0]
   let level = -supply
-  meas tran level find v(decision) at=132n
+  meas tran level find v(decision) at=$&decide_at
   if level < -supply / 2
     echo "error: no comparator output at vd = $&middle"
     quit 1
@@ -25,8 +30,11 @@ while count < 8
       quit 1
     end
   end
-  * out high means topp above topn, which the array gives for a negative input
-  if level > supply / 2
+  let below = level gt supply / 2
+  if polarity < 0
+    let below = 1 - below
+  end
+  if below
     set low = "$&middle"
     let raised = raised + 1
   else

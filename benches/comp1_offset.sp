@@ -32,5 +32,9 @@ xdac vsp vsn vgp vgn topp topn smp trk avss avss avss avss avss avss avss avss a
 xcomp topp topn clk decision avdd avss comp1
 cregister decision avss 5f
 
+* out high means topp above topn, which the array gives for a negative input
+.csparam polarity = 1
+.csparam search_range = 24e-3
+.csparam decide_at = 132e-9
 .include "$ROOT/benches/comp1_offset.inc"
 .end

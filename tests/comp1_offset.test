@@ -52,6 +52,22 @@ test comp1_offset-known-3 {the deck as written, with its relative include} -body
     lsearch -all -inline -regexp [split $output \n] {^(error:|offset_mv =)}
 } -result {{offset_mv = 3.65625}}
 
+test comp1_offset-polarity-1 {an output high above the switching point, with polarity -1} -body {
+    set found [offset_mv [offset_run {{^bcompare .*$} {bcompare raw 0 v = (v(inp) - v(inn)) > switch ? high : low}
+        {^\.csparam polarity = .*$} {.csparam polarity = -1}}]]
+    list [expr {abs($found - 3.7) < 0.1}] $found
+} -result {1 3.65625}
+
+test comp1_offset-polarity-2 {the wrong polarity runs to the end of the range and fails} -body {
+    offset_run {{^\.csparam polarity = .*$} {.csparam polarity = -1}}
+} -match glob -result {1 {{error: switching point * V}}}
+
+test comp1_offset-range-3 {a wider range finds a point beyond the narrow one} -body {
+    set found [offset_mv [offset_run {{^\.param switch = .*$} {.param switch = 30e-3}
+        {^\.csparam search_range = .*$} {.csparam search_range = 48e-3}}]]
+    list [expr {abs($found - 30) < 0.2}] $found
+} -result {1 29.8125}
+
 test comp1_offset-range-1 {a switching point above the range fails} -body {
     offset_run {{^\.param switch = .*$} {.param switch = 30e-3}}
 } -match glob -result {1 {{error: switching point above * V}}}

@@ -15,5 +15,8 @@ bcompare raw 0 v = (v(inp) - v(inn)) < switch ? high : low
 rout raw decision 1k
 cout decision 0 1p
 
+.csparam polarity = 1
+.csparam search_range = 24e-3
+.csparam decide_at = 132e-9
 .include ../../benches/comp1_offset.inc
 .end
