@@ -33,7 +33,7 @@ xdac vsp vsn vgp vgn topp topn s2top s2bot avss avss avss avss avss avss avss av
 xcomp topp topn clk decision avdd avss comp2
 cregister decision avss 5f
 
-* out high means topp above topn, which the array gives for a negative residue
+* out high means topp above topn, which the array gives for a negative input
 .csparam polarity = 1
 .csparam search_range = 48e-3
 .csparam decide_at = 197e-9
