@@ -102,6 +102,21 @@ False operating points
    At ss_cold the bias settled at 0.26 uA, because its start-up tied the mirror gate to the
    diode node. The start-up now pulls the mirror gate to avss.
 
+Amplifier layout
+----------------
+
+Gate contacts of short fingered devices
+   The kit's MOS generator puts the gate contacts of a 0.15 um device with several fingers
+   alternately above and below the channel, even with bottom contacts turned off. The
+   first cut of the three reset shorts used four fingers, and the gate strap and the
+   supply rail of the row then covered the lower contacts, which joined rst and rstb to the
+   supplies (LVS of ota with netgen). The shorts are now four single-finger devices in
+   parallel.
+
+Via landings next to a MIM capacitor
+   Via3 landings 0.8 um above the bottom plate of the sense and reset capacitors broke
+   capm.11 in Magic's full rules. The landings are now 1.8 um above the plate.
+
 Logic on transistors
 --------------------
 
