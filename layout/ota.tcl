@@ -1,6 +1,3 @@
-# folded-cascode residue amplifier with its switched-capacitor cmfb, cell ota
-# run from the project root with magic -dnull -noconsole (see make layout-ota)
-
 set out [file normalize build/layout]
 file mkdir $out
 addpath $out
@@ -333,6 +330,8 @@ set nTAIL [device nfet 5 1 4]
 set nB [device nfet 2 1 1]
 set nBNN [device nfet 1 2.5 1]
 set nPD [device nfet 1 0.15 1]
+# 0.15 um devices stay single-finger, because with more fingers the generator puts every
+# other gate contact below the channel, where the row rail runs
 set nSH [device nfet 5 0.15 1]
 set nSK [device nfet 2 1 2]
 set nDA [device nfet 5 1 2]
@@ -353,6 +352,7 @@ set cS [capacitor 5.5]
 set cR [capacitor 7.8]
 set cB [capacitor 16]
 
+# a previous ota_h on the search path would be loaded and painted over
 file delete -force $out/ota.mag $out/ota_h.mag
 load ota_h
 set units {}
@@ -384,7 +384,7 @@ set crb [cap $cR [expr {$Xc + 1.0}] $y0 1]
 set csa [cap $cS [expr {$Xc - 1.0 - 9.66 - 1.5 - 7.36}] $y0]
 set csb [cap $cS [expr {$Xc + 1.0 + 9.66 + 1.5}] $y0 1]
 
-# miller capacitors and the bias capacitor
+# miller capacitors
 set cca [cap $cM [expr {$Xc - 21.0 - 31.71}] $y0]
 set ccb [cap $cM [expr {$Xc + 21.0}] $y0 1]
 
@@ -634,7 +634,7 @@ set track(bridge,ctrl) [list $yBr]
 
 set cib [cap $cB [expr {$Xc + 45.0}] [expr {$y3 - 1.0}]]
 
-# bias capacitor: top plate to ibias, bottom plate to the tgn rail
+# bias capacitor: top plate to ibias, bottom plate to the n3 rail
 set yv [expr {[lindex [dict get $cib bottom] 3] + 1.8}]
 set track(cib,ibias) [list $yv {} {} novia]
 plate4 [expr {$Xc + 55.0}] $yv [expr {[lindex [dict get $cib top] 3] - 1.0}]
