@@ -6,8 +6,10 @@ export TMPDIR := /tmp
 RTL := rtl/cahow_ctrl.sv
 COSIM := build/rtl/cahow_cosim.vvp
 CONFIG := signoff/cahow.toml
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth test convert signoff clean
+.PHONY: all cosim synth test convert signoff layout layout-png clean
 
 all: cosim synth
 
@@ -25,6 +27,17 @@ build/synth/cahow_ctrl.spice: $(RTL) scripts/synth.tcl
 
 test:
 	tclsh tests/all.tcl
+
+# residue amplifier layout: the ota cell first, then the top cell that places it
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/ota.tcl
+	$(MAGIC) layout/resamp.tcl
+
+# committed picture of the top cell; pnmtopng is in Debian's netpbm
+layout-png: layout
+	$(MAGIC) layout/plot.tcl
+	pnmtopng build/layout/resamp.pnm > layout/resamp.png
 
 # whole converter at tt, printing its codes
 convert: all

@@ -70,11 +70,6 @@ xpdl vbl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpdpc vbpc pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long, so that its leakage at 125 C does not pull the floating ctrl node
 xpdc ctrl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-cw_o1a o1a avss 10f
-cw_o1b o1b avss 10f
-cw_outp outp avss 15f
-cw_outn outn avss 15f
 .ends ota_core
 
 * switched-capacitor cmfb, refreshed in reset and shared in amplify
@@ -93,7 +88,6 @@ xtsa1 ra1 outp amp ampb avdd avss ota_tg
 xtsa2 ra2 ctrl amp ampb avdd avss ota_tg
 xtsb1 rb1 outn amp ampb avdd avss ota_tg
 xtsb2 rb2 ctrl amp ampb avdd avss ota_tg
-cw_ctrl ctrl avss 5f
 .ends ota_cmfb
 
 * slow transmission gate for the cmfb, sized for ss_cold at mid-rail

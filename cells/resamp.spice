@@ -88,11 +88,6 @@ xrcn cfn vcm rst rstb avdd avss ota_tg
 * series switches from the ota outputs, bootstrapped
 xbsp outp cfp ph phb avdd avss resamp_boot
 xbsn outn cfn ph phb avdd avss resamp_boot
-
-cw_sump sump avss 10f
-cw_sumn sumn avss 10f
-cw_cfp cfp avss 5f
-cw_cfn cfn avss 5f
 .ends resamp_core
 
 * bootstrapped nMOS switch, vin to vs while on is high
@@ -111,8 +106,6 @@ xxdn2 x g bb avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * gate discharge through a cascode, which takes the boosted level off the pull-down
 xgc g avdd gm avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgd gm onb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_g g avss 2f
-cw_bt bt avss 3f
 .ends resamp_boot
 
 .subckt resamp_inv a y avdd avss wn=0.42 wp=0.84 l=0.15
