@@ -70,6 +70,7 @@ xpdl vbl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpdpc vbpc pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long, so that its leakage at 125 C does not pull the floating ctrl node
 xpdc ctrl pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .ends ota_core
 
 * switched-capacitor cmfb, refreshed in reset and shared in amplify

@@ -143,3 +143,21 @@ Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling
    were skipped in the first sign-off run. They now carry rows of the project's own
    configuration.
+
+Residue amplifier top cell
+--------------------------
+
+Via4 on a feedback unit
+   A via4 landed on the top plate of a feedback unit overlapped the capacitor contact of
+   the kit's cell, which Magic's full rules refuse between a cell and its parent. The top
+   plate is now carried on a metal4 tab 0.5 um past the capacitor's edge, where the via4
+   lands, and the row pitch of the block grew to 8.6 um to keep the metal5 lines apart.
+
+Gate landings of wide devices
+   The via1 landing on a generator's bottom gate contact reached 0.12 um from the source
+   and drain strips of the 2 um and wider devices (met1.2). The landing now grows away from
+   the channel only.
+
+Via stacks at the block's collectors
+   A via2 and via3 stacked on a bare 0.4 um metal3 square broke the metal3 minimum area.
+   Each stack now has a 0.5 um square of metal3.

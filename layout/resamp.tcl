@@ -138,9 +138,8 @@ while {[gets $fp line] >= 0} {
 close $fp
 box values 0 0 0 0
 getcell ota child 0 0
-identify xota
 lassign [box values] ota_x1 ota_y1 ota_x2 ota_y2
-select clear
+delete
 set ota_h [expr {$ota_y2 * 0.005}]
 foreach pin {avss ibias pd pdb rst rstb amp ampb vcm senp outp inp inn outn senn avdd} {
     if {![dict exists $ota_pins $pin]} { error "ota pin $pin not found" }
@@ -183,7 +182,7 @@ set devices {
     xbsn_gd   n 1    0.15 2 r 10 gm_n phb   avss  avss
 }
 
-# logic inverters and gates, in signal order over two rows
+# logic inverters and gates, in signal order over three rows
 set inverters {
     xia amp ab 0.42 0.84 0.15
     xib ab a 0.42 0.84 0.15
@@ -221,7 +220,8 @@ foreach {name a b y} {xns2t a ph s2tb xns2b d1 ph s2bb} {
     lappend logic [list ${name}_pa p 0.84 0.15 $y $a avdd avdd] [list ${name}_pb p 0.84 0.15 $y $b avdd avdd] \
         [list ${name}_na n 0.84 0.15 $y $a ${name}_mid avss] [list ${name}_nb n 0.84 0.15 ${name}_mid $b avss avss]
 }
-set per_row [expr {([llength $logic] + 1) / 2}]
+set logic_rows 3
+set per_row [expr {([llength $logic] + $logic_rows - 1) / $logic_rows}]
 set index 0
 foreach entry $logic {
     lassign $entry name type w l d g s b
@@ -229,7 +229,7 @@ foreach entry $logic {
     lappend devices $name $type $w $l $row c [expr {$index % $per_row}] $d $g $s $b
     incr index
 }
-set rows 4
+set rows [expr {2 + $logic_rows}]
 
 # pairs of nets drawn as mirror images, p side on the left
 set pairs {sump sumn cfp cfn loadp loadn topp topn bt_p bt_n bb_p bb_n g_p g_n x_p x_n gm_p gm_n}
@@ -247,32 +247,10 @@ proc device_x {row side order} {
     }
 }
 
-# terminals by channel: net x kind (s: met2 stub, m: met4 strap), and where each stub starts
-set terminals [dict create]
+# terminals by channel: net x kind (s: met2 stub, m: met4 strap)
 proc terminal {channel net x kind} {
     global terminals
     dict lappend terminals $channel [list $net $x $kind]
-}
-
-# channel 0 takes the ota pins
-set ota_net {avss avss pd pdi pdb pdb rst rst rstb rstb amp ph ampb phb vcm vcm senp loadp
-    inp sump inn sumn senn loadn avdd avdd}
-foreach {pin net} $ota_net {
-    terminal 0 $net [dict get $ota_pins $pin] s
-}
-
-# rows of transistors and their terminals: gate down to the channel below, the rest up
-set placed {}
-foreach {name type w l row s order d g src b} $devices {
-    set info [mos_cell $type $w $l]
-    set flip [expr {$s eq "l"}]
-    set x [device_x $row $s $order]
-    set sign [expr {$flip ? -1 : 1}]
-    lappend placed [list $name $info $x $row $flip $d $g $src $b]
-    terminal $row $g $x s
-    terminal [expr {$row + 1}] $src [expr {$x + $sign * [lindex [dict get $info s] 0]}] s
-    terminal [expr {$row + 1}] $d [expr {$x + $sign * [lindex [dict get $info d] 0]}] s
-    terminal [expr {$row + 1}] $b [expr {$x + $sign * ([lindex [dict get $info guard] 0] + 0.45)}] s
 }
 
 # capacitor cells
@@ -313,37 +291,75 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
-# collector straps of the block come down into the top channel
+# terminals twice: the first pass counts the links, which sets how far right the ota goes
+set ota_x 0.0
+set ota_net {avss avss pd pdi pdb pdb rst rst rstb rstb amp ph ampb phb vcm vcm senp loadp
+    inp sump inn sumn senn loadn avdd avdd}
 set top_channel [expr {$rows + 1}]
-set cap_x0 [expr {$axis - 2.5 * $cap_pitch_x}]
-set strap [dict create \
-    sump [expr {$cap_x0 - 5.0}] cfp [expr {$cap_x0 - 7.0}] avss_l [expr {$cap_x0 + $unit_bottom}] \
-    sumn [expr {2 * $axis - $cap_x0 + 5.0}] cfn [expr {2 * $axis - $cap_x0 + 7.0}] \
-    avss_r [expr {2 * $axis - $cap_x0 - $unit_bottom}]]
-foreach {key net} {sump sump cfp cfp avss_l avss sumn sumn cfn cfn avss_r avss} {
-    terminal $top_channel $net [dict get $strap $key] m
-}
+set reach [expr {$per_row / 2.0 * $slot + 4.0}]
+foreach pass {count draw} {
+    set terminals [dict create]
+    # channel 0 takes the ota pins
+    foreach {pin net} $ota_net {
+        terminal 0 $net [dict get $ota_pins $pin] s
+    }
 
-# boost capacitors beside the block, the n side as drawn and the p side mirrored
-set boost_x [expr {2 * $axis - $cap_x0 + 14.0}]
-set boost_top [middle [dict get $boost_info top] x]
-set boost_bottom [middle [dict get $boost_info bottom] x]
-terminal $top_channel bt_n [expr {$boost_x + $boost_top}] m
-terminal $top_channel bb_n [expr {$boost_x + $boost_bottom}] m
-terminal $top_channel bt_p [expr {2 * $axis - $boost_x - $boost_top}] m
-terminal $top_channel bb_p [expr {2 * $axis - $boost_x - $boost_bottom}] m
+    # rows of transistors and their terminals: gate down to the channel below, the rest up
+    set placed {}
+    foreach {name type w l row s order d g src b} $devices {
+        set info [mos_cell $type $w $l]
+        set flip [expr {$s eq "l"}]
+        set x [device_x $row $s $order]
+        set sign [expr {$flip ? -1 : 1}]
+        lappend placed [list $name $info $x $row $flip $d $g $src $b]
+        terminal $row $g $x s
+        terminal [expr {$row + 1}] $src [expr {$x + $sign * [lindex [dict get $info s] 0]}] s
+        terminal [expr {$row + 1}] $d [expr {$x + $sign * [lindex [dict get $info d] 0]}] s
+        terminal [expr {$row + 1}] $b [expr {$x + $sign * ([lindex [dict get $info guard] 0] + 0.45)}] s
+    }
 
-# links: a met4 column for every net found in more than one channel
-set channels_of [dict create]
-dict for {channel list} $terminals {
-    foreach t $list {
-        set net [lindex $t 0]
-        if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
-            dict lappend channels_of $net $channel
+    # collector straps of the block come down into the top channel
+    set cap_x0 [expr {$axis - 2.5 * $cap_pitch_x}]
+    set strap [dict create \
+        sump [expr {$cap_x0 - 5.0}] cfp [expr {$cap_x0 - 7.0}] avss_l [expr {$cap_x0 + $unit_bottom}] \
+        sumn [expr {2 * $axis - $cap_x0 + 5.0}] cfn [expr {2 * $axis - $cap_x0 + 7.0}] \
+        avss_r [expr {2 * $axis - $cap_x0 - $unit_bottom}]]
+    foreach {key net} {sump sump cfp cfp avss_l avss sumn sumn cfn cfn avss_r avss} {
+        terminal $top_channel $net [dict get $strap $key] m
+    }
+
+    # boost capacitors beside the block, the n side as drawn and the p side mirrored
+    set boost_x [expr {2 * $axis - $cap_x0 + 14.0}]
+    set boost_top [middle [dict get $boost_info top] x]
+    set boost_bottom [middle [dict get $boost_info bottom] x]
+    terminal $top_channel bt_n [expr {$boost_x + $boost_top}] m
+    terminal $top_channel bb_n [expr {$boost_x + $boost_bottom}] m
+    terminal $top_channel bt_p [expr {2 * $axis - $boost_x - $boost_top}] m
+    terminal $top_channel bb_p [expr {2 * $axis - $boost_x - $boost_bottom}] m
+
+    # channels that each net reaches
+    set channels_of [dict create]
+    dict for {channel list} $terminals {
+        foreach t $list {
+            set net [lindex $t 0]
+            if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} {
+                dict lappend channels_of $net $channel
+            }
         }
     }
+    if {$pass eq "count"} {
+        set links 0
+        dict for {net list} $channels_of {
+            if {[llength $list] > 1 && !([dict exists $side $net] && [dict get $side $net] eq "r")} { incr links }
+        }
+        set ota_x [expr {max(0.0, ceil($reach + ($links + 1) * $link + 1.0 - $axis))}]
+        set axis [expr {$axis + $ota_x}]
+        dict for {pin x} $ota_pins { dict set ota_pins $pin [expr {$x + $ota_x}] }
+    }
 }
-set reach [expr {$per_row / 2.0 * $slot + 4.0}]
+place ota xota $ota_x 0 0
+
+# links: a met4 column for every net found in more than one channel
 set link_x [dict create]
 set k 0
 foreach {p n} $pairs {
@@ -647,5 +663,10 @@ load resamp
 select top cell
 save resamp
 gds write resamp
+
+# a flat copy for the picture
+flatten resamp_flat
+load resamp_flat
+save resamp_flat
 cd $root
 quit -noprompt
