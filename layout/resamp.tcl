@@ -247,10 +247,10 @@ proc device_x {row side order} {
     }
 }
 
-# terminals by channel: net x kind (s: met2 stub, m: met4 strap)
-proc terminal {channel net x kind} {
+# terminals by channel: the net and the x of its stub or strap
+proc terminal {channel net x} {
     global terminals
-    dict lappend terminals $channel [list $net $x $kind]
+    dict lappend terminals $channel [list $net $x]
 }
 
 # capacitor cells
@@ -301,7 +301,7 @@ foreach pass {count draw} {
     set terminals [dict create]
     # channel 0 takes the ota pins
     foreach {pin net} $ota_net {
-        terminal 0 $net [dict get $ota_pins $pin] s
+        terminal 0 $net [dict get $ota_pins $pin]
     }
 
     # rows of transistors and their terminals: gate down to the channel below, the rest up
@@ -312,10 +312,10 @@ foreach pass {count draw} {
         set x [device_x $row $s $order]
         set sign [expr {$flip ? -1 : 1}]
         lappend placed [list $name $info $x $row $flip $d $g $src $b]
-        terminal $row $g $x s
-        terminal [expr {$row + 1}] $src [expr {$x + $sign * [lindex [dict get $info s] 0]}] s
-        terminal [expr {$row + 1}] $d [expr {$x + $sign * [lindex [dict get $info d] 0]}] s
-        terminal [expr {$row + 1}] $b [expr {$x + $sign * ([lindex [dict get $info guard] 0] + 0.45)}] s
+        terminal $row $g $x
+        terminal [expr {$row + 1}] $src [expr {$x + $sign * [lindex [dict get $info s] 0]}]
+        terminal [expr {$row + 1}] $d [expr {$x + $sign * [lindex [dict get $info d] 0]}]
+        terminal [expr {$row + 1}] $b [expr {$x + $sign * ([lindex [dict get $info guard] 0] + 0.45)}]
     }
 
     # collector straps of the block come down into the top channel
@@ -325,17 +325,17 @@ foreach pass {count draw} {
         sumn [expr {2 * $axis - $cap_x0 + 5.0}] cfn [expr {2 * $axis - $cap_x0 + 7.0}] \
         avss_r [expr {2 * $axis - $cap_x0 - $unit_bottom}]]
     foreach {key net} {sump sump cfp cfp avss_l avss sumn sumn cfn cfn avss_r avss} {
-        terminal $top_channel $net [dict get $strap $key] m
+        terminal $top_channel $net [dict get $strap $key]
     }
 
     # boost capacitors beside the block, the n side as drawn and the p side mirrored
     set boost_x [expr {2 * $axis - $cap_x0 + 14.0}]
     set boost_top [middle [dict get $boost_info top] x]
     set boost_bottom [middle [dict get $boost_info bottom] x]
-    terminal $top_channel bt_n [expr {$boost_x + $boost_top}] m
-    terminal $top_channel bb_n [expr {$boost_x + $boost_bottom}] m
-    terminal $top_channel bt_p [expr {2 * $axis - $boost_x - $boost_top}] m
-    terminal $top_channel bb_p [expr {2 * $axis - $boost_x - $boost_bottom}] m
+    terminal $top_channel bt_n [expr {$boost_x + $boost_top}]
+    terminal $top_channel bb_n [expr {$boost_x + $boost_bottom}]
+    terminal $top_channel bt_p [expr {2 * $axis - $boost_x - $boost_top}]
+    terminal $top_channel bb_p [expr {2 * $axis - $boost_x - $boost_bottom}]
 
     # channels that each net reaches
     set channels_of [dict create]
