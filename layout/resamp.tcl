@@ -9,8 +9,8 @@ snap internal
 
 # grid and pitches, um
 set slot 4.0
-set track 0.8
-set margin 1.2
+set track 0.7
+set margin 0.6
 set link 1.0
 
 proc iu {x} { return [expr {int(round($x * 200.0))}] }
