@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while the first transistor-level cut was built, with their cause and fix.
-Each was found by a simulation of this project, named in the note.
+Failures met while the converter was built and closed over its corners, with their cause
+and fix. Each was found by a simulation of this project, named in the note.
 
 Arrays
 ------
@@ -84,6 +84,31 @@ Input noise at ff
    1.8 pF was kept, which leaves noise margin without giving away the settling margin that
    the extracted layout will need.
 
+Input noise with the top-plate nodes
+   The estimate took both arrays as bare capacitors. Measured in the noise bench between
+   the real stages, the stage-1 top-plate node holds 1.036 times its array and the stage-2
+   node 1.065 times (ff, 125 C), which puts the estimate of the 1.8 pF design at about
+   180.5 uV against 180 uV. Of the amplifier term, half is flicker and thermal noise of the
+   input pair, whose area trades against the summing-node capacitance of the reset term,
+   and a quarter is the sinks, so buying it back meant more current, area and a new
+   compensation. The stage-1 kT/C term was cheaper: the half unit of stage 1 and of CF went
+   from 2.645 to 3.27 um (15.6 to 23.4 fF, C1 from 1.0 to 1.5 pF a side), which takes that
+   term from 117 to 95 uV and the reset term from 57 to 42 uV for about 0.0025 mm2 of
+   array and 1.5 times the reference charge. The reference switches grew with the unit and
+   the sampling switches kept their width, so the boosted-gate load is unchanged and the
+   tracking time constant grew by 1.5. The estimate is 158.0 uV at ff, 125 C (noise,
+   schematic, commit 8957b4d).
+
+OTA output common mode at 125 C
+   The output common mode read 0.815 V at ff_hot at the first valid conversion against
+   0.85 to 0.95 V. With the 1/0.15 um power-down switch on ctrl removed, startup read
+   0.878 V, the same as with a 0.42/2 um switch, so its subthreshold leakage into the
+   floating ctrl node was the cause, and the switch is now 0.42/2 um. The remaining error,
+   about -11 mV at tt and -12 mV at ff_cold, is the load's gate voltage against the vbl
+   replica, since the switched-capacitor loop sets ctrl - vbl equal to the output's
+   distance from vcm. xla and xlb went from 25 to 27 um to centre it, which gives 0.884 to
+   0.909 V over the five corners (startup, schematic).
+
 No bias current
    The OTA's bias diode sat on an internal node instead of the ibias port.
 
@@ -153,6 +178,13 @@ Negative times and edge values
    comp_time accepted an output edge before the clock edge, and comp1_offset printed the edge
    of its search range when the switching point lay outside it. Each now fails or reports
    only a time after its reference.
+
+Comparison in a let
+   The generalised offset search first wrote ``let below = level > supply / 2``, which
+   ngspice reads as a redirection of ``let below = level`` into a file named ``supply``,
+   so every non-zero level counted as high and a low output slightly below ground moved the
+   search the wrong way (comp1_offset test with a -20 mV low level). Comparisons in ``let``
+   use ``gt``.
 
 Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan. The findings, their fixes and the run of this project that
-covers each are listed below. A second reading of the plan added cases 15 to 18. Runs
+covers each are listed below. A second reading of the plan added cases 15 to 18, and a
+reading of the first transistor-level cut with two short ngspice runs added cases 19 to 21.
+Runs
 named "signoff" are benches of ``signoff/cahow.toml``, which ``signoff run`` executes at
 every corner of the locked limits; their figures and the corners at which they were run
 for this table are given in the Results section of the README.
@@ -131,6 +133,33 @@ for this table are given in the Results section of the README.
        stage2_code and the recovered gain, checked in the model against comp1 offsets of
        both signs.
      - tester procedure and model (not built yet)
+   * - 19
+     - The noise estimate took both arrays as bare capacitors and referred comp2's noise
+       without the stage-2 top-plate attenuation. With the top-plate nodes at 1.044 and
+       1.051 times their arrays the estimate was near 180.5 uV at ff, 125 C, where 177.7 uV
+       had been reported as met.
+     - high
+     - The noise bench runs the amplifier between the real stages and comparators, reads
+       both top-plate nodes in reset, and uses kT(C + Cp)/C^2 and the measured attenuation.
+       The stage-1 half unit and CF went from 15.6 to 23.4 fF (C1 1.5 pF) to win back
+       margin.
+     - noise at every corner, schematic and with resamp extracted
+   * - 20
+     - bias_startup took its final current from the run itself, so a reference locked at
+       0.26 uA settled within 1 % at once and passed.
+     - medium
+     - The current is judged against a reference copy of the bias on a steady supply,
+       steered into its working state by a nodeset, with the OTA's bias diode as its load.
+       A run that ends outside the 1 % band counts as unsettled to its last sample.
+     - startup at every corner; a known-answer test of a bias locked at 0.26 uA
+   * - 21
+     - The OTA output common mode drifted to 0.815 V at ff_hot, outside 0.85 to 0.95 V.
+     - medium
+     - The leakage of the 1/0.15 um power-down switch on the floating ctrl node was the
+       cause, found by startup runs with the switch removed and lengthened. It is now
+       0.42/2 um, and the load widths centre the replica error. ota_loop prints the
+       common-mode loop's low-frequency gain (cm_dc_db).
+     - startup and ota_loop at every corner
 
 The reviewers also checked and found sound the DAC levels and correction formula, the
 capacitor values and mismatch, 1/(A beta) at 76 dB, the reference network, overrange and
