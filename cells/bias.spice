@@ -30,6 +30,4 @@ xsu4 su pdi avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xpd1 n2 pdb avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd2 n1 pdi avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cw_n1 n1 avss 3f
-cw_n2 n2 avss 3f
 .ends bias

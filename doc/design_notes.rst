@@ -142,6 +142,17 @@ Via landings next to a MIM capacitor
    Via3 landings 0.8 um above the bottom plate of the sense and reset capacitors broke
    capm.11 in Magic's full rules. The landings are now 1.8 um above the plate.
 
+Bias reference layout
+---------------------
+
+Links beside the mirror-gate capacitor
+   The first cut ran the metal3 link of n2 down onto the bottom plate of the 16 um
+   capacitor, where its via2 landings sat under the top plate (capm.8 in Magic's full
+   rules). Moved 0.7 um out of the plate, the link still lay within 1.34 um of the top plate
+   (capm.11). The capacitor is now mirrored so that the kit's metal4 strap on its bottom
+   plate faces the rows, and the link ends 1 um left of the plate, joined to that strap by a
+   via3 and a metal4 stub.
+
 Logic on transistors
 --------------------
 

@@ -87,8 +87,8 @@ sampling instant (the fall of smp at the falling edge of P4).
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
 | benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure, and comp1_offset.inc holds the switching-point search |
-| layout/ | Magic scripts that draw the residue amplifier: ota.tcl for the ota cell and resamp.tcl for the top cell around it, with the generated pictures ota.png and resamp.png |
-| signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
+| layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), with the generated pictures ota.png, resamp.png and bias.png |
+| signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design_review.rst (the findings on the plan and what covers them) and design_notes.rst (failures met and their fixes) |
 
@@ -113,9 +113,10 @@ The whole sign-off, as CI runs it (about 25 minutes on 8 cores):
 
     make signoff
 
-The residue amplifier's layout needs Magic 8.3 and, for its picture, pnmtopng from netpbm.
-The GDS is written to build/layout/, and its sign-off (DRC, LVS and ota_gain on the
-extracted netlist at every corner) takes about 3 minutes:
+The layouts of the residue amplifier and of the bias reference need Magic 8.3 and, for
+their pictures, pnmtopng from netpbm. The GDS files are written to build/layout/, and their
+sign-off (DRC, LVS and ota_gain on both extracted netlists at every corner) takes about 4
+minutes:
 
     make layout
     signoff run signoff/resamp.toml
