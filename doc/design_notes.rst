@@ -153,6 +153,17 @@ Links beside the mirror-gate capacitor
    plate faces the rows, and the link ends 1 um left of the plate, joined to that strap by a
    via3 and a metal4 stub.
 
+Bias current ripple through the output wiring
+   On the first extracted layout, startup at ff_hot never settled (5.5 us against 2 us)
+   because the output current moved by up to 1.45 % each conversion, against 0.45 % on
+   the schematic. With the wiring capacitance of ibias taken out of the extracted netlist
+   the ripple fell to 0.5 %, so the cause was the current that the OTA's kicks on ibias
+   drive through about 9 fF of wiring and the four separate drains of the output mirror.
+   A shield between ibias and n2 only traded one capacitance for another. The output
+   mirror is now one device of four fingers beside the matched pair, with two shared
+   drains, and the ibias track keeps a free level below it, which leaves 3.1 fF of wiring
+   and gives 0.68 % and 0.80 us at ff_hot (startup, extracted bias, schematic resamp).
+
 Logic on transistors
 --------------------
 

@@ -193,8 +193,9 @@ proc level {taken x1 x2 lo hi step} {
     error "no free track level between $lo and $hi for $x1 $x2"
 }
 
-# rail, gate straps, supply drops, source and drain tracks and the gate channel of one band
-proc finish {band supply levels} {
+# rail, gate straps, supply drops, source and drain tracks and the gate channel of one band,
+# with the tracks of quiet nets last and a free level below each
+proc finish {band supply levels {quiet {}}} {
     global units track bands
     set mine {}
     foreach u $units { if {[dict get $u band] eq $band} { lappend mine $u } }
@@ -242,7 +243,11 @@ proc finish {band supply levels} {
 
     # source and drain tracks
     set taken {}
-    dict for {net cols} $nets {
+    set order {}
+    foreach net [dict keys $nets] { if {$net ni $quiet} { lappend order $net } }
+    foreach net $quiet { if {[dict exists $nets $net]} { lappend order $net } }
+    foreach net $order {
+        set cols [dict get $nets $net]
         set xs {}; set lo -1e9; set hi 1e9
         foreach col $cols {
             lassign $col xc clo chi
@@ -251,6 +256,9 @@ proc finish {band supply levels} {
         }
         if {$lo > $hi} { set lo [expr {($lo + $hi) / 2}]; set hi $lo }
         lassign [extents $band,$net $xs] tx1 tx2
+        if {$net in $quiet} {
+            lappend taken [list [g [level $taken $tx1 $tx2 $lo $hi 0.5]] $tx1 $tx2]
+        }
         set y [g [level $taken $tx1 $tx2 $lo $hi 0.5]]
         lappend taken [list $y $tx1 $tx2]
         hline metal2 $y $tx1 $tx2
@@ -339,6 +347,7 @@ proc nexty {top levels} { expr {$top + 0.4 + ($levels - 1) * 0.5 + 1.0} }
 # device cells
 set nBM [device nfet 2 2 1]
 set pBM [device pfet 2.5 2 1]
+set pPO [device pfet 2.5 2 4]
 set nSW [device nfet 0.42 0.15 1]
 set nSU1 [device nfet 1 0.15 1]
 set nSU2 [device nfet 2 0.5 1]
@@ -372,11 +381,12 @@ set xEndN [row n $xMain $y0 $mainN]
 set levelsN 4
 set yP [nexty [top [concat $sideN $mainN] $y0] $levelsN]
 
-# pmos pair in half units, the output mirror's four units outside it
+# pmos pair in half units, abba, and the output mirror beside it in four fingers of the
+# same size, whose two shared drains keep ibias small
 set dummyP [list $pBM {avdd avdd} avdd]
-set mainP [list $dummyP [list $pBM {avdd ibias} n2 xpoa] [list $pBM {ibias avdd} n2 xpob] \
-    [list $pBM {avdd n1} n2 xp1a] [list $pBM {n2 avdd} n2 xp2a] [list $pBM {avdd n2} n2 xp2b] [list $pBM {n1 avdd} n2 xp1b] \
-    [list $pBM {avdd ibias} n2 xpoc] [list $pBM {ibias avdd} n2 xpod] $dummyP]
+set mainP [list $dummyP [list $pBM {avdd n1} n2 xp1a] [list $pBM {n2 avdd} n2 xp2a] \
+    [list $pBM {avdd n2} n2 xp2b] [list $pBM {n1 avdd} n2 xp1b] \
+    [list $pPO {avdd ibias avdd ibias avdd} n2 xpo] $dummyP]
 row p $left $yP $sideP
 set xEndP [row p $xMain $yP $mainP]
 set levelsP 4
@@ -397,12 +407,14 @@ want pdb [column xpdin 1] {n p n.ch p.ch}
 want pdi [column xpdjn 1] {n p n.ch p.ch}
 want su [column xsu4 1] {n n.ch p}
 want n1 [column xn1 1] {n n.ch p}
-want ibias [column xpob 0] {p pin}
+want ibias [column xpo 1] {p pin}
 want n2 [expr {$cx1 - 1.0}] {capb n p p.ch}
 want ns [column xn2b 1] {res n}
 
 finish n avss $levelsN
-set yTop [finish p avdd $levelsP]
+# ibias keeps clear of other tracks, because the ota kicks it every conversion and the
+# current through its wiring capacitance broke the 1 % start-up band at ff_hot
+set yTop [finish p avdd $levelsP ibias]
 
 # resistor across the top, turned a quarter right, its ns end over an xn2 source
 set half [lindex [dict get $geom($rs) well] 2]
@@ -416,7 +428,7 @@ set H [expr {max($yR + $half + 0.4, $cy2 + 0.6)}]
 set H [expr {ceil($H * 2) / 2}]
 
 # pins along the top edge
-set pins [list avss 1.5 pd [expr {[column xpdin 0] - 0.5}] ibias [column xpob 0] avdd [expr {$W - 1.5}]]
+set pins [list avss 1.5 pd [expr {[column xpdin 0] - 0.5}] ibias [column xpo 1] avdd [expr {$W - 1.5}]]
 foreach {net x} $pins { set track(pin,$net) [list [expr {$H - 0.3}] $x $x] }
 
 # well over the whole pmos band
