@@ -10,10 +10,11 @@ residue: residue settling with the stage-1 array, the residue amplifier and the 
 * back by that array's own attenuation.
 *
 * The ota carries a 3-sigma input offset, set as the extra current that xina would take with
-* a 7.8 % wider gate: 0.39 times the 10 uA reference, pulled from its drain node. From the
-* kit's mismatch at tt: input pair 1.06 mV, folding sources 0.77 mV and sinks 0.54 mV
-* referred to the input, 1.42 mV sigma in all, 4.25 mV at 3 sigma, and
-* dI/I = 4.25 mV * gm/Id = 4.25 mV * 18.4/V = 7.8 % of the 50 uA a side.
+* a 7.8 % wider gate: 0.39 times the reference current (7.8 % of the current a side), pulled
+* from its drain node. From the kit's mismatch at tt: input pair 1.06 mV, folding sources
+* 0.77 mV and sinks 0.54 mV referred to the input, 1.42 mV sigma in all, 4.25 mV at 3 sigma,
+* and dI/I = 4.25 mV * gm/Id = 4.25 mV * 18.4/V = 7.8 % (gm/Id of the first bias, which
+* the present 40 % more current lowers, so the same share now stands for a larger offset).
 
 .param offset_share = 0.39
 .include "$ROOT/benches/residue.inc"

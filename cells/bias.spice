@@ -1,4 +1,4 @@
-* constant-gm reference, 10 uA out of ibias
+* constant-gm reference, 14 uA out of ibias at tt
 
 .subckt bias ibias pd avdd avss
 
@@ -8,10 +8,11 @@ xpdin pdb pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xpdjp pdi pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpdjn pdi pdb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* beta multiplier, 5 uA a branch, k = 4
+* beta multiplier, 7 uA a branch, k = 4
 xn1 n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 n2 n1 ns avss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs ns avss avss sky130_fd_pr__res_high_po_0p35 l=17
+* 14.5 um gives the amplifier its slew at fast process with high-resistance poly
+xrs ns avss avss sky130_fd_pr__res_high_po_0p35 l=14.5
 xp1 n1 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp2 n2 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -7,7 +7,7 @@ xcmfb senp senn ctrl vbl vcm rst rstb amp ampb avdd avss ota_cmfb
 * both stages, bias, reset shorts and power-down
 .subckt ota_core inp inn outp outn ctrl vbl ibias rst rstb pd pdb avdd avss
 
-* bias from the 10 uA reference current
+* bias from the 14 uA reference current
 * the tail and mirror gates couple switching steps into ibias, held here
 xcib ibias avss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xbn ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,12 +22,12 @@ xbpn vbnc vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * weak diode sets the sinks near 0.3 V of drain-source voltage
 xbnn vbnc vbnc avss avss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 100 uA tail
+* input pair, 140 uA tail
 xtail tail ibias avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xina fa inp tail avss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinb fb inn tail avss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* folding sources, 100 uA a side
+* folding sources, 140 uA a side
 xfa fa vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xfb fb vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
@@ -44,7 +44,7 @@ xsab sa o1b avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xsba sb o1a avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbb sb o1b avss avss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage, 50 uA a side, 1.25 times the sinks
+* second stage, 70 uA a side, 1.25 times the sinks
 xda outp o1a avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdb outn o1b avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xla outp ctrl avdd avdd sky130_fd_pr__pfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58

@@ -109,6 +109,17 @@ OTA output common mode at 125 C
    distance from vcm. xla and xlb went from 25 to 27 um to centre it, which gives 0.884 to
    0.909 V over the five corners (startup, schematic).
 
+Residue settling after extraction
+   With resamp extracted, residue read 2.44 mV at ss_hot against 0.61 mV on the schematic,
+   and 4.45 mV at ff, 125 C with high-resistance poly and high capacitance, a crossing of
+   the specification's ranges (residue, extracted resamp with the bias schematic). The
+   wiring lowers the loop's unity-gain frequency by about 15 %, and at fast process with
+   high-resistance poly the constant-gm reference gives its least current, so the step is
+   slew-limited for longer. The bias resistor went from 17 to 14.5 um, which raises every
+   current of the amplifier by about 40 % and its transconductances by about 17 %: 1.12 mV
+   at ss_hot and 1.93 mV at that crossing, and 0.83 mW of amplifier power at tt
+   (ota_gain).
+
 No bias current
    The OTA's bias diode sat on an internal node instead of the ibias port.
 
