@@ -173,7 +173,9 @@ Bias current ripple through the output wiring
    A shield between ibias and n2 only traded one capacitance for another. The output
    mirror is now one device of four fingers beside the matched pair, with two shared
    drains, and the ibias track keeps a free level below it, which leaves 3.1 fF of wiring
-   and gives 0.68 % and 0.80 us at ff_hot (startup, extracted bias, schematic resamp).
+   and gave 0.68 % and 0.80 us at ff_hot with the 17 um resistor (startup, extracted bias,
+   schematic resamp). With the 14.5 um resistor and both cells extracted, startup reads at
+   most 0.33 us, at ss_hot.
 
 Logic on transistors
 --------------------
