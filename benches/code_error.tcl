@@ -2,11 +2,15 @@
 # Reads the "conversion" lines that benches/converter.spice prints into run.log and
 # prints max_error_lsb, the largest distance of a code from the ideal code of its
 # sampled input, in LSB; the ideal code of a code-centre input is exact.
+# Also prints stage1_moved, the number of conversions whose stage-1 code differs from
+# that of an ideal first comparator, which only the redundancy can have corrected.
 
 namespace eval code_error {
     variable lsb 1.5625e-3
     variable half_scale 0.8
     variable top_code 1023
+    variable stage1_step 0.05
+    variable top_stage1 31
 }
 
 # one record a conversion: {index vin code stage1 stage2 valid}
@@ -47,6 +51,26 @@ proc code_error::ideal {vin} {
     return [expr {min(max($code, 0.0), double($top_code))}]
 }
 
+# stage-1 code of an ideal comparator, thresholds every 50 mV from -0.75 V
+proc code_error::ideal_stage1 {vin} {
+    variable half_scale
+    variable stage1_step
+    variable top_stage1
+    set code [expr {int(floor(($vin + $half_scale) / $stage1_step))}]
+    return [expr {min(max($code, 0), $top_stage1)}]
+}
+
+proc code_error::moved {records} {
+    set count 0
+    foreach record $records {
+        lassign $record index vin code stage1
+        if {$stage1 != [ideal_stage1 $vin]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc code_error::error_lsb {record} {
     lassign $record index vin code
     return [expr {$code - [ideal $vin]}]
@@ -73,11 +97,12 @@ proc code_error::main {path} {
     set records [parse $text]
     foreach record $records {
         lassign $record index vin code stage1 stage2 valid
-        puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d stage2 %d)" \
-            $index $vin $code [ideal $vin] [error_lsb $record] $stage1 $stage2]
+        puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d ideal %d, stage2 %d)" \
+            $index $vin $code [ideal $vin] [error_lsb $record] $stage1 [ideal_stage1 $vin] $stage2]
     }
     lassign [worst $records] worst where
     puts "worst_conversion = $where"
+    puts "stage1_moved = [moved $records]"
     puts [format "max_error_lsb = %.3f" $worst]
 }
 

@@ -1,6 +1,6 @@
 comp1_offset: first-stage comparator offset on its array, first decision
 
-.param vd=0
+.param vd=0 c1skew=0
 
 vsupply avdd 0 {vdd}
 vground avss 0 0
@@ -29,7 +29,7 @@ xbootp inp vsp vgp trk avdd avss bootstrap
 xbootn inn vsn vgn trk avdd avss bootstrap
 xdac vsp vsn vgp vgn topp topn smp trk avss avss avss avss avss avss avss avss avss avss
 + vrefp vrefn avdd avss sar1_dac
-xcomp topp topn clk decision avdd avss comp1
+xcomp topp topn clk decision avdd avss comp1 skew={c1skew}
 cregister decision avss 5f
 
 .include "$ROOT/benches/comp1_offset.inc"

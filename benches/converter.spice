@@ -57,8 +57,12 @@ cpin_c2 c2_out 0 5f
 .option xtrtol=3 klu
 .csparam logic_high={vdd/2}
 
+* comp1 offset, zero unless a deck sets it
+.param c1skew=0
+
 xadc vinp vinn vrefp vrefn vcm smp c1_clk d1s4 d1s3 d1s2 d1s1 d1s0 d1b4 d1b3 d1b2 d1b1 d1b0
 + amp c2_clk d2s4 d2s3 d2s2 d2s1 d2s0 d2b4 d2b3 d2b2 d2b1 d2b0 pda c1_out c2_out avdd 0 cahow_analog
++ c1skew={c1skew}
 
 * one line a judged conversion: index, differential input at its sampling instant (P4
 * falling), and the code, stage codes and valid registered for it at P7 of the next conversion

@@ -3,7 +3,7 @@
 .subckt cahow_analog vinp vinn vrefp vrefn vcm smp c1_clk
 + d1_set4 d1_set3 d1_set2 d1_set1 d1_set0 d1_bit4 d1_bit3 d1_bit2 d1_bit1 d1_bit0
 + amp c2_clk d2_set4 d2_set3 d2_set2 d2_set1 d2_set0 d2_bit4 d2_bit3 d2_bit2 d2_bit1 d2_bit0
-+ pd c1_out c2_out avdd avss
++ pd c1_out c2_out avdd avss c1skew=0
 
 * stage 1
 xbs1p vinp vs1p vg1p trk1 avdd avss bootstrap
@@ -11,7 +11,7 @@ xbs1n vinn vs1n vg1n trk1 avdd avss bootstrap
 xdac1 vs1p vs1n vg1p vg1n top1p top1n smp trk1 d1_set4 d1_set3 d1_set2 d1_set1 d1_set0
 + d1_bit4 d1_bit3 d1_bit2 d1_bit1 d1_bit0 vrefp vrefn avdd avss sar1_dac
 * c1_out high when the input lies above the DAC level
-xcomp1 top1n top1p c1_clk c1_out avdd avss comp1
+xcomp1 top1n top1p c1_clk c1_out avdd avss comp1 skew={c1skew}
 
 * residue amplifier and its bias
 xbias ibias pd avdd avss bias

@@ -1,4 +1,4 @@
-.subckt comp1 inp inn clk out avdd avss
+.subckt comp1 inp inn clk out avdd avss skew=0
 
 * clock phases, both low while clk is low
 * phi2b enables the latch one inverter ahead of the preamplifier, so the latch is live while fn and fp pass threshold
@@ -11,8 +11,11 @@ xphi1p phi1 phi2b avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 p
 * weak tail for a high gm/I, which sets the gain ahead of the latch mismatch
 xtail1 tail1 phi1 avss avss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16/0.3 pair, offset sigma 2.7 mV with the latch, 1 pF top plates hide its 40 fF
-xinp fn inp tail1 avss sky130_fd_pr__nfet_01v8 l=0.3 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xinn fp inn tail1 avss sky130_fd_pr__nfet_01v8 l=0.3 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* skew moves the pair's widths apart for a deliberate offset in testbenches, zero in the product
+xinp fn inp tail1 avss sky130_fd_pr__nfet_01v8 l=0.3 w={16*(1+skew/2)}
++ ad={4.64*(1+skew/2)} as={4.64*(1+skew/2)} pd={32*(1+skew/2)+0.58} ps={32*(1+skew/2)+0.58}
+xinn fp inn tail1 avss sky130_fd_pr__nfet_01v8 l=0.3 w={16*(1-skew/2)}
++ ad={4.64*(1-skew/2)} as={4.64*(1-skew/2)} pd={32*(1-skew/2)+0.58} ps={32*(1-skew/2)+0.58}
 xrstn fn phi1 avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstp fp phi1 avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -42,6 +42,24 @@ test code_error-order-1 {the worst is found in either order} -body {
     list [code_error::worst [list $small $large]] [code_error::worst [list $large $small]]
 } -result {{3.0 2} {3.0 2}}
 
+test code_error-stage1-1 {ideal stage-1 codes either side of mid-scale and of a threshold} -body {
+    list [code_error::ideal_stage1 -0.013] [code_error::ideal_stage1 0.013] \
+        [code_error::ideal_stage1 0.049] [code_error::ideal_stage1 0.051]
+} -result {15 16 16 17}
+
+test code_error-stage1-2 {ideal stage-1 codes clip at both ends} -body {
+    list [code_error::ideal_stage1 -0.9] [code_error::ideal_stage1 0.9] \
+        [code_error::ideal_stage1 -0.799] [code_error::ideal_stage1 0.799]
+} -result {0 31 0 31}
+
+test code_error-moved-1 {moved stage-1 decisions counted from a case log} -body {
+    code_error::moved [code_error::parse [read_case convert_moved.log]]
+} -result 2
+
+test code_error-moved-2 {a converter without moved decisions counts none} -body {
+    code_error::moved [code_error::parse [read_case convert_known.log]]
+} -result 0
+
 test code_error-garbled-1 {a garbled conversion line fails} -body {
     code_error::parse [read_case convert_garbled.log]
 } -returnCodes error -match glob -result {garbled conversion line*}
@@ -64,3 +82,8 @@ test code_error-script-2 {the script prints the figure for a good log} -body {
     set script [file join $root benches code_error.tcl]
     lindex [split [string trim [exec tclsh $script [file join $cases convert_known.log]]] \n] end
 } -result {max_error_lsb = 2.000}
+
+test code_error-script-3 {the script prints both figures for a log with moved decisions} -body {
+    set script [file join $root benches code_error.tcl]
+    lrange [split [string trim [exec tclsh $script [file join $cases convert_moved.log]]] \n] end-1 end
+} -result {{stage1_moved = 2} {max_error_lsb = 0.000}}
