@@ -44,10 +44,23 @@ trtol
 Run time of the whole converter
    convert_dc took 6 minutes of one thread at tt on an idle machine, 8.5 to 10 minutes a
    corner in the first full sign-off run, and 4.6 to 6.9 minutes in the CI runs, against a
-   target of 4 minutes. Under 7 % of it is set-up; the rest is about 30 s a conversion,
-   mostly the evaluation of about 600 BSIM4 devices at 1,400 time points a conversion, 50
-   to 60 of them for every comparator decision and DAC move. Gear integration and a longer
-   step limit did not help. The target is not met.
+   target of 4 minutes. Under 7 % of it is set-up. By ngspice's rusage at tt, 76 % of the
+   analysis is device evaluation (75,216 Newton iterations at 16,577 accepted and 3,943
+   rejected time points for 11.6 conversions), 9 % is factoring and 3 % is solving, so
+   only fewer time points or cheaper evaluations help. Gear integration and a longer step
+   limit did not. Two changes now take 40 % off, measured side by side on the same loaded
+   machine as 4 min 33 s before and 2 min 43 s after (2 min 17 s on a lighter load):
+
+   - Device bypass (``.option bypass=1`` in the converter testbench) skips a transistor
+     whose terminal voltages moved less than the tolerances. It cuts the evaluation time an
+     iteration by 38 % and adds 3 % of iterations. The operating point then needs gmin
+     stepping, and its node voltages agree with the one before within 1 mV.
+   - The two start-up conversions were dropped. They converted the first level exactly
+     like the first judged conversion at tt and ss_cold, so convert_dc now judges every
+     conversion from the first one after reset, 9 in 3.85 us.
+
+   Codes and stage codes of all nine levels were identical before and after at tt and
+   ss_cold. The estimate for CI is 2.8 to 4.1 minutes a corner, not yet measured there.
 
 Comparators and sampling switch
 -------------------------------
