@@ -53,9 +53,8 @@ cpin_c2 c2_out 0 5f
 
 * an XSPICE device lowers trtol to 1 for the whole circuit; 3 keeps the comparator decisions
 * right (at 7 a StrongARM mis-decides 15 mV) at two thirds of the run time of 1,
-* KLU factors this matrix faster than the default solver, and device bypass skips the
-* evaluation of a transistor whose terminal voltages moved less than the tolerances
-.option xtrtol=3 klu bypass=1
+* and KLU factors this matrix faster than the default solver
+.option xtrtol=3 klu
 .csparam logic_high={vdd/2}
 
 * comp1 offset, zero unless a deck sets it

@@ -44,23 +44,30 @@ trtol
 Run time of the whole converter
    convert_dc took 6 minutes of one thread at tt on an idle machine, 8.5 to 10 minutes a
    corner in the first full sign-off run, and 4.6 to 6.9 minutes in the CI runs, against a
-   target of 4 minutes. Under 7 % of it is set-up. By ngspice's rusage at tt, 76 % of the
+   target of 4 minutes. Under 7 % of it is set-up. By ngspice's rusage at tt, 73 % of the
    analysis is device evaluation (75,216 Newton iterations at 16,577 accepted and 3,943
-   rejected time points for 11.6 conversions), 9 % is factoring and 3 % is solving, so
-   only fewer time points or cheaper evaluations help. Gear integration and a longer step
-   limit did not. Two changes now take 40 % off, measured side by side on the same loaded
-   machine as 4 min 33 s before and 2 min 43 s after (2 min 17 s on a lighter load):
+   rejected time points for 11.6 conversions), 9 % is factoring and 3 % is solving. Each
+   clock edge costs about 16 time points even where nothing else moves, so the 32 edges of
+   a conversion take a third of its 1,430 points, and each comparator decision with its DAC
+   move takes about 50 points a half period. Gear integration and a longer step limit did
+   not help. With ``itl4=30`` the counts did not change at all, so no time point is
+   rejected for want of Newton iterations, only for its truncation error.
 
-   - Device bypass (``.option bypass=1`` in the converter testbench) skips a transistor
-     whose terminal voltages moved less than the tolerances. It cuts the evaluation time an
-     iteration by 38 % and adds 3 % of iterations. The operating point then needs gmin
-     stepping, and its node voltages agree with the one before within 1 mV.
-   - The two start-up conversions were dropped. They converted the first level exactly
-     like the first judged conversion at tt and ss_cold, so convert_dc now judges every
-     conversion from the first one after reset, 9 in 3.85 us.
+   The two start-up conversions were dropped, and convert_dc now judges every conversion
+   from the first one after reset (9 conversions in 3.85 us). The first conversion was
+   exact at tt, ss_cold, ss_hot and ff_hot, and the codes and stage codes of all nine
+   levels were identical to those of the deck with start-up conversions at tt and ss_cold.
+   This takes 17 % of the Newton iterations off (62,310 at tt), and the run took 3 min 59 s
+   against 4 min 32 s at a similar load. The estimate for CI is 3.8 to 5.7 minutes a
+   corner, so the target is still not met.
 
-   Codes and stage codes of all nine levels were identical before and after at tt and
-   ss_cold. The estimate for CI is 2.8 to 4.1 minutes a corner, not yet measured there.
+Device bypass
+   ``.option bypass=1`` skips a transistor whose terminal voltages moved less than the
+   tolerances, and took convert_dc at tt from 3 min 40 s to 2 min 48 s of CPU, run side by
+   side. The codes were identical at tt, ss_cold and ss_hot, but at ff_hot code 257 came
+   out as 256 (stage-2 code 16 for 17), and the first conversion after reset in
+   convert_offset was 1 LSB off in four of six runs. Both were exact without bypass, which
+   is therefore not used.
 
 Comparators and sampling switch
 -------------------------------

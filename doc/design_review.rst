@@ -33,7 +33,8 @@ for this table are given in the Results section of the README.
        to vrefn in P0 and decides in P1 to P6.
      - comp1_offset (first decision in the real sequence); convert_dc levels at codes 511,
        512, 500, 524 (within 20 mV of mid-scale) and 255, 257, 545 (beside stage-1
-       thresholds)
+       thresholds); convert_offset, with comp1 offsets of +20 and -20 mV that move each of
+       the five stage-1 decisions
    * - 3
      - Per-capacitor sampling switches driven from avdd give a time constant that peaks at
        mid-rail, and HD3 near 53 dB SNDR.
