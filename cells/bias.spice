@@ -11,8 +11,8 @@ xpdjn pdi pdb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * beta multiplier, 7 uA a branch, k = 4
 xn1 n1 n1 avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 n2 n1 ns avss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 14.5 um gives the amplifier its slew at fast process with high-resistance poly
-xrs ns avss avss sky130_fd_pr__res_high_po_0p35 l=14.5
+* 13.8 um gives the amplifier its slew at fast process with high-resistance poly
+xrs ns avss avss sky130_fd_pr__res_high_po_0p35 l=13.8
 xp1 n1 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp2 n2 n2 avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

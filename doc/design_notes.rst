@@ -197,6 +197,14 @@ Bias current ripple through the output wiring
    schematic resamp). With the 14.5 um resistor and both cells extracted, startup reads at
    most 0.33 us, at ss_hot.
 
+Drawn bias current below the schematic's
+   With the 14.5 um resistor the extracted bias gave 12.69 uA at tt against 14.03 uA on the
+   schematic, 4.8 to 13.9 % less over the corners. A copy of the schematic with the drawn
+   units (xn2 as four 2/2 um devices, xp1 and xp2 as two 2.5/2 um, xpo as four) gave the
+   extracted currents, so the narrow units' own model, not the wiring, sets the difference.
+   The resistor is now 13.8 um in both views, which gives 13.76 uA at tt, 21.36 uA at ff_hot
+   and 9.46 uA at ss_cold (startup, bias and resamp extracted).
+
 Logic on transistors
 --------------------
 

@@ -354,7 +354,7 @@ set nSU2 [device nfet 2 0.5 1]
 set pSW [device pfet 0.84 0.15 1]
 set pSU3 [device pfet 0.42 8 1]
 set pPD [device pfet 1 0.15 1]
-set rs [resistor 14.5]
+set rs [resistor 13.8]
 set cn [capacitor 16]
 
 # a previous bias_h on the search path would be loaded and painted over
