@@ -529,6 +529,16 @@ foreach {side sign} {a -1 b 1} {
     want r${side}2 [expr {$Xc + $sign * 2.11}] [list tgn tgp cr${side}2]
 }
 
+# tracks led in from the left strap column run on as far past the axis, so that they pass the
+# b half of the core and its miller capacitor as they pass the a half
+foreach l $links {
+    lassign $l net x places
+    if {$x > $Xc - 30.0} continue
+    foreach place $places {
+        if {$place in {tgn tgp tgn.ch tgp.ch n3.ch n5.ch}} { lappend ext($place,$net) [expr {$W - $x}] }
+    }
+}
+
 # bands
 finish tgn avss 2
 finish tgp avdd 2

@@ -369,15 +369,24 @@ foreach {p n} $pairs {
         incr k
     }
 }
+# a net of neither side gets a second column mirrored on the right, so that it passes both halves alike
+set mirror_x [dict create]
 foreach net [lsort [dict keys $channels_of]] {
     if {[dict exists $side $net]} { continue }
     if {[llength [dict get $channels_of $net]] > 1} {
         dict set link_x $net [expr {$axis - $reach - $k * $link}]
+        dict set mirror_x $net [expr {$axis + $reach + $k * $link}]
         incr k
     }
 }
 
 # tracks: a pair shares one track, each net on its own side
+proc by_rank {order a b} {
+    set ra [lsearch -exact $order [lindex $a 0]]
+    set rb [lsearch -exact $order [lindex $b 0]]
+    if {$ra != $rb} { return [expr {$ra - $rb}] }
+    return [string compare [lindex $a 0] [lindex $b 0]]
+}
 set track_of [dict create]
 set tracks_in [dict create]
 for {set channel 0} {$channel <= $top_channel} {incr channel} {
@@ -401,6 +410,9 @@ for {set channel 0} {$channel <= $top_channel} {incr channel} {
         }
         lappend list [list $net]
     }
+    # summing nodes on the top track with avss below, so that no stub from the row below crosses them
+    set order {vcm avss sump}
+    set list [lsort -command [list by_rank $order] $list]
     dict set tracks_in $channel $list
     set i 0
     foreach group $list {
@@ -515,16 +527,30 @@ for {set channel 0} {$channel <= $top_channel} {incr channel} {
     }
     dict for {net xs} $span {
         if {[dict exists $link_x $net]} {
-            lappend xs [dict get $link_x $net]
-            set lx [dict get $link_x $net]
             set ty [track_y $channel $net]
-            via3 $lx $ty
+            foreach columns {link_x mirror_x} {
+                if {![dict exists [set $columns] $net]} { continue }
+                set lx [dict get [set $columns] $net]
+                lappend xs $lx
+                via3 $lx $ty
+            }
             dict lappend link_span $net $ty
         }
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.3}]
         set x2 [expr {[lindex $xs end] + 0.3}]
         if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
+
+        # tracks of unpaired nets span the axis evenly
+        if {![dict exists $side $net]} {
+            set half [expr {max($axis - $x1, $x2 - $axis)}]
+            # an end among the link columns stops midway between two of them
+            if {$half > $reach - 0.5} {
+                set half [expr {$reach + (ceil(($half - $reach - 0.5) / $link) + 0.5) * $link}]
+            }
+            set x1 [expr {$axis - $half}]
+            set x2 [expr {$axis + $half}]
+        }
         set ty [track_y $channel $net]
         rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
     }
@@ -542,8 +568,11 @@ dict for {channel list} $tracks_in {
 }
 dict for {net ys} $link_span {
     set ys [lsort -real $ys]
-    set lx [dict get $link_x $net]
-    rect metal4 [expr {$lx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$lx + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    foreach columns {link_x mirror_x} {
+        if {![dict exists [set $columns] $net]} { continue }
+        set lx [dict get [set $columns] $net]
+        rect metal4 [expr {$lx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$lx + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    }
 }
 
 
