@@ -239,22 +239,78 @@ proc finish {band supply levels} {
         }
     }
 
+    # a paired net that has columns on both sides of the axis gets a track for each half, and the
+    # right halves take the levels of their mates' left halves, so the pair crosses over at the axis
+    set crossing {}
+    dict for {net cols} $nets {
+        if {![dict exists $::mate $net]} continue
+        set left {}; set right {}
+        foreach col $cols {
+            if {[lindex $col 0] < $::Xc} { lappend left $col } else { lappend right $col }
+        }
+        if {$left eq {} || $right eq {}} continue
+        set near [expr {[dict exists $::halves $net] ? "r" : "l"}]
+        dict set crossing $net [list $left $right $near]
+    }
+    dict for {net parts} $crossing {
+        if {![dict exists $crossing [dict get $::mate $net]]} { dict unset crossing $net }
+    }
+    dict for {net parts} $crossing {
+        lassign $parts left right near
+        if {$near eq "r"} {
+            dict set nets $net $left
+            dict set nets $net.r $right
+        } else {
+            dict set nets $net.l $left
+            dict set nets $net $right
+        }
+    }
+    # groups of tracks on one level: a net alone, or a left half with its mate's right half
+    set groups {}
+    dict for {net cols} $nets {
+        set base_net [lindex [split $net .] 0]
+        if {![dict exists $crossing $base_net]} { lappend groups [list $net] }
+    }
+    foreach pass {1 2} {
+        dict for {net parts} $crossing {
+            if {[lindex $parts 2] ne "r"} continue
+            set other [dict get $::mate $net]
+            lappend groups [expr {$pass == 1 ? [list $net $other] : [list $other.l $net.r]}]
+        }
+    }
+
     # source and drain tracks
     set taken {}
-    dict for {net cols} $nets {
-        set xs {}; set lo -1e9; set hi 1e9
-        foreach col $cols {
-            lassign $col xc clo chi
-            lappend xs $xc
-            set lo [expr {max($lo, $clo + 0.16)}]; set hi [expr {min($hi, $chi - 0.16)}]
+    foreach group $groups {
+        set lo -1e9; set hi 1e9
+        set pieces {}
+        foreach net $group {
+            set xs {}
+            foreach col [dict get $nets $net] {
+                lassign $col xc clo chi
+                lappend xs $xc
+                set lo [expr {max($lo, $clo + 0.16)}]; set hi [expr {min($hi, $chi - 0.16)}]
+            }
+            lappend pieces $net $xs {*}[extents $band,$net $xs]
         }
         if {$lo > $hi} { set lo [expr {($lo + $hi) / 2}]; set hi $lo }
-        lassign [extents $band,$net $xs] tx1 tx2
-        set y [g [level $taken $tx1 $tx2 $lo $hi 0.5]]
-        lappend taken [list $y $tx1 $tx2]
-        hline metal2 $y $tx1 $tx2
-        foreach xc $xs { via1 $xc $y }
-        set track($band,$net) [list $y $tx1 $tx2]
+        set y $lo
+        while 1 {
+            set y [level $taken [lindex $pieces 2] [lindex $pieces 3] $y $hi 0.5]
+            set fits 1
+            foreach {net xs tx1 tx2} [lrange $pieces 4 end] {
+                if {[catch {level $taken $tx1 $tx2 $y $y 0.5}]} { set fits 0 }
+            }
+            if {$fits} break
+            set y [expr {$y + 0.5}]
+        }
+        set y [g $y]
+        foreach {net xs tx1 tx2} $pieces {
+            lappend taken [list $y $tx1 $tx2]
+            hline metal2 $y $tx1 $tx2
+            foreach xc $xs { via1 $xc $y }
+            set track($band,$net) [list $y $tx1 $tx2]
+        }
     }
 
     # gate channel above the band
@@ -539,6 +595,17 @@ foreach l $links {
     }
 }
 
+# second joins of the pairs that cross over in their bands
+set halves {fa fb o1a o1b sa sb outp outn}
+set mate {}
+foreach {a b} $halves { dict set mate $a $b; dict set mate $b $a }
+set crossovers {fa fb 3.0 4.0 {n1 p1 p2} 0.5 o1a o1b 7.0 8.0 {p2 n3} 0.5 sa sb 9.0 10.0 {n3 n4} 0.5
+    outp outn 21.7 20.7 {n5 p3} 0.2}
+foreach {a b near far places share} $crossovers {
+    want $a.r [expr {$Xc + $far}] $places
+    want $b.l [expr {$Xc - $far}] $places
+}
+
 # bands
 finish tgn avss 2
 finish tgp avdd 2
@@ -654,6 +721,18 @@ rect metal1 [expr {[dict get $bands n3 x2] - 0.5}] $ry1 [expr {$xv + 0.3}] $ry2
 stack13 $xv [expr {($ry1 + $ry2) / 2}]
 
 draw_links
+
+# met4 jumpers join the halves, between the first two bands of each pair
+foreach {a b near far places share} $crossovers {
+    lassign $places first second
+    set y1 [lindex $track($first,$a) 0]
+    set y [g [expr {$y1 + $share * ([lindex $track($second,$a) 0] - $y1)}]]
+    foreach {x1 x2 dy} [list [expr {$Xc - $near}] [expr {$Xc + $far}] 0 [expr {$Xc - $far}] [expr {$Xc + $near}] 1.0] {
+        via3 $x1 [expr {$y + $dy}]
+        via3 $x2 [expr {$y + $dy}]
+        hline metal4 [expr {$y + $dy}] $x1 $x2 0.4
+    }
+}
 
 # flat cell with the ports on the top edge
 flatten ota
