@@ -279,6 +279,26 @@ proc finish {band supply levels} {
         }
     }
 
+    # the four halves of a pair span the same reach, mirrored
+    set span {}
+    dict for {net parts} $crossing {
+        if {[lindex $parts 2] ne "r"} continue
+        set other [dict get $::mate $net]
+        set x1 1e9; set x2 -1e9
+        foreach key [list $net $other.l] key2 [list $net.r $other] {
+            foreach {k m} [list $key 0 $key2 1] {
+                set xs {}
+                foreach col [dict get $nets $k] { lappend xs [lindex $col 0] }
+                lassign [extents $band,$k $xs] a b
+                if {$m} { lassign [list [expr {2 * $::Xc - $b}] [expr {2 * $::Xc - $a}]] a b }
+                set x1 [expr {min($x1, $a)}]; set x2 [expr {max($x2, $b)}]
+            }
+        }
+        if {$x2 > $::Xc - 0.15} { error "$band: the halves of $net and $other meet at the axis" }
+        foreach key [list $net $other.l] { dict set span $key [list $x1 $x2] }
+        foreach key [list $net.r $other] { dict set span $key [list [expr {2 * $::Xc - $x2}] [expr {2 * $::Xc - $x1}]] }
+    }
+
     # source and drain tracks
     set taken {}
     foreach group $groups {
@@ -291,7 +311,11 @@ proc finish {band supply levels} {
                 lappend xs $xc
                 set lo [expr {max($lo, $clo + 0.16)}]; set hi [expr {min($hi, $chi - 0.16)}]
             }
-            lappend pieces $net $xs {*}[extents $band,$net $xs]
+            if {[dict exists $span $net]} {
+                lappend pieces $net $xs {*}[dict get $span $net]
+            } else {
+                lappend pieces $net $xs {*}[extents $band,$net $xs]
+            }
         }
         if {$lo > $hi} { set lo [expr {($lo + $hi) / 2}]; set hi $lo }
         set y $lo

@@ -413,6 +413,18 @@ for {set channel 0} {$channel <= $top_channel} {incr channel} {
     # summing nodes on the top track with avss below, so that no stub from the row below crosses them
     set order {vcm avss sump}
     set list [lsort -command [list by_rank $order] $list]
+
+    # the logic rows are not mirrored, so pairs keep to the edge of a channel that their stubs don't cross
+    set paired {}
+    set single {}
+    foreach group $list {
+        if {[llength $group] == 2 && [lindex $group 0] ni $order} { lappend paired $group } else { lappend single $group }
+    }
+    if {$channel == 3} {
+        set list [concat $paired $single]
+    } elseif {$channel == $top_channel} {
+        set list [concat [lrange $single 0 end-3] $paired [lrange $single end-2 end]]
+    }
     dict set tracks_in $channel $list
     set i 0
     foreach group $list {
