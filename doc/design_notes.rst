@@ -263,3 +263,49 @@ Gate landings of wide devices
 Via stacks at the block's collectors
    A via2 and via3 stacked on a bare 0.4 um metal3 square broke the metal3 minimum area.
    Each stack now has a 0.5 um square of metal3.
+
+Offset from wiring that was not mirrored
+   The first extracted resamp gave the converter a systematic offset of about one LSB, so
+   every level of convert_offset converted one code high, and startup read vop - von of
+   -14.1 mV at tt and -16.8 mV at ff_hot with zero input.
+   The devices were mirrored but much of the wiring was not. Every control net joined its
+   channels through a metal4 column on the left of the axis, and its tracks ran from there
+   to their last terminal, so phb, rstb and the logic nets passed the sump wiring more
+   than the sumn wiring. Each phb edge then put about 2.3 fC more on sump than on sumn.
+   Inside the ota the control tracks from the pin column on the left ran under the
+   a-side Miller capacitor only, and each paired track (fa and fb, o1a and o1b, sa and
+   sb, outp and outn) kept one level across its band, so one net of each pair lay next to
+   the tail or a gate strap and the other did not.
+
+   Every control net with more than one channel now has a second column mirrored on the
+   right, and each of its tracks spans the axis evenly and ends midway between two
+   columns. The summing nodes take the top track of their channels with avss below them.
+   Pairs keep to the edge of a channel that the stubs of the logic rows, which are not
+   mirrored, do not cross. In the ota the tracks from the pin column run on as far right
+   of the axis, and every pair crosses over at the axis. The left half of one net shares a
+   level with the right half of its mate, all four halves span the same reach, and a
+   metal4 jumper joins the two halves of each net. The crossover adds about 16 fF to each
+   output and 7 fF to each folding node.
+
+   ==========================================  ===============  ===============
+   Extracted resamp, tt                        Before           After
+   ==========================================  ===============  ===============
+   sump, sumn total (fF)                       87.5, 82.2       91.9, 90.9
+   cfp, cfn total (fF)                         95.3, 88.2       92.5, 92.5
+   loadp, loadn total (fF)                     44.0, 40.1       44.9, 44.6
+   outp, outn total (fF)                       37.8, 35.4       53.6, 53.8
+   o1a, o1b total (fF)                         130.9, 127.4     137.0, 136.9
+   fa, fb total (fF)                           47.1, 40.6       54.1, 53.6
+   za, zb total (fF)                           120.2, 99.6      120.2, 120.0
+   sump-phb, sumn-phb (fF)                     6.47, 5.19       2.53, 2.54
+   sump-s2top, sumn-s2top (fF)                 0.50, 0.00       0.01, 0.00
+   sump-cfp, sumn-cfn (fF)                     10.20, 10.34     10.60, 10.55
+   vop - von at tt, startup (mV)               -14.1            +0.2
+   vop - von at ff_hot, startup (mV)           -16.8            +0.3
+   max_error_lsb at tt, convert_offset         1                0
+   ==========================================  ===============  ===============
+
+   The capacitances are sums of the C elements of the extracted netlist. The last three rows
+   come from startup and convert_offset with resamp and the bias extracted and every other
+   block on its schematic. After the change every coupling of sump and of sumn to a
+   switching net agrees within 0.02 fF, and the totals of every pair within 1.1 %.

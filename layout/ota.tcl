@@ -265,6 +265,7 @@ proc finish {band supply levels} {
             dict set nets $net $right
         }
     }
+
     # groups of tracks on one level: a net alone, or a left half with its mate's right half
     set groups {}
     dict for {net cols} $nets {
@@ -609,8 +610,8 @@ foreach {side sign} {a -1 b 1} {
     want r${side}2 [expr {$Xc + $sign * 2.11}] [list tgn tgp cr${side}2]
 }
 
-# tracks led in from the left strap column run on as far past the axis, so that they pass the
-# b half of the core and its miller capacitor as they pass the a half
+# tracks led in from the pin column on the left run on as far past the axis, so that they pass
+# the b half and its miller capacitor as they pass the a half
 foreach l $links {
     lassign $l net x places
     if {$x > $Xc - 30.0} continue
@@ -619,7 +620,8 @@ foreach l $links {
     }
 }
 
-# second joins of the pairs that cross over in their bands
+# pairs that cross over: offsets of the near and far links, bands, and where the jumper lies
+# between the first two bands (low for the outputs, to stay clear of the s jumpers)
 set halves {fa fb o1a o1b sa sb outp outn}
 set mate {}
 foreach {a b} $halves { dict set mate $a $b; dict set mate $b $a }
