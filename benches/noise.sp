@@ -23,6 +23,10 @@ vrp vrp_s 0 {vrefp}
 rrp vrp_s vrp_l 10
 lrp vrp_l vrefp 1n
 xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vrn vrn_s 0 {vrefn}
+rrn vrn_s vrn_l 10
+lrn vrn_l vrefn 1n
+xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 vcmx vcm_s 0 {vcm}
 rcm vcm_s vcm_l 10
 lcm vcm_l vcm 1n
@@ -72,7 +76,9 @@ lfg5 fg xbs2p.vg 1g
 lfg6 fg xbs2n.vg 1g
 lfg7 fg xbs2p.boost_top 1g
 lfg8 fg xbs2n.boost_top 1g
-* stage-2 top plates, open in reset
+* top plates of both stages, open in reset
+lft1p fs topp 1g
+lft1n fs topn 1g
 lft2p fs top2p 1g
 lft2n fs top2n 1g
 
@@ -115,7 +121,7 @@ xc2t c2p c2n c2clk c2tout avdd 0 comp2
 * comp2 integration time: clk at half swing to the mean of its integration nodes 0.4 V down;
 * the holding inductors are made small for the transient, where 1 GH would leave the
 * integration badly conditioned
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
   alter $ind = 1n
 end
 tran 2p 4n
@@ -130,7 +136,7 @@ let fstop = 1/(2*tint)
 set fstop = $&fstop
 let tint_ps = 1e12*tint
 echo "tint_ps = $&tint_ps"
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
   alter $ind = 1g
 end
 

@@ -7,10 +7,11 @@ xphin phi clkb avss avss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4
 xphip phi clkb avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair and tail
-* 8/0.15 pair and a wide tail, because at 0.94 V the tail keeps only tens of mV at ss_cold
+* 16/0.3 pair for an offset sigma near 3 mV at the stage-2 input, and a wide tail, because at
+* 0.94 V the tail keeps only tens of mV at ss_cold
 xtail tail phi avss avss sky130_fd_pr__nfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinp dp inp tail avss sky130_fd_pr__nfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinn dn inn tail avss sky130_fd_pr__nfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp dp inp tail avss sky130_fd_pr__nfet_01v8 l=0.3 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn dn inn tail avss sky130_fd_pr__nfet_01v8 l=0.3 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * regenerative pair, minimum length for speed since offset counts divided by 8
 xlnm outm outp dp avss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -88,6 +88,15 @@ comp1 offset sigma 6.5 mV
    4/0.3, which gave 2.9 mV on the array (comp1_offset, 30 seeds, before the array's
    drivers were reworked) and gives 3.4 mV in the CI runs.
 
+comp2 offset against its budget
+   The first fixed-seed run of comp2 on its array (comp2_offset, 30 seeds at tt, make
+   mismatch on commit 59c4522) gave an offset sigma of 6.67 mV at the stage-2 input against
+   the 5.3 mV that the redundancy budget leaves it (2 mV at 3 sigma after the gain of 8).
+   The 8/0.15 um input pair was too small for matching. At 16/0.3 um it gave 3.71 mV over
+   12 seeds and 2.97 mV over 30, with a decision at 1 mV of 0.72 ns at ss_cold, because the
+   larger gm/Id at the same current speeds up the first phase. A 24/0.15 um pair gave
+   5.03 mV over 12 seeds.
+
 Bootstrap gate below ground
    At the start of tracking the boosted gate went 37 mV below ground at ff_hot, so the
    discharge cascode saw 1.93 V. The discharge device is now released one inverter later.
@@ -140,6 +149,18 @@ Residue settling after extraction
    at ss_hot and 1.93 mV at that crossing, and 0.83 mW of amplifier power at tt
    (ota_gain).
 
+Offset stand-in against mismatch
+   The residue bench gives the amplifier a 3-sigma input offset as a current of 0.39 times
+   the reference into one folding node. Against 20 fixed seeds of the kit's mismatch on
+   every device at tt and ss_cold (make mismatch, commit 59c4522), its output offset of
+   +33.7 mV at tt lies beyond every seed but one (-42.5 mV, of which about -14 mV was the
+   systematic offset of that layout), but its settling error does not cover the worst seed:
+   0.210 mV at tt and 0.935 mV at ss_cold against 0.336 and 1.598 mV (residue on the same
+   commit). The settling of a seed depends on the mismatch of the Miller capacitors, the
+   folding sources and the feedback units as much as on its offset, which one current
+   cannot stand for. Every seed holds the 3 mV row with 1.4 mV to spare, so the stand-in is
+   kept for the offset and the mismatch sweep covers the settling.
+
 No bias current
    The OTA's bias diode sat on an internal node instead of the ibias port.
 
@@ -172,6 +193,70 @@ Gate contacts of short fingered devices
 Via landings next to a MIM capacitor
    Via3 landings 0.8 um above the bottom plate of the sense and reset capacitors broke
    capm.11 in Magic's full rules. The landings are now 1.8 um above the plate.
+
+Residue amplifier top cell
+--------------------------
+
+Via4 on a feedback unit
+   A via4 landed on the top plate of a feedback unit overlapped the capacitor contact of
+   the kit's cell, which Magic's full rules refuse between a cell and its parent. The top
+   plate is now carried on a metal4 tab 0.5 um past the capacitor's edge, where the via4
+   lands, and the row pitch of the block grew to 8.6 um to keep the metal5 lines apart.
+
+Gate landings of wide devices
+   The via1 landing on a generator's bottom gate contact reached 0.12 um from the source
+   and drain strips of the 2 um and wider devices (met1.2). The landing now grows away from
+   the channel only.
+
+Via stacks at the block's collectors
+   A via2 and via3 stacked on a bare 0.4 um metal3 square broke the metal3 minimum area.
+   Each stack now has a 0.5 um square of metal3.
+
+Offset from wiring that was not mirrored
+   The first extracted resamp gave the converter a systematic offset of about one LSB, so
+   every level of convert_offset converted one code high, and startup read vop - von of
+   -14.1 mV at tt and -16.8 mV at ff_hot with zero input.
+   The devices were mirrored but much of the wiring was not. Every control net joined its
+   channels through a metal4 column on the left of the axis, and its tracks ran from there
+   to their last terminal, so phb, rstb and the logic nets passed the sump wiring more
+   than the sumn wiring. Each phb edge then put about 2.3 fC more on sump than on sumn.
+   Inside the ota the control tracks from the pin column on the left ran under the
+   a-side Miller capacitor only, and each paired track (fa and fb, o1a and o1b, sa and
+   sb, outp and outn) kept one level across its band, so one net of each pair lay next to
+   the tail or a gate strap and the other did not.
+
+   Every control net with more than one channel now has a second column mirrored on the
+   right, and each of its tracks spans the axis evenly and ends midway between two
+   columns. The summing nodes take the top track of their channels with avss below them.
+   Pairs keep to the edge of a channel that the stubs of the logic rows, which are not
+   mirrored, do not cross. In the ota the tracks from the pin column run on as far right
+   of the axis, and every pair crosses over at the axis. The left half of one net shares a
+   level with the right half of its mate, all four halves span the same reach, and a
+   metal4 jumper joins the two halves of each net. The crossover adds about 16 fF to each
+   output and 7 fF to each folding node.
+
+   ==========================================  ===============  ===============
+   Extracted resamp, tt                        Before           After
+   ==========================================  ===============  ===============
+   sump, sumn total (fF)                       87.5, 82.2       91.9, 90.9
+   cfp, cfn total (fF)                         95.3, 88.2       92.5, 92.5
+   loadp, loadn total (fF)                     44.0, 40.1       44.9, 44.6
+   outp, outn total (fF)                       37.8, 35.4       53.6, 53.8
+   o1a, o1b total (fF)                         130.9, 127.4     137.0, 136.9
+   fa, fb total (fF)                           47.1, 40.6       54.1, 53.6
+   za, zb total (fF)                           120.2, 99.6      120.2, 120.0
+   sump-phb, sumn-phb (fF)                     6.47, 5.19       2.53, 2.54
+   sump-s2top, sumn-s2top (fF)                 0.50, 0.00       0.01, 0.00
+   sump-cfp, sumn-cfn (fF)                     10.20, 10.34     10.60, 10.55
+   vop - von at tt, startup (mV)               -14.1            +0.2
+   vop - von at ff_hot, startup (mV)           -16.8            +0.3
+   max_error_lsb at tt, convert_offset         1                0
+   ==========================================  ===============  ===============
+
+   The capacitances are sums of the C elements of the extracted netlist. The last three rows
+   come from startup and convert_offset with resamp and the bias extracted and every other
+   block on its schematic. After the change every coupling of sump and of sumn to a
+   switching net agrees within 0.02 fF, and the totals of every pair within 1.1 %.
 
 Bias reference layout
 ---------------------
@@ -242,6 +327,15 @@ Negative times and edge values
    of its search range when the switching point lay outside it. Each now fails or reports
    only a time after its reference.
 
+Floating vrefn in the noise bench
+   When the noise bench was moved onto the real stages, the arrays took their vrefn from a
+   node that had no source, so the operating point put it where the leakage left it. At
+   ff and 125 C with 1.71 V that was 0.22 V, the neutral weights sat between their
+   drivers, and the top-plate nodes read 0.80 and 0.85 times their arrays (crossed-corner
+   sweep on commit ab99a94), which the estimate refuses. vrefn now has its source, 10 ohm,
+   1 nH and 20 pF like the other references, and both top-plate nodes are held at vrefp
+   through 1 GH, as they are when their switches open.
+
 Comparison in a let
    The generalised offset search first wrote ``let below = level > supply / 2``, which
    ngspice reads as a redirection of ``let below = level`` into a file named ``supply``,
@@ -253,67 +347,3 @@ Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling
    were skipped in the first sign-off run. They now carry rows of the project's own
    configuration.
-
-Residue amplifier top cell
---------------------------
-
-Via4 on a feedback unit
-   A via4 landed on the top plate of a feedback unit overlapped the capacitor contact of
-   the kit's cell, which Magic's full rules refuse between a cell and its parent. The top
-   plate is now carried on a metal4 tab 0.5 um past the capacitor's edge, where the via4
-   lands, and the row pitch of the block grew to 8.6 um to keep the metal5 lines apart.
-
-Gate landings of wide devices
-   The via1 landing on a generator's bottom gate contact reached 0.12 um from the source
-   and drain strips of the 2 um and wider devices (met1.2). The landing now grows away from
-   the channel only.
-
-Via stacks at the block's collectors
-   A via2 and via3 stacked on a bare 0.4 um metal3 square broke the metal3 minimum area.
-   Each stack now has a 0.5 um square of metal3.
-
-Offset from wiring that was not mirrored
-   The first extracted resamp gave the converter a systematic offset of about one LSB, so
-   every level of convert_offset converted one code high, and startup read vop - von of
-   -14.1 mV at tt and -16.8 mV at ff_hot with zero input.
-   The devices were mirrored but much of the wiring was not. Every control net joined its
-   channels through a metal4 column on the left of the axis, and its tracks ran from there
-   to their last terminal, so phb, rstb and the logic nets passed the sump wiring more
-   than the sumn wiring. Each phb edge then put about 2.3 fC more on sump than on sumn.
-   Inside the ota the control tracks from the pin column on the left ran under the
-   a-side Miller capacitor only, and each paired track (fa and fb, o1a and o1b, sa and
-   sb, outp and outn) kept one level across its band, so one net of each pair lay next to
-   the tail or a gate strap and the other did not.
-
-   Every control net with more than one channel now has a second column mirrored on the
-   right, and each of its tracks spans the axis evenly and ends midway between two
-   columns. The summing nodes take the top track of their channels with avss below them.
-   Pairs keep to the edge of a channel that the stubs of the logic rows, which are not
-   mirrored, do not cross. In the ota the tracks from the pin column run on as far right
-   of the axis, and every pair crosses over at the axis. The left half of one net shares a
-   level with the right half of its mate, all four halves span the same reach, and a
-   metal4 jumper joins the two halves of each net. The crossover adds about 16 fF to each
-   output and 7 fF to each folding node.
-
-   ==========================================  ===============  ===============
-   Extracted resamp, tt                        Before           After
-   ==========================================  ===============  ===============
-   sump, sumn total (fF)                       87.5, 82.2       91.9, 90.9
-   cfp, cfn total (fF)                         95.3, 88.2       92.5, 92.5
-   loadp, loadn total (fF)                     44.0, 40.1       44.9, 44.6
-   outp, outn total (fF)                       37.8, 35.4       53.6, 53.8
-   o1a, o1b total (fF)                         130.9, 127.4     137.0, 136.9
-   fa, fb total (fF)                           47.1, 40.6       54.1, 53.6
-   za, zb total (fF)                           120.2, 99.6      120.2, 120.0
-   sump-phb, sumn-phb (fF)                     6.47, 5.19       2.53, 2.54
-   sump-s2top, sumn-s2top (fF)                 0.50, 0.00       0.01, 0.00
-   sump-cfp, sumn-cfn (fF)                     10.20, 10.34     10.60, 10.55
-   vop - von at tt, startup (mV)               -14.1            +0.2
-   vop - von at ff_hot, startup (mV)           -16.8            +0.3
-   max_error_lsb at tt, convert_offset         1                0
-   ==========================================  ===============  ===============
-
-   The capacitances are sums of the C elements of the extracted netlist. The last three rows
-   come from startup and convert_offset with resamp and the bias extracted and every other
-   block on its schematic. After the change every coupling of sump and of sumn to a
-   switching net agrees within 0.02 fF, and the totals of every pair within 1.1 %.
