@@ -59,6 +59,7 @@ convert: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/resamp.toml
 
 # short benches at the crossed corners, outside CI; the printed figures and rows are kept
 CROSSED_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low_supply,ss_cold_high_supply,ss_hot_low_passives,ss_cold_low_passives,ff_cold_high_passives,ff_hot_high_passives

@@ -2,20 +2,22 @@
 
 cahow-pipe is a 10-bit, 2.5 MS/s SAR-assisted two-stage pipelined ADC for SKY130 at 1.8 V,
 the sensor-channel converter of an automotive body controller, with a production test
-mode. The first stage samples the differential input on its own 1 pF binary array and
+mode. The first stage samples the differential input on its own 1.5 pF binary array and
 resolves 5 bits on it by successive approximation. Its residue is amplified by 8, half the
 usual 16, into a 6-bit SAR second stage that works from half the reference. The redundant
 bit, worth 16 LSB either way at the input, absorbs the first comparator's offset. A 40 MHz
 clock gives 16 periods a conversion. The technique follows Lee and Flynn, "A SAR-Assisted
 Two-Stage Pipeline ADC", IEEE Journal of Solid-State Circuits, vol. 46, no. 4, April 2011.
 
-Every analog block is a hand-written transistor netlist on the kit's nfet_01v8, pfet_01v8
-and cap_mim_m3_1. The sequencer, both SAR registers, the digital correction and the test
+Every analog block is a hand-written transistor netlist on the kit's nfet_01v8, pfet_01v8,
+cap_mim_m3_1 and res_high_po_0p35. The residue amplifier and its bias reference are drawn
+in Magic from the kit's device generators, checked by DRC and LVS, and simulated from their
+extracted netlists. The sequencer, both SAR registers, the digital correction and the test
 mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ```
             +-----------+   +-----------------+  residue x8  +----------+   +-----------------+
- vinp/vinn->| bootstrap |-->| sar1_dac  1 pF  |--> resamp -->| bootstrap|-->| sar2_dac 0.35 pF|
+ vinp/vinn->| bootstrap |-->| sar1_dac 1.5 pF |--> resamp -->| bootstrap|-->| sar2_dac 0.35 pF|
   (50 ohm)  +-----------+   |  16 8 4 2 1 +1  |   ota, CF    +----------+   | half reference  |
                             +--------+--------+   bias                      +--------+--------+
                                    comp1                                           comp2
@@ -28,37 +30,77 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and come from one run of
-`.ci/run` on commit 3337ec6 in a clean clone, which ran `signoff run signoff/cahow.toml`
-at every corner of the locked limits in 25 minutes on 8 cores and ended SIGNOFF OPEN. The
-one entry marked *sim* is a separate `signoff sim` run at tt. The worst corner is given.
-Nothing is signed off: the open items are listed in signoff/pending.
+The figures below come from one run of `.ci/run` on commit 98858d1 in a clean clone with an
+empty HOME, which ran `signoff run` on both configurations at every corner of the locked
+limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 40 minutes on 8 cores while two
+other simulations shared the machine, and ended SIGNOFF OPEN for signoff/cahow.toml and
+SIGNOFF PASS for signoff/resamp.toml. The worst corner is given. *Extracted* means that the
+bench simulates resamp and bias from their extracted layouts, the other blocks from their
+schematics; *schematic* means that the bench holds no drawn block. The entry marked *sim*
+is a separate `signoff sim --schematic` run on the same commit. Nothing is signed off: the
+open items are listed in signoff/pending.
 
-| row | limit | result | corners | status |
+| row | limit | result | margin | from |
 |---|---|---|---|---|
-| convert_typical, convert_ramp | at most 2 LSB | 0.50 LSB (quantization of the half-LSB ramp) | tt | met |
-| convert_corners, convert_dc | at most 3 LSB | 0.004 LSB at ff_hot | all five | met |
-| residue_settling | at most 3 mV | 0.86 mV at ff_hot, with a 3-sigma OTA offset | all five | met on the schematic |
-| ota_dc_gain | at least 70 dB | 97.2 dB at ff_hot | all five | met on the schematic |
-| ota_dm_phase_margin | at least 60 deg | 89.2 deg at ss_cold | all five | met on the schematic |
-| ota_cm_phase_margin | at least 45 deg | 109.4 deg at ss_cold | all five | met on the schematic |
-| comp1_offset_sigma | at most 5 mV | 3.41 mV, 30 seeds | tt | met |
-| comp1_offset_sigma_stretch | at most 3 mV | 3.41 mV | tt | stretch, missed |
-| input_noise (estimate from kT/C and .noise) | at most 180 uV at 125 C | 177.7 uV at ff | all five at 125 C | met |
-| power (synthesised logic on kit cells) | at most 4 mW | 0.75 mW (0.83 mW with the kit cells' layout extracted, *sim*) | tt | met |
-| bias_startup | at most 2 us | 0.65 us at ss_cold | all five | met |
-| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.815 V at ff_hot | all five | missed, pending |
-| comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | all five | met |
-| comp2_decision (project row) | at most 5 ns | 0.75 ns at ss_cold | all five | met |
-| sampling_hd3 (project row) | at most -62 dBc | -101.9 dBc at tt | all five | met |
-| slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | all five | met |
+| convert_typical (convert_ramp, tt) | at most 2 LSB | 0.50 LSB (quantization of the half-LSB ramp) | 1.5 LSB | extracted |
+| convert_corners (convert_dc) | at most 3 LSB | 1 LSB at ff_cold | 2 LSB | extracted |
+| residue_settling | at most 3 mV | 1.86 mV at ss_cold, with a 3-sigma OTA offset | 1.14 mV | extracted |
+| ota_dc_gain (both configurations) | at least 70 dB | 97.8 dB at ff_hot | 27.8 dB | extracted |
+| ota_dm_phase_margin | at least 60 deg | 92.2 deg at ff_cold | 32.2 deg | extracted |
+| ota_cm_phase_margin | at least 45 deg | 109.0 deg at ss_cold | 64.0 deg | extracted |
+| comp1_offset_sigma, 30 seeds, tt | at most 5 mV | 2.33 mV | 2.67 mV | schematic |
+| comp1_offset_sigma_stretch | at most 3 mV | 2.33 mV | 0.67 mV | schematic, stretch met |
+| input_noise, estimate from kT/C and .noise, 125 C | at most 180 uV | 160.8 uV at ff (158.6 uV with resamp and bias from their schematics, *sim*) | 19.2 uV (21.4 uV) | extracted |
+| power, synthesised logic on kit cells, tt | at most 4 mW | 0.98 mW | 3.02 mW | extracted |
+| bias_startup | at most 2 us | 0.32 us at ss_hot | 1.68 us | extracted |
+| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.885 V at ss_hot | 35 mV | extracted |
+| redundancy (project row), comp1 at +20 mV and -20 mV, tt | at most 1 LSB | 1 LSB with comp1 at -20 mV | none | extracted |
+| redundancy_exercised (project row) | at least 3 moved decisions | 3 at either offset | none | extracted |
+| comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | 1.58 ns | schematic |
+| comp2_decision (project row) | at most 5 ns | 0.72 ns at ss_cold | 4.28 ns | schematic |
+| sampling_hd3 (project row) | at most -62 dBc | -100.8 dBc at ss_hot | 38.8 dB | schematic |
+| slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | 124 kohm | schematic |
 | sndr, sfdr, tester_gain, model_residue | model | not built | | pending |
 | logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | logic | not built | | pending |
 
+Both drawn cells have no DRC error in the kit's KLayout deck or in Magic's full rules, and
+match their schematics in LVS (resamp 174 devices and 15 ports, bias 17 devices and 4
+ports). The planted faults are caught: the boost capacitor with a misplaced decimal point by
+sampling_hd3, a feedback unit wired to the other side and Miller capacitors mistyped in the
+schematic by LVS. The redundancy row converts six levels 8.5 codes from each stage-1
+threshold with comp1's input pair skewed for 20 mV of offset either way, so that three
+decisions in each run are taken against an ideal comparator and corrected by stage 2;
+with comp1 at -20 mV one level of the six converts one code low.
+
 The convert benches run the whole converter on transistors (every analog block, with the
-logic in Icarus through d_cosim) for 11 and 35 conversions. In that run a corner of
-convert_dc took 5.8 to 6.9 minutes of one thread, against a target of 4 minutes, and
-convert_ramp 18 minutes.
+logic in Icarus through d_cosim) for 9 and 35 conversions. In that run a corner of
+convert_dc took 7 to 9 minutes of one thread and convert_ramp 26 minutes, against targets
+of 4 and 10 minutes. The crossed corners and fixed-seed mismatch, too long for CI, are in
+doc/corners.rst.
+
+## Layout
+
+The residue amplifier and its bias reference are drawn by short Magic scripts that place
+the kit's device generators and wire them by explicit paths: layout/ota.tcl draws the ota
+cell, layout/resamp.tcl the top cell resamp around it (switches, phase chain, bootstrapped
+series switches and the feedback capacitors), and layout/bias.tcl the constant-gm
+reference. The matching follows the circuit: the input pair in ABBA with dummies and its
+tail below, the folding sources interdigitated, the four sinks as a common-centroid row,
+the second-stage devices, Miller capacitors, CMFB capacitors and switches mirrored about
+the differential axis, and the feedback capacitors as a 4 x 6 block whose middle 4 x 4
+interleaves both halves, with dummy columns at both ends. The wiring is mirrored too,
+with the paired tracks crossed over at the axis, so that both summing nodes see the same
+coupling to every switching net (design notes, offset from wiring that was not mirrored).
+
+| cell | size | area | script |
+|---|---|---|---|
+| ota | 140 x 108 um | placed in resamp | layout/ota.tcl |
+| resamp | 151 x 270 um | 40,823 um2 (signoff, resamp.area_um2) | layout/resamp.tcl |
+| bias | 81 x 18 um | 1,458 um2 (signoff, bias.area_um2) | layout/bias.tcl |
+
+![resamp, the ota at the bottom, the switch rows and the feedback block above](layout/resamp.png)
+
+![bias](layout/bias.png)
 
 ## Ports
 
@@ -86,20 +128,21 @@ sampling instant (the fall of smp at the falling edge of P4).
 | cells/ | one subcircuit a block: bootstrap, sar1_dac, comp1, ota, resamp, sar2_dac, comp2, bias, the shared switch drivers (gates) and cahow_analog, which wires them with the reference decoupling |
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
-| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure, and comp1_offset.inc holds the switching-point search |
+| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), with the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design_review.rst (the findings on the plan and what covers them) and design_notes.rst (failures met and their fixes) |
+| sweeps/ | crossed.toml and mismatch.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log) |
+| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes) and corners.rst (the crossed-corner and mismatch sweeps) |
 
 ## Using it
 
 The project needs ngspice 45 with XSPICE and libvvp (d_cosim), Icarus Verilog 13, Yosys
-with the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make, and `signoff`, the
-sign-off command of this workplace, which runs the benches at every corner of the locked
-limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending.
+with the sky130A kit under `$PDK_ROOT`, Magic 8.3, Netgen and KLayout, Tcl 8.6 with
+tcltest, GNU make, and `signoff`, the sign-off command of this workplace, which builds
+nothing but runs the benches at every corner of the locked limits, checks the layouts and
+judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Set-up and a whole conversion run at tt, printing each level's code and error:
 
@@ -109,14 +152,11 @@ The tests of the project's own measurements:
 
     make test
 
-The whole sign-off, as CI runs it (about 25 minutes on 8 cores):
+The whole sign-off, as CI runs it (both configurations, about 40 minutes on 8 cores):
 
     make signoff
 
-The layouts of the residue amplifier and of the bias reference need Magic 8.3 and, for
-their pictures, pnmtopng from netpbm. The GDS files are written to build/layout/, and their
-sign-off (DRC, LVS and ota_gain on both extracted netlists at every corner) takes about 4
-minutes:
-
-    make layout
-    signoff run signoff/resamp.toml
+`make layout` writes the GDS of both drawn cells to build/layout/, and `make layout-png`
+redraws the committed pictures, which needs pnmtopng from Debian's netpbm. The sweeps
+outside CI are `make crossed` (about 45 minutes on 3 cores) and `make mismatch` (about 50
+minutes on 3 cores); each writes its output under sweeps/.
