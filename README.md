@@ -130,7 +130,7 @@ sampling instant (the fall of smp at the falling edge of P4).
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
 | benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
-| layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), with the generated pictures ota.png, resamp.png and bias.png |
+| layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | sweeps/ | crossed.toml and mismatch.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log) |
