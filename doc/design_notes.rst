@@ -61,6 +61,20 @@ Run time of the whole converter
    3 min 47 s, against 4 min 32 s for the deck before at a similar load. The estimate for
    CI is 3.8 to 5.7 minutes a corner, so the target is still not met.
 
+   A later deck of convert_dc at tt, run alone on one thread, took 4 min 25 s (249 s of
+   transient analysis, 15 s of subcircuit expansion), or 28 s a conversion against the 15 s
+   of the plan. An idle clock half-period costs 17 time points, four through the 100 ps
+   edge and thirteen while the step grows back from 3 ps after the edge's breakpoint. A
+   clock without breakpoints (a tanh-shaped edge of the same slope through the same 50 ohm)
+   took the time points of a four-conversion run from 7,733 to 6,401, but the Newton
+   iterations only from 27,696 to 26,717 and the run time not at all, so the pulse source
+   stays. The run time is set by the comparator decisions and DAC moves, and the target
+   of 4 minutes a corner is not met.
+
+   convert_ramp now drops its two start-up conversions as well (33 conversions in
+   13.45 us, every one judged), and CI runs the two sign-off configurations side by side,
+   because the ramp holds one core for most of the cahow run while the others stand idle.
+
 Device bypass
    ``.option bypass=1`` skips a transistor whose terminal voltages moved less than the
    tolerances, and took convert_dc at tt from 3 min 40 s to 2 min 48 s of CPU, run side by
