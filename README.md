@@ -30,16 +30,15 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 98858d1 in a clean clone with an
-empty HOME, which ran `signoff run` on both configurations at every corner of the locked
-limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 40 minutes on 8 cores while two
-other simulations shared the machine, and ended SIGNOFF OPEN for signoff/cahow.toml and
-SIGNOFF PASS for signoff/resamp.toml. A second run on the same commit, alone on the
-machine, took 31 minutes and gave the same figures. The worst corner is given. *Extracted* means that the
-bench simulates resamp and bias from their extracted layouts, the other blocks from their
-schematics; *schematic* means that the bench holds no drawn block. The entry marked *sim*
-is a separate `signoff sim --schematic` run on the same commit. Nothing is signed off: the
-open items are listed in signoff/pending.
+The figures below come from one run of `.ci/run` on commit 7470a63 in a clean clone with an
+empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
+the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 27 minutes on 8 cores and
+ended SIGNOFF OPEN for signoff/cahow.toml and SIGNOFF PASS for signoff/resamp.toml. The
+worst corner is given. *Extracted* means that the bench simulates resamp and bias from their
+extracted layouts, the other blocks from their schematics; *schematic* means that the bench
+holds no drawn block. The entry marked *sim* is a separate `signoff sim --schematic` run on
+commit 98858d1, whose circuits are unchanged since. Nothing is signed off: the open items
+are listed in signoff/pending.
 
 | row | limit | result | margin | from |
 |---|---|---|---|---|
@@ -74,10 +73,11 @@ decisions in each run are taken against an ideal comparator and corrected by sta
 with comp1 at -20 mV one level of the six converts one code low.
 
 The convert benches run the whole converter on transistors (every analog block, with the
-logic in Icarus through d_cosim) for 9 and 35 conversions. In the second run a corner of
-convert_dc took 5.3 to 6.1 minutes of one thread and convert_ramp 21 minutes, against
-targets of 4 and 10 minutes, and convert_ramp alone sets the length of CI. The crossed corners and fixed-seed mismatch, too long for CI, are in
-doc/corners.rst.
+logic in Icarus through d_cosim) for 9 and 33 conversions, every one judged from the first
+after reset. In that run a corner of convert_dc took 4.8 to 7.1 minutes of one thread and
+convert_ramp 18.7 minutes, against targets of 4 and 10 minutes (4 min 25 s for convert_dc at
+tt alone on the machine), and convert_ramp sets the length of CI. The crossed corners and
+fixed-seed mismatch, too long for CI, are in doc/corners.rst.
 
 ## Layout
 
@@ -153,7 +153,8 @@ The tests of the project's own measurements:
 
     make test
 
-The whole sign-off, as CI runs it (both configurations, about 31 minutes on 8 cores):
+The whole sign-off, both configurations one after the other (CI runs them side by side in
+about 27 minutes on 8 cores):
 
     make signoff
 
