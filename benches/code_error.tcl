@@ -90,11 +90,7 @@ proc code_error::worst {records} {
     return [list $worst $where]
 }
 
-proc code_error::main {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set records [parse $text]
+proc code_error::report {records} {
     foreach record $records {
         lassign $record index vin code stage1 stage2 valid
         puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d ideal %d, stage2 %d)" \
@@ -104,6 +100,13 @@ proc code_error::main {path} {
     puts "worst_conversion = $where"
     puts "stage1_moved = [moved $records]"
     puts [format "max_error_lsb = %.3f" $worst]
+}
+
+proc code_error::main {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    report [parse $text]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "code_error.tcl"} {

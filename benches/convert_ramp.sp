@@ -1,28 +1,16 @@
-convert_ramp: whole converter on transistors, DC levels and a slow ramp
-* levels lie near both ends, either side of the stage-1 thresholds at codes 256, 512 and 544,
-* and 12 codes (19 mV) either side of mid-scale, then a ramp of 0.5 LSB a conversion over 24
-* conversions across the stage-1 threshold at code 544; every conversion is judged, the first
-* after reset included
+convert_ramp: whole converter on transistors, a slow ramp across a stage-1 threshold
+* 0.5 LSB a conversion over 24 conversions from code 538.5 to 550, across the stage-1
+* threshold at code 544; every conversion is judged, the first after reset included.
+* benches/convert_ramp.tcl runs this deck beside convert_dc's levels.
 
 .param lsb=1.5625m
-.param d2={3.5*lsb-0.8} d3={255.5*lsb-0.8} d4={257.5*lsb-0.8} d5={500.5*lsb-0.8}
-+ d6={511.5*lsb-0.8} d7={512.5*lsb-0.8} d8={524.5*lsb-0.8} d9={545.5*lsb-0.8} d10={1020.5*lsb-0.8}
-* ramp through 538.5 LSB at the sampling instant of conversion 9 (3762.5 ns)
-.param ramp_start={(538.5-0.453125)*lsb-0.8} ramp_end={ramp_start+25.5*lsb}
+* 538.5 LSB at the sampling instant of conversion 0 (162.5 ns)
+.param ramp_start={(538.5-0.203125)*lsb-0.8} ramp_end={ramp_start+25.5*lsb}
 
-* each level changes 37.5 ns after the sampling instant of the conversion before
-vinp_src vinp_src 0 pwl(0 {0.9+d2/2} 199n {0.9+d2/2} 200n {0.9+d3/2} 599n {0.9+d3/2}
-+ 600n {0.9+d4/2} 999n {0.9+d4/2} 1000n {0.9+d5/2} 1399n {0.9+d5/2} 1400n {0.9+d6/2}
-+ 1799n {0.9+d6/2} 1800n {0.9+d7/2} 2199n {0.9+d7/2} 2200n {0.9+d8/2} 2599n {0.9+d8/2}
-+ 2600n {0.9+d9/2} 2999n {0.9+d9/2} 3000n {0.9+d10/2} 3399n {0.9+d10/2}
-+ 3400n {0.9+ramp_start/2} 23800n {0.9+ramp_end/2})
-vinn_src vinn_src 0 pwl(0 {0.9-d2/2} 199n {0.9-d2/2} 200n {0.9-d3/2} 599n {0.9-d3/2}
-+ 600n {0.9-d4/2} 999n {0.9-d4/2} 1000n {0.9-d5/2} 1399n {0.9-d5/2} 1400n {0.9-d6/2}
-+ 1799n {0.9-d6/2} 1800n {0.9-d7/2} 2199n {0.9-d7/2} 2200n {0.9-d8/2} 2599n {0.9-d8/2}
-+ 2600n {0.9-d9/2} 2999n {0.9-d9/2} 3000n {0.9-d10/2} 3399n {0.9-d10/2}
-+ 3400n {0.9-ramp_start/2} 23800n {0.9-ramp_end/2})
+vinp_src vinp_src 0 pwl(0 {0.9+ramp_start/2} 20400n {0.9+ramp_end/2})
+vinn_src vinn_src 0 pwl(0 {0.9-ramp_start/2} 20400n {0.9-ramp_end/2})
 
 .include "$ROOT/benches/converter.spice"
-.csparam first_judged=0 conversions=33
-.tran 1n 13.45u 0 5n
+.csparam first_judged=0 conversions=24
+.tran 1n 9.85u 0 5n
 .end

@@ -117,6 +117,10 @@ vc2n c2n 0 0.9395
 xc2t c2p c2n c2clk c2tout avdd 0 comp2
 
 .options itl1=500 rshunt=1e12
+* Direct operating points fail after itl1 iterations at four corners of five and fall back
+* to gmin stepping, so they start there. The estimate moved by 4 nV at ff_cold, 125 C, and
+* the run took 45 s on one thread.
+.options noopiter
 .control
 * comp2 integration time: clk at half swing to the mean of its integration nodes 0.4 V down;
 * the holding inductors are made small for the transient, where 1 GH would leave the

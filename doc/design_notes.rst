@@ -71,9 +71,14 @@ Run time of the whole converter
    stays. The run time is set by the comparator decisions and DAC moves, and the target
    of 4 minutes a corner is not met.
 
-   convert_ramp now drops its two start-up conversions as well (33 conversions in
-   13.45 us, every one judged), and CI runs the two sign-off configurations side by side,
-   because the ramp holds one core for most of the cahow run while the others stand idle.
+   convert_ramp dropped its two start-up conversions as well (33 conversions in 13.45 us,
+   every one judged), and CI runs the two sign-off configurations side by side, because
+   the ramp holds one core for most of the cahow run while the others stand idle. That run
+   took 27 minutes, of which convert_ramp took 18.7 from 7.7 minutes in, and the planted
+   faults only start once every bench has ended, so the model bench and its fault would
+   have pushed CI past 30 minutes. convert_ramp is therefore two runs from reset, side by
+   side on one thread each: the nine levels of convert_dc and the 24-conversion ramp,
+   judged together. The other configuration runs at a lower priority.
 
 Device bypass
    ``.option bypass=1`` skips a transistor whose terminal voltages moved less than the

@@ -1,0 +1,118 @@
+# convert_ramp: convert_dc's nine levels and the slow ramp of convert_ramp.sp, each a whole
+# converter run from reset, run side by side on one thread each and judged together.
+# The ramp alone sets the bench's length, which would otherwise set the length of CI.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib measure.tcl]
+source [file join $here code_error.tcl]
+
+namespace eval convert_ramp {
+    variable root [file dirname $::here]
+    variable runs {levels benches/convert_dc.sp ramp benches/convert_ramp.sp}
+    variable spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+}
+
+# deck text with every .include under $ROOT inlined and $ROOT made absolute
+proc convert_ramp::expand {path} {
+    variable root
+    set lines {}
+    foreach line [split [measure::read_text $path] \n] {
+        if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
+            lappend lines "* $line" [expand [file join $root $relative]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc convert_ramp::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# run folder with the corner's header and netlist ahead of the deck's body
+proc convert_ramp::prepare {folder deck} {
+    global env
+    variable root
+    variable spiceinit
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] $spiceinit
+
+    # each run reads its own copy of the logic
+    set vvp [file join $root build rtl cahow_cosim.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing: run make first"
+    }
+    file copy -force $vvp [file join $folder cosim.vvp]
+
+    set text [expand [file join $root $deck]]
+    set text [string map [list $vvp ./cosim.vvp] $text]
+    set body [split $text \n]
+    write_file [file join $folder run.sp] [join [concat \
+        [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
+        [lrange $body 1 end]] \n]\n
+}
+
+# an ngspice error, a failed measure or a run cut short fails the bench
+proc convert_ramp::check_log {name path} {
+    set log [measure::read_text $path]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
+            error "$name: '[string trim $line]' in $path"
+        }
+    }
+    return $log
+}
+
+proc convert_ramp::main {} {
+    global env
+    variable runs
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+
+    # both runs at once
+    set script {}
+    set index 0
+    foreach {name deck} $runs {
+        set folder [file join $env(SIGNOFF_DIR) $name]
+        prepare $folder $deck
+        append script "(cd '$folder' && exec ngspice -b run.sp > run.log 2>&1) & pid$index=\$!\n"
+        incr index
+    }
+    for {set i 0} {$i < $index} {incr i} {
+        append script "wait \$pid$i; echo \$?\n"
+    }
+    set codes [exec sh -c $script]
+    foreach {name deck} $runs code $codes {
+        if {$code != 0} {
+            error "$name: ngspice exited with $code, see [file join $env(SIGNOFF_DIR) $name run.log]"
+        }
+    }
+
+    # levels first, then the ramp, numbered on
+    set records {}
+    set offset 0
+    foreach {name deck} $runs {
+        set log [check_log $name [file join $env(SIGNOFF_DIR) $name run.log]]
+        set last -1
+        foreach record [code_error::parse $log] {
+            lset record 0 [expr {[lindex $record 0] + $offset}]
+            lappend records $record
+            set last [lindex $record 0]
+        }
+        set offset [expr {$last + 1}]
+    }
+    code_error::report $records
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "convert_ramp.tcl"} {
+    if {[catch {convert_ramp::main} message]} {
+        puts stderr "convert_ramp: $message"
+        exit 1
+    }
+}
