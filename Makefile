@@ -9,8 +9,8 @@ CONFIG := signoff/cahow.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth layout layout-resamp layout-png test convert signoff crossed mismatch \
-	mismatch-residue mismatch-comp2 clean
+.PHONY: all cosim synth layout layout-resamp layout-png test convert logic logic-reset flow signoff \
+	crossed mismatch mismatch-residue mismatch-comp2 clean
 
 all: cosim synth layout
 
@@ -28,6 +28,17 @@ build/synth/cahow_ctrl.spice: $(RTL) scripts/synth.tcl
 
 test:
 	tclsh tests/all.tcl
+
+# logic: the reset test in Icarus, and the stock OpenROAD flow with its timing at slow and fast
+logic: logic-reset
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_reset.vvp benches/logic_reset.sv $(RTL)
+	vvp -n build/logic/logic_reset.vvp
+
+flow:
+	tclsh scripts/flow.tcl
 
 # layouts: the ota cell, the resamp top cell that places it, and the bias reference
 layout:
