@@ -22,11 +22,14 @@ module cahow_ctrl (
     output logic       valid
 );
 
-  localparam int unsigned WarmConversions = 8;
+  localparam int unsigned ResetWarmup = 2;
+  localparam int unsigned PowerDownWarmup = 8;
 
   logic [3:0] period;
   logic       running;
   logic [3:0] warm;
+  logic       after_pd;
+  logic [3:0] warmup;
   logic       test_q;
   logic [4:0] force_q;
   logic [4:0] d1_hold;
@@ -40,23 +43,28 @@ module cahow_ctrl (
   assign c2_clk = clk & c2_en;
   assign decision1 = test_q ? force_q[4 - (period - 4'd5)] : c1_out;
   assign corrected = $signed({2'b00, d1_hold, 5'b00000}) + $signed({6'b000000, d2_code}) - 12'sd16;
+  assign warmup = after_pd ? PowerDownWarmup[3:0] : ResetWarmup[3:0];
 
   // sequencer, parked at P15 in reset and power-down
+  // after_pd picks the longer warm-up. It is set on every rising edge with pd high, so a reset
+  // released while pd is still high also ends with the warm-up of a power-down.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      period  <= 4'd15;
-      running <= 1'b0;
-      warm    <= '0;
-      amp     <= 1'b0;
+      period   <= 4'd15;
+      running  <= 1'b0;
+      warm     <= '0;
+      after_pd <= 1'b0;
+      amp      <= 1'b0;
     end else if (pd) begin
-      period  <= 4'd15;
-      running <= 1'b0;
-      warm    <= '0;
-      amp     <= 1'b0;
+      period   <= 4'd15;
+      running  <= 1'b0;
+      warm     <= '0;
+      after_pd <= 1'b1;
+      amp      <= 1'b0;
     end else begin
       period  <= period + 4'd1;
       running <= 1'b1;
-      if (running && period == 4'd15 && warm != WarmConversions[3:0])
+      if (running && period == 4'd15 && warm != warmup)
         warm <= warm + 4'd1;
       amp <= (period >= 4'd9 && period <= 4'd14);
     end
@@ -136,7 +144,7 @@ module cahow_ctrl (
           code <= 10'd1023;
         else
           code <= corrected[9:0];
-        valid <= (warm == WarmConversions[3:0]);
+        valid <= (warm == warmup);
       end
     end
   end
