@@ -5,20 +5,27 @@ export TMPDIR := /tmp
 
 RTL := rtl/cahow_ctrl.sv
 COSIM := build/rtl/cahow_cosim.vvp
+MODEL := build/model/cahow_run.vvp
 CONFIG := signoff/cahow.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth layout layout-resamp layout-png test convert signoff crossed mismatch \
+.PHONY: all cosim model synth layout layout-resamp layout-png test convert signoff crossed mismatch \
 	mismatch-residue mismatch-comp2 clean
 
-all: cosim synth layout
+all: cosim model synth layout
 
 cosim: $(COSIM)
 
 $(COSIM): rtl/cahow_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/cahow_cosim.sv $(RTL)
+
+model: $(MODEL)
+
+$(MODEL): model/cahow_run.sv model/cahow_model.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ model/cahow_run.sv model/cahow_model.sv $(RTL)
 
 synth: build/synth/cahow_ctrl.spice
 
