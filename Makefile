@@ -5,20 +5,27 @@ export TMPDIR := /tmp
 
 RTL := rtl/cahow_ctrl.sv
 COSIM := build/rtl/cahow_cosim.vvp
+MODEL := build/model/cahow_run.vvp
 CONFIG := signoff/cahow.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth layout layout-resamp layout-png test convert logic logic-reset flow signoff \
-	crossed mismatch mismatch-residue mismatch-comp2 clean
+.PHONY: all cosim model synth layout layout-resamp layout-png test convert logic logic-reset logic-bench \
+	flow signoff crossed mismatch mismatch-residue mismatch-comp2 clean
 
-all: cosim synth layout
+all: cosim model synth layout
 
 cosim: $(COSIM)
 
 $(COSIM): rtl/cahow_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/cahow_cosim.sv $(RTL)
+
+model: $(MODEL)
+
+$(MODEL): model/cahow_run.sv model/cahow_model.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ model/cahow_run.sv model/cahow_model.sv $(RTL)
 
 synth: build/synth/cahow_ctrl.spice
 
@@ -29,13 +36,19 @@ build/synth/cahow_ctrl.spice: $(RTL) scripts/synth.tcl
 test:
 	tclsh tests/all.tcl
 
-# logic: the reset test in Icarus, and the stock OpenROAD flow with its timing at slow and fast
-logic: logic-reset
+# logic: the reset test and the self-checking bench around the model in Icarus, and the stock
+# OpenROAD flow with its timing at slow and fast
+logic: logic-reset logic-bench
 
 logic-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/logic_reset.vvp benches/logic_reset.sv $(RTL)
 	vvp -n build/logic/logic_reset.vvp
+
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic.vvp benches/logic.sv model/cahow_model.sv $(RTL)
+	vvp -n build/logic/logic.vvp +fail_exit
 
 flow:
 	tclsh scripts/flow.tcl
