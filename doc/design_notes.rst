@@ -304,6 +304,36 @@ Drawn bias current below the schematic's
    The resistor is now 13.8 um in both views, which gives 13.76 uA at tt, 21.36 uA at ff_hot
    and 9.46 uA at ss_cold (startup, bias and resamp extracted).
 
+Logic
+-----
+
+Warm-up after reset
+   valid stayed low for 8 conversions after the release of rst_n as well as after pd,
+   where the plan asks for 2 after a reset. The logic bench gave 24 failures on that RTL,
+   each a valid low at P7 of the third to the eighth conversion after a release of rst_n.
+   The sequencer now keeps a flag, after_pd, which is cleared by rst_n
+   and set on every rising edge with pd high. It selects 8 conversions of warm-up, and 2
+   otherwise. A reset released while pd is still high therefore ends with the 8
+   conversions of a power-down, which the power_down_in_reset case checks. The transistor
+   benches print valid but do not judge it, so their codes do not change, and the power
+   bench's netlist gains one register.
+
+Timing one corner at a time
+   The flow's own final report, with the slow and fast views loaded together, timed the
+   launch of d1_bit through the slow view's clock buffers (0.30 ns each) and its capture
+   at c1_clk through 0.10 ns buffers, the fast view's. A generated clock's latency mixes
+   the corners in such a session, so scripts/flow.tcl reopens the routed database once
+   for each corner, with that corner's Liberty and RC rules alone, and takes the slacks
+   from there.
+
+Budget of amp
+   The first constraints asked amp to reach resamp within 2.5 ns of the rising edge. In
+   the first flow run it arrived after 2.17 ns at the slow corner (1.12 ns of clock tree,
+   0.80 ns from the register, 0.25 ns of port buffer), and with 1.5 ns of jitter and
+   duty-cycle allowance that path had -1.17 ns. The requirement is only that the
+   non-overlap chain in resamp ends amplify before smp rises on the falling edge, so amp
+   is now constrained to leave 3 ns of the half period to that chain.
+
 Logic on transistors
 --------------------
 

@@ -11,9 +11,9 @@ create_generated_clock -name c1_clk -source [get_ports clk] -combinational [get_
 create_generated_clock -name c2_clk -source [get_ports clk] -combinational [get_ports c2_clk]
 
 # Paths between a rising and a falling edge also lose the duty-cycle error of clk, taken as
-# 2 % of the period (50 +- 2 %).
+# 5 % of the period (45 to 55 % high).
 set jitter 0.25
-set duty_error [expr {0.02 * $period}]
+set duty_error [expr {0.05 * $period}]
 set_clock_uncertainty $jitter [all_clocks]
 foreach {from to} {clk clk clk c1_clk clk c2_clk c1_clk clk c2_clk clk} {
     set_clock_uncertainty -setup -rise_from [get_clocks $from] -fall_to [get_clocks $to] [expr {$jitter + $duty_error}]

@@ -117,7 +117,7 @@ coupling to every switching net (design notes, offset from wiring that was not m
 | force_code[4:0] | in | stage-1 code used in test mode |
 | code[9:0] | out | corrected code, 32 D1 + D2 - 16 clipped to 0 to 1023 |
 | stage1_code[4:0], stage2_code[5:0] | out | raw stage codes |
-| valid | out | high for one period (P7) with each new code, low for 8 conversions after the later release of rst_n or pd |
+| valid | out | high for one period (P7) with each new code, low for the first 2 conversions after the release of rst_n and the first 8 after the release of pd |
 
 The code of a sample is registered at P7 of the next conversion, 18.5 periods after its
 sampling instant (the fall of smp at the falling edge of P4).
@@ -129,7 +129,8 @@ sampling instant (the fall of smp at the falling edge of P4).
 | cells/ | one subcircuit a block: bootstrap, sar1_dac, comp1, ota, resamp, sar2_dac, comp2, bias, the shared switch drivers (gates) and cahow_analog, which wires them with the reference decoupling |
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
-| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
+| scripts/flow.tcl, flow/ | the logic through the stock OpenROAD flow (flow/config.mk, constraints in flow/cahow_ctrl.sdc), timed again at the slow and fast corners one at a time (flow/timing.tcl) |
+| benches/ | logic.sv, the self-checking logic bench around the model, and logic_reset.sv, the reset test of the logic, both in Icarus; ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
@@ -152,6 +153,12 @@ Set-up and a whole conversion run at tt, printing each level's code and error:
 The tests of the project's own measurements:
 
     make test
+
+The logic's reset test and its bench around the model (Icarus, seconds), and the stock
+OpenROAD flow with its slack at the slow and fast corners (about 3 minutes on one core):
+
+    make logic
+    make flow
 
 The whole sign-off, as CI runs it (both configurations, about 31 minutes on 8 cores):
 
