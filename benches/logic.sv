@@ -6,7 +6,6 @@ module logic_bench;
   localparam real HalfScale = 0.8;
   localparam int ResetWarmup = 2;
   localparam int PowerDownWarmup = 8;
-  localparam int Listed = 300;
   localparam int Cases = 16;
   localparam int Slots = 4;
   localparam int MaxConversions = 1000;
@@ -83,10 +82,7 @@ module logic_bench;
   task automatic fail(int index, string message);
     failures++;
     case_failures[index]++;
-    if (failures <= Listed)
-      $display("FAIL %s: %s", case_names[index], message);
-    else if (failures == Listed + 1)
-      $display("further failures are counted, not listed");
+    $display("FAIL %s: %s", case_names[index], message);
   endtask
 
   // The bench's own sequencer, from the plan: P0 starts at the first rising edge after the

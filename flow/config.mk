@@ -1,3 +1,5 @@
+CAHOW_ROOT ?= $(realpath $(dir $(DESIGN_CONFIG))..)
+
 export DESIGN_NAME = cahow_ctrl
 export DESIGN_NICKNAME = cahow_ctrl
 export PLATFORM = sky130hd
