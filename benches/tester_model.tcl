@@ -1,0 +1,364 @@
+# The tester procedure run on the real-number model, and the model's residue against the
+# transistors at the tester's test-mode points. The model bench calls tester::bench_figures
+# with the parameter file of its corner.
+
+set tester_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $tester_root scripts tester.tcl]
+
+namespace eval tester {
+    variable root $::tester_root
+    variable model_rows {}
+    variable residue_repeats 64
+    variable residue_warmup 1
+    variable period 400e-9
+}
+
+# callback prefix that runs the model batch runner (command, a prefix ahead of its plusargs)
+proc tester::model_callback {command params folder} {
+    return [list tester::model_convert $command $params $folder]
+}
+
+proc tester::model_convert {command params folder inputs} {
+    variable model_rows
+    set stimulus [file join $folder tester_stimulus.txt]
+    set output [file join $folder tester_model_out.txt]
+    set channel [open $stimulus w]
+    foreach input $inputs {
+        lassign $input vin test force
+        puts $channel [format "%.9g %d %d" $vin $test $force]
+    }
+    close $channel
+    file delete $output
+
+    if {[catch {exec {*}$command +model_params=$params +stimulus=$stimulus +out=$output \
+            2>@1} log]} {
+        error "model run failed: [string range $log 0 2000]"
+    }
+    set rows [read_model_output $output $inputs]
+    foreach row $rows input $inputs {
+        lappend model_rows [concat [lrange $input 1 2] $row]
+    }
+    return [lmap row $rows {lrange $row 2 5}]
+}
+
+# rows {index vin code stage1 stage2 valid residue} of the runner's output, one a conversion
+proc tester::read_model_output {path inputs} {
+    if {![file exists $path]} {
+        error "the model wrote no output $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != [llength $inputs] || [lindex $lines 0] eq ""} {
+        error "the model wrote [llength $lines] lines for [llength $inputs] conversions"
+    }
+    set rows {}
+    foreach line $lines input $inputs index [lseq_indices [llength $inputs]] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7} {
+            error "garbled model output line: $line"
+        }
+        foreach position {0 2 3 4 5} {
+            if {![string is integer -strict [lindex $fields $position]]} {
+                error "garbled model output line: $line"
+            }
+        }
+        foreach position {1 6} {
+            if {![string is double -strict [lindex $fields $position]]
+                    || [string match -nocase *n* [lindex $fields $position]]} {
+                error "garbled model output line: $line"
+            }
+        }
+        if {[lindex $fields 0] != $index
+                || abs([lindex $fields 1] - [lindex $input 0]) > 1e-6} {
+            error "model output out of step with its stimulus at line: $line"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+proc tester::lseq_indices {count} {
+    set indices {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# DC-transfer gain of the model, from its own residue: the magnitude of the slope of residue
+# against input at each forced code, by least squares over the test-mode conversions, and
+# the mean over the codes
+proc tester::dc_gain {rows} {
+    set sums [dict create]
+    foreach row $rows {
+        lassign $row test force index vin code stage1 stage2 valid residue
+        if {$test != 1} continue
+        dict lappend sums $force [list $vin $residue]
+    }
+    if {[dict size $sums] == 0} {
+        error "no test-mode conversions to take the DC-transfer gain from"
+    }
+    set total 0.0
+    dict for {force points} $sums {
+        set slope [slope $points]
+        set total [expr {$total + abs($slope)}]
+    }
+    return [expr {$total / [dict size $sums]}]
+}
+
+proc tester::slope {points} {
+    set count [llength $points]
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach point $points {
+        lassign $point x y
+        set mean_x [expr {$mean_x + $x / $count}]
+        set mean_y [expr {$mean_y + $y / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$count < 2 || $sxx == 0} {
+        error "no spread of inputs to take a slope from"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# The transistor deck runs the nominal stage-2 transitions 8 and 56 of six forced codes,
+# where the tester's fine ramps are centred: the codes at both ends of the array (all
+# bits low and all high), both sides of the MSB carry (15 and 16) and one code in each
+# half whose lower bits differ from those (8 and 23). All 64 points of the tester's ramps
+# would take 15 minutes of one thread at tt.
+proc tester::residue_points {} {
+    set points {}
+    foreach code {0 8 15 16 23 31} {
+        foreach boundary $::tester::gain_edges {
+            lappend points [list [transition_input $code $boundary] $code]
+        }
+    }
+    return $points
+}
+
+proc tester::pwl {pairs} {
+    set text "pwl("
+    set count 0
+    foreach {time value} $pairs {
+        if {$count > 0 && $count % 4 == 0} {
+            append text "\n+"
+        }
+        append text [format " %.4fn %s" [expr {1e9 * $time}] $value]
+        incr count
+    }
+    return "$text)"
+}
+
+# logic source that is high between the given pairs of times, with 0.1 ns edges
+proc tester::pulses {intervals} {
+    if {[llength $intervals] == 0} {
+        return 0
+    }
+    set pairs {0 0}
+    foreach {rise fall} $intervals {
+        lappend pairs $rise 0 [expr {$rise + 0.1e-9}] "{vdd}" $fall "{vdd}" [expr {$fall + 0.1e-9}] 0
+    }
+    return [pwl $pairs]
+}
+
+# The real sequence, one conversion every 400 ns from P0 at time zero: smp high from the
+# fall of P0 to the fall of P4, comp1 clocked in the high halves of P5 to P9, each stage-1
+# bit set at the fall of P5 to P9 and cleared at the fall of P1 of the next conversion, amp
+# high from P10 to the end of P15. The input of a conversion is applied 37.5 ns after the
+# sampling instant before it.
+proc tester::residue_deck {points header netlist} {
+    variable root
+    variable period
+    variable residue_warmup
+    set conversions [concat [lrepeat $residue_warmup [lindex $points 0]] $points]
+
+    set input [list 0 [lindex $conversions 0 0]]
+    set smp {}
+    set amp {}
+    set clock {}
+    set sets [dict create]
+    set bits [dict create]
+    set previous [lindex $conversions 0 0]
+    set start 0.0
+    foreach conversion $conversions {
+        lassign $conversion vin code
+        set change [expr {$start - $period + 150e-9}]
+        if {$vin != $previous && $change > 0} {
+            lappend input $change $previous [expr {$change + 1e-9}] $vin
+        }
+        set previous $vin
+        lappend smp [expr {$start + 12.5e-9}] [expr {$start + 112.5e-9}]
+        lappend amp [expr {$start + 250e-9}] [expr {$start + 400e-9}]
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            set rise [expr {$start + 125e-9 + 25e-9 * (4 - $bit)}]
+            lappend clock $rise [expr {$rise + 12.5e-9}]
+            set clear [expr {$start + $period + 37.5e-9}]
+            dict lappend sets $bit [expr {$rise + 12.5e-9}] $clear
+            if {($code >> $bit) & 1} {
+                dict lappend bits $bit [expr {$rise + 12.5e-9}] $clear
+            }
+        }
+        set start [expr {$start + $period}]
+    }
+    set plus {}
+    set minus {}
+    foreach {time vin} $input {
+        lappend plus $time [format "{vcm%+.9g}" [expr {$vin / 2}]]
+        lappend minus $time [format "{vcm%+.9g}" [expr {-$vin / 2}]]
+    }
+
+    set deck "tester_residue: stage-1 residue at the tester's test-mode points\n"
+    append deck ".include $header\n.include $netlist\n"
+    append deck ".include [file join $root cells cahow_analog.spice]\n\n"
+    append deck "vinp_src vinp_src 0 [pwl $plus]\n"
+    append deck "vinn_src vinn_src 0 [pwl $minus]\n"
+    append deck "vsmp smp 0 [pulses $smp]\n"
+    append deck "vamp amp 0 [pulses $amp]\n"
+    append deck "vc1 c1_clk 0 [pulses $clock]\n"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        append deck "vset$bit set$bit 0 [pulses [dict get $sets $bit]]\n"
+        set intervals [expr {[dict exists $bits $bit] ? [dict get $bits $bit] : {}}]
+        append deck "vbit$bit bit$bit 0 [pulses $intervals]\n"
+    }
+    append deck "\n.csparam points=[llength $points] warmup=$residue_warmup\n"
+    append deck ".include [file join $root benches tester_residue.inc]\n"
+    append deck [format ".tran 1n %.1fn 0 5n\n.end\n" [expr {1e9 * $start}]]
+    return $deck
+}
+
+# residues printed by the deck as "point INDEX VALUE", exactly count of them in order
+proc tester::read_points {path count} {
+    if {![file exists $path]} {
+        error "no transistor log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set residues {}
+    foreach line [split $text \n] {
+        if {![regexp {^point\M} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 || [lindex $fields 1] ne [llength $residues]} {
+            error "garbled point line: $line"
+        }
+        set value [lindex $fields 2]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]
+                || abs($value) > 1.0} {
+            error "garbled point line: $line"
+        }
+        lappend residues $value
+    }
+    if {[llength $residues] != $count} {
+        error "[llength $residues] of $count points in $path"
+    }
+    return $residues
+}
+
+proc tester::transistor_residues {points folder header netlist} {
+    set deck [file join $folder tester_residue.sp]
+    set log [file join $folder tester_residue.log]
+    set channel [open $deck w]
+    puts -nonewline $channel [residue_deck $points $header $netlist]
+    close $channel
+    file delete $log
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        error "ngspice failed on $deck, see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|aborted|timestep too small} $line]} {
+            error "ngspice failed on $deck: $line"
+        }
+    }
+    return [read_points $log [llength $points]]
+}
+
+# largest difference, in volts, between the model residues (averaged over its repeats at
+# each point) and the transistor residues
+proc tester::residue_error {model transistor} {
+    if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
+        error "[llength $model] model residues against [llength $transistor] transistor residues"
+    }
+    set worst 0.0
+    foreach a $model b $transistor {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+proc tester::model_residues {callback points} {
+    variable model_rows
+    variable residue_repeats
+    set batch {}
+    foreach point $points {
+        lassign $point vin code
+        foreach repeat [lrepeat $residue_repeats {}] {
+            lappend batch [list $vin 1 $code]
+        }
+    }
+    set model_rows {}
+    convert $callback $batch
+    set residues {}
+    set index 0
+    foreach point $points {
+        set sum 0.0
+        for {set repeat 0} {$repeat < $residue_repeats} {incr repeat} {
+            set sum [expr {$sum + [lindex $model_rows $index end]}]
+            incr index
+        }
+        lappend residues [expr {$sum / $residue_repeats}]
+    }
+    return $residues
+}
+
+proc tester::bench_figures {params} {
+    global env
+    variable root
+    variable model_rows
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    set callback [model_callback [list vvp [file join $root build model cahow_run.vvp]] \
+        [file normalize $params] $folder]
+
+    set model_rows {}
+    set gain [dict get [gain_test $callback] gain]
+    set dc [dc_gain $model_rows]
+
+    set points [residue_points]
+    set model [model_residues $callback $points]
+    set transistor [transistor_residues $points $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+
+    return [dict create \
+        gain_error_pct [expr {100.0 * abs($gain - $dc) / $dc}] \
+        residue_error_mv [expr {1e3 * [residue_error $model $transistor]}] \
+        recovered_gain $gain \
+        dc_gain $dc]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "tester_model.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/tester_model.tcl PARAMS_FILE"
+        exit 2
+    }
+    if {[catch {tester::bench_figures [lindex $argv 0]} figures]} {
+        puts stderr "tester: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
