@@ -1,12 +1,9 @@
 # The tester procedure run on the real-number model, and the model's residue against the
-# transistors at the tester's test-mode points. The model bench calls tester::bench_figures
-# with the parameter file of its corner.
-
-set tester_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $tester_root scripts tester.tcl]
+# transistors at the tester's test-mode points. scripts/tester.tcl sources this file, and
+# the model bench calls tester::bench_figures with the parameter file of its corner.
 
 namespace eval tester {
-    variable root $::tester_root
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable model_rows {}
     variable residue_repeats 64
     variable residue_warmup 1
@@ -133,7 +130,7 @@ proc tester::slope {points} {
 # where the tester's fine ramps are centred: the codes at both ends of the array (all
 # bits low and all high), both sides of the MSB carry (15 and 16) and one code in each
 # half whose lower bits differ from those (8 and 23). All 64 points of the tester's ramps
-# would take 15 minutes of one thread at tt.
+# would take about 14 minutes of one thread at tt, against 3 minutes for these 12.
 proc tester::residue_points {} {
     set points {}
     foreach code {0 8 15 16 23 31} {
@@ -334,31 +331,32 @@ proc tester::bench_figures {params} {
     set callback [model_callback [list vvp [file join $root build model cahow_run.vvp]] \
         [file normalize $params] $folder]
 
+    set start [clock milliseconds]
     set model_rows {}
     set gain [dict get [gain_test $callback] gain]
     set dc [dc_gain $model_rows]
-
     set points [residue_points]
     set model [model_residues $callback $points]
+    set model_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set start [clock milliseconds]
     set transistor [transistor_residues $points $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set transistor_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # kept beside the run for the datasheet
+    set channel [open [file join $folder tester_residues.txt] w]
+    puts $channel "# code vin_v model_v transistor_v"
+    foreach point $points a $model b $transistor {
+        lassign $point vin code
+        puts $channel [format "%2d %+.6f %+.6f %+.6f" $code $vin $a $b]
+    }
+    puts $channel [format "# recovered gain %.5f, DC-transfer gain %.5f" $gain $dc]
+    puts $channel [format "# model %.1f s, transistor deck %.1f s" $model_seconds $transistor_seconds]
+    close $channel
 
     return [dict create \
         gain_error_pct [expr {100.0 * abs($gain - $dc) / $dc}] \
         residue_error_mv [expr {1e3 * [residue_error $model $transistor]}] \
         recovered_gain $gain \
         dc_gain $dc]
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "tester_model.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/tester_model.tcl PARAMS_FILE"
-        exit 2
-    }
-    if {[catch {tester::bench_figures [lindex $argv 0]} figures]} {
-        puts stderr "tester: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
 }

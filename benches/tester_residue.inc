@@ -27,11 +27,12 @@ xadc vinp vinn vrefp vrefn vcm smp c1_clk set4 set3 set2 set1 set0 bit4 bit3 bit
 
 .option klu
 
-* one line a point: index and the differential residue just before stage 2 samples
+* one line a point: index and the residue just before stage 2 samples, outn - outp, which is
+* positive when the input lies above the DAC level
 .control
 save v(xadc.outp) v(xadc.outn)
 run
-let vod = v(xadc.outp) - v(xadc.outn)
+let vod = v(xadc.outn) - v(xadc.outp)
 let k = 0
 while k < points
   let tend = 400e-9*(warmup + k) + 399.9e-9

@@ -376,3 +376,6 @@ proc tester::run {callback} {
         thresholds [dict get $margins thresholds] worst [dict get $margins worst] \
         margin [dict get $margins margin] conversions $conversions]
 }
+
+# runs on the model and against the transistors, for the model bench
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches tester_model.tcl]

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches tester_model.tcl]
+source [file join $root scripts tester.tcl]
 set cases [file join $root tests cases]
 source [file join $cases tester_part.tcl]
 
@@ -199,3 +199,49 @@ test tester-deck-1 {the deck forces the stage-1 code in the real sequence} -body
         [regexp {warmup=1} $deck] [regexp {\.tran 1n 1200.0n 0 5n} $deck]
 } -result {1 1 1 1 1 1}
 
+
+# the model in Icarus, from make model
+proc model_run {params folder} {
+    set command [list vvp [file join $::root build model cahow_run.vvp]]
+    set callback [tester::model_callback $command [file join $::cases $params] $folder]
+    return [tester::run $callback]
+}
+
+test tester-offset-1 {comp1 24 mV up leaves 1 mV on the low side of its thresholds} -setup {
+    set folder [makeDirectory tester_offset_1]
+} -body {
+    set result [model_run tester_offset_up.params $folder]
+    set worst [dict get $result thresholds [dict get $result worst]]
+    list [near [dict get $result margin] 1.0] [expr {[dict get $worst low] < [dict get $worst high]}] \
+        [near [dict get $worst position] [expr {1e3 * [tester::threshold [dict get $result worst]] + 24}]]
+} -cleanup {
+    removeDirectory tester_offset_1
+} -result {1 1 1}
+
+test tester-offset-2 {comp1 24 mV down leaves 1 mV on the high side of its thresholds} -setup {
+    set folder [makeDirectory tester_offset_2]
+} -body {
+    set result [model_run tester_offset_down.params $folder]
+    set worst [dict get $result thresholds [dict get $result worst]]
+    list [near [dict get $result margin] 1.0] [expr {[dict get $worst high] < [dict get $worst low]}] \
+        [near [dict get $worst position] [expr {1e3 * [tester::threshold [dict get $result worst]] - 24}]]
+} -cleanup {
+    removeDirectory tester_offset_2
+} -result {1 1 1}
+
+test tester-deck-2 {a deck that ngspice cannot run fails} -setup {
+    set folder [makeDirectory tester_deck_2]
+} -body {
+    tester::transistor_residues {{0.0 16}} $folder [file join $folder none.spice] [file join $folder none.spice]
+} -cleanup {
+    removeDirectory tester_deck_2
+} -returnCodes error -match glob -result {ngspice failed on *tester_residue.sp*}
+
+test tester-bench-1 {the bench side needs the run folder of signoff} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+} -body {
+    tester::bench_figures [file join $root model nominal.params]
+} -cleanup {
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_DIR is not set}
