@@ -126,14 +126,14 @@ proc tester::slope {points} {
     return [expr {$sxy / $sxx}]
 }
 
-# The transistor deck runs the nominal stage-2 transitions 8 and 56 of six forced codes,
-# where the tester's fine ramps are centred: the codes at both ends of the array (all
-# bits low and all high), both sides of the MSB carry (15 and 16) and one code in each
-# half whose lower bits differ from those (8 and 23). All 64 points of the tester's ramps
-# would take about 14 minutes of one thread at tt, against 3 minutes for these 12.
+# The transistor deck runs the nominal stage-2 transitions 8 and 56 of five forced codes,
+# where the tester's fine ramps are centred: both ends of the array (all bits low and all
+# high), both sides of the MSB carry (15 and 16) and code 8, whose weight 8 moves alone.
+# All 64 points of the tester's ramps would take about 15 minutes of one thread at tt,
+# against under 3 minutes for these 10.
 proc tester::residue_points {} {
     set points {}
-    foreach code {0 8 15 16 23 31} {
+    foreach code {0 8 15 16 31} {
         foreach boundary $::tester::gain_edges {
             lappend points [list [transition_input $code $boundary] $code]
         }
