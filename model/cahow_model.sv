@@ -26,12 +26,15 @@ module cahow_model (
   real c1_half_f = 23.4e-15;
   real c1_sigma = 0.0;
   real c1_top_f = 0.0;
+  integer c1_units[0:5] = '{1, 2, 4, 8, 16, 1};
   real cf_half_f = 23.4e-15;
   real cf_sigma = 0.0;
+  integer cf_units = 8;
   real sum_parasitic_f = 0.0;
   real c2_half_f = 5.4e-15;
   real c2_sigma = 0.0;
   real c2_top_f = 0.0;
+  integer c2_units[0:5] = '{1, 2, 4, 8, 16, 33};
 
   real comp1_offset_v = 0.0;
   real comp1_noise_v = 0.0;
@@ -42,6 +45,8 @@ module cahow_model (
   real ota_offset_v = 0.0;
   real amp_start_v = 0.0;
   real amp_settle_frac = 0.0;
+  real amp_k2 = 0.0;
+  real amp_k3 = 0.0;
   real amp_range_v = 0.8;
 
   // product logic
@@ -107,6 +112,12 @@ module cahow_model (
     return sum;
   endfunction
 
+  function automatic integer units(input real value, input string path, input integer line_number);
+    if (value != $rtoi(value) || value < 0)
+      $fatal(1, "model parameters: %s line %0d unit count not a whole number", path, line_number);
+    return $rtoi(value);
+  endfunction
+
   task automatic read_params(input string path);
     integer file, count, line_number;
     string line, name, extra;
@@ -143,12 +154,25 @@ module cahow_model (
       else if (name == "c1_half_f") c1_half_f = value;
       else if (name == "c1_sigma") c1_sigma = value;
       else if (name == "c1_top_f") c1_top_f = value;
+      else if (name == "c1_units_w0") c1_units[0] = units(value, path, line_number);
+      else if (name == "c1_units_w1") c1_units[1] = units(value, path, line_number);
+      else if (name == "c1_units_w2") c1_units[2] = units(value, path, line_number);
+      else if (name == "c1_units_w3") c1_units[3] = units(value, path, line_number);
+      else if (name == "c1_units_w4") c1_units[4] = units(value, path, line_number);
+      else if (name == "c1_units_dummy") c1_units[5] = units(value, path, line_number);
+      else if (name == "cf_units") cf_units = units(value, path, line_number);
       else if (name == "cf_half_f") cf_half_f = value;
       else if (name == "cf_sigma") cf_sigma = value;
       else if (name == "sum_parasitic_f") sum_parasitic_f = value;
       else if (name == "c2_half_f") c2_half_f = value;
       else if (name == "c2_sigma") c2_sigma = value;
       else if (name == "c2_top_f") c2_top_f = value;
+      else if (name == "c2_units_w0") c2_units[0] = units(value, path, line_number);
+      else if (name == "c2_units_w1") c2_units[1] = units(value, path, line_number);
+      else if (name == "c2_units_w2") c2_units[2] = units(value, path, line_number);
+      else if (name == "c2_units_w3") c2_units[3] = units(value, path, line_number);
+      else if (name == "c2_units_w4") c2_units[4] = units(value, path, line_number);
+      else if (name == "c2_units_fixed") c2_units[5] = units(value, path, line_number);
       else if (name == "comp1_offset_v") comp1_offset_v = value;
       else if (name == "comp1_noise_v") comp1_noise_v = value;
       else if (name == "comp2_offset_v") comp2_offset_v = value;
@@ -157,6 +181,8 @@ module cahow_model (
       else if (name == "ota_offset_v") ota_offset_v = value;
       else if (name == "amp_start_v") amp_start_v = value;
       else if (name == "amp_settle_frac") amp_settle_frac = value;
+      else if (name == "amp_k2") amp_k2 = value;
+      else if (name == "amp_k3") amp_k3 = value;
       else if (name == "amp_range_v") amp_range_v = value;
       else $fatal(1, "model parameters: %s line %0d unknown name %s", path, line_number, name);
     end
@@ -172,19 +198,18 @@ module cahow_model (
       c1_total[side] = 0.0;
       for (int weight = 0; weight < 6; weight++)
         for (int half = 0; half < 2; half++) begin
-          c1_cap[side][weight][half] =
-              draw_units(weight == 5 ? 1 : (1 << weight), c1_half_f, c1_sigma);
+          c1_cap[side][weight][half] = draw_units(c1_units[weight], c1_half_f, c1_sigma);
           c1_total[side] += c1_cap[side][weight][half];
         end
     end
-    for (int side = 0; side < 2; side++) cf_cap[side] = draw_units(8, cf_half_f, cf_sigma);
+    for (int side = 0; side < 2; side++) cf_cap[side] = draw_units(cf_units, cf_half_f, cf_sigma);
     for (int side = 0; side < 2; side++) begin
       c2_total[side] = 0.0;
       for (int weight = 0; weight < 5; weight++) begin
-        c2_switched[side][weight] = draw_units(1 << weight, c2_half_f, c2_sigma);
+        c2_switched[side][weight] = draw_units(c2_units[weight], c2_half_f, c2_sigma);
         c2_total[side] += c2_switched[side][weight];
       end
-      c2_fixed[side] = draw_units(33, c2_half_f, c2_sigma);
+      c2_fixed[side] = draw_units(c2_units[5], c2_half_f, c2_sigma);
       c2_total[side] += c2_fixed[side];
     end
   end
@@ -244,6 +269,7 @@ module cahow_model (
         (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + 2.0 * (c1_top_f + sum_parasitic_f));
     final_value = ideal / (1.0 + 1.0 / (ota_gain * beta)) + ota_offset_v / beta;
     ending = final_value + (amp_start_v - final_value) * amp_settle_frac;
+    ending += amp_k2 * ending * ending + amp_k3 * ending * ending * ending;
     if (ending > amp_range_v) ending = amp_range_v;
     if (ending < -amp_range_v) ending = -amp_range_v;
     if (pd_analog) ending = 0.0;

@@ -1,0 +1,155 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches model.tcl]
+set cases [file join $root tests cases]
+
+proc case_text {name} {
+    return [measure::read_text [file join $::cases $name]]
+}
+
+test model-structure-1 {weights by their set input, dummy and fixed halves, feedback units} -body {
+    model::structure [case_text model_netlist.spice]
+} -result {c1_weights {1 2 4 9 16} c1_dummy 1 c1_size {3.27 3.27} c2_weights {1 2 4 8 16} c2_fixed 33 c2_size {1.5 1.5} cf_units 2 cf_size {3.27 3.27}}
+
+test model-structure-2 {half units a side: one unit too many in weight 3 gives 66 and 64} -body {
+    set structure [model::structure [case_text model_netlist.spice]]
+    list [model::stage1_units $structure] [model::stage2_units $structure]
+} -result {66 64}
+
+test model-structure-3 {a missing weight fails} -body {
+    model::structure [case_text model_netlist_no_weight.spice]
+} -returnCodes error -result {sar1_dac has no weight 2}
+
+test model-structure-4 {feedback sides that differ fail} -body {
+    model::structure [case_text model_netlist_feedback.spice]
+} -returnCodes error -result {feedback sides differ: 2 and 1 units}
+
+test model-structure-5 {a netlist without the arrays fails} -body {
+    model::structure ".subckt other a b\n.ends\n"
+} -returnCodes error -result {no subcircuit sar1_dac in the netlist}
+
+test model-sigma-1 {kit coefficient over the grown side: 0.47 % um on 3.42 um} -body {
+    format %.5e [model::mim_sigma 4.7e-3 0.15 {3.27 3.27}]
+} -result 1.37427e-03
+
+test model-kit-1 {coefficient and edge term of a high-capacitance corner} -body {
+    set header [makeFile ".param corner_factor=1\n.include $env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice\n" model_header.spice]
+    lmap value [model::kit_mismatch $header] {format %.4g $value}
+} -result {0.0047 0.245}
+
+test model-kit-2 {a kit that is not there fails} -body {
+    set header [makeFile ".param corner_factor=1\n.include /opt/nokit/libs.tech/combined/continuous/parameters_cap_high.spice\n" model_header.spice]
+    model::kit_mismatch $header
+} -returnCodes error -match glob -result {kit file /opt/nokit/* missing}
+
+# vs = 0.999 x + 0.01 x^2 - 0.02 x^3 at 0.7 V, sine basis: the square lies at -90 degrees
+# and a negative cube in phase with the fundamental
+test model-sampling-1 {polynomial terms from known harmonics} -body {
+    set a 0.7
+    set terms [model::sampling_terms $a [list [expr {0.999 * $a - 0.75 * 0.02 * $a ** 3}] \
+        [expr {0.01 * $a ** 2 / 2}] [expr {0.02 * $a ** 3 / 4}]] {0 -90 0}]
+    lmap name {samp_gain samp_k2 samp_k3} {format %.6f [dict get $terms $name]}
+} -result {0.999000 0.010000 -0.020000}
+
+test model-sampling-2 {the phases of both harmonics set their signs} -body {
+    set a 0.7
+    set terms [model::sampling_terms $a [list $a [expr {0.01 * $a ** 2 / 2}] \
+        [expr {0.02 * $a ** 3 / 4}]] {30 -30 270}]
+    lmap name {samp_k2 samp_k3} {format %.6f [dict get $terms $name]}
+} -result {0.010000 0.020000}
+
+test model-sampling-3 {a garbled magnitude fails} -body {
+    model::sampling_terms 0.7 {0.7 nan 0.001} {0 -90 0}
+} -returnCodes error -result {garbled value of a sampling-path term: 'nan'}
+
+# residue run made from known terms: C1 1.5 pF, Cp1 50 fF, Cx 180 fF, CF 187.5 fF, OTA gain
+# 1e4, offset 1 mV, settling 0.2 %, start 0.5 mV, k2 0.01/V, k3 -0.05/V^2, range 0.6 V
+proc known_run {k2 k3} {
+    set cf 187.5e-15
+    set beta [expr {$cf / ($cf + 1.5e-12 + 50e-15 + 180e-15)}]
+    set gain [expr {1.5e-12 / $cf / (1 + 1 / (1e4 * $beta))}]
+    set inputs {0.045 -0.045 0.020 -0.020 0.0 0.100 -0.100}
+    set ends {}
+    set starts {}
+    foreach input $inputs {
+        set final [expr {$gain * $input + 1e-3 / $beta}]
+        set linear [expr {$final + (0.5e-3 - $final) * 0.002}]
+        set end [expr {$linear + $k2 * $linear ** 2 + $k3 * $linear ** 3}]
+        lappend ends [expr {max(-0.6, min(0.6, $end))}]
+        lappend starts 0.5e-3
+    }
+    set zero_final [expr {1e-3 / $beta}]
+    set long_end [expr {$gain * 0.045 + $zero_final}]
+    return [dict create inputs $inputs ends $ends starts $starts long_input 0.045 \
+        long_end $long_end zero_sum 1e-6 long_sum [expr {1e-6 - ($long_end - $zero_final) / 1e4}]]
+}
+
+set known_caps {c1 1.5e-12 cp1 50e-15 cx 180e-15}
+
+test model-amplifier-1 {linear terms of a known run} -body {
+    set terms [model::amplifier_terms [known_run 0 0] $known_caps 0.5]
+    list [format %.1f [dict get $terms ota_gain]] [format %.3f [expr {1e15 * [dict get $terms cf]}]] \
+        [format %.5f [dict get $terms amp_settle_frac]] [format %.4f [dict get $terms amp_range_v]] \
+        [expr {abs([dict get $terms amp_k3]) < 1e-9}]
+} -result {10000.0 187.500 0.00200 0.6000 1}
+
+test model-amplifier-2 {output nonlinearity and offset of a known run} -body {
+    set terms [model::amplifier_terms [known_run 0.01 -0.05] $known_caps 0.5]
+    list [format %.4f [dict get $terms amp_k2]] [format %.4f [dict get $terms amp_k3]] \
+        [format %.3f [expr {1e3 * [dict get $terms ota_offset_v]}]] \
+        [format %.2f [expr {1e3 * [dict get $terms amp_start_v]}]]
+} -result {0.0100 -0.0500 1.000 0.50}
+
+test model-amplifier-3 {a run without its zero point fails} -body {
+    set run [known_run 0 0]
+    dict set run inputs {0.045 -0.045 0.020 -0.020 0.001 0.100 -0.100}
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -result {the residue run lacks its zero point}
+
+test model-amplifier-4 {a summing node that does not move fails} -body {
+    set run [known_run 0 0]
+    dict set run long_sum [dict get $run zero_sum]
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -result {the summing node does not move}
+
+test model-amplifier-5 {a short list of ends fails} -body {
+    set run [known_run 0 0]
+    dict set run ends [lrange [dict get $run ends] 0 end-1]
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -result {the residue run gives 6 ends and 7 starts for 7 points}
+
+test model-amplifier-6 {a garbled end fails} -body {
+    set run [known_run 0 0]
+    dict set run ends [lreplace [dict get $run ends] 2 2 x]
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -result {garbled value of a residue point: 'x'}
+
+test model-amplifier-7 {a residue of the wrong sign fails} -body {
+    set run [known_run 0 0]
+    dict set run long_end [expr {-[dict get $run long_end]}]
+    dict set run long_sum [expr {2e-6 - [dict get $run long_sum]}]
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -match glob -result {residue gain not positive: *}
+
+test model-pwl-1 {steps with 0.1 ns edges} -body {
+    model::pwl vamp amp 0 [list [list 250e-9 "{vdd}"] [list 400e-9 0]]
+} -result {vamp amp 0 pwl(0 0 250n 0 250.1n {vdd} 400n {vdd} 400.1n 0)}
+
+test model-fit-1 {least squares of an exact line through three points} -body {
+    lmap value [model::least_squares {{1 1 1} {0 1 2}} {1 3 5}] {format %.6f $value}
+} -result {1.000000 2.000000}
+
+test model-fit-2 {a singular fit fails} -body {
+    model::least_squares {{1 2 3} {2 4 6}} {1 2 3}
+} -returnCodes error -result {singular fit}
+
+test model-probes-1 {probes into a flat instance join their path, others stay} -body {
+    model::flat_probes "lfo1 xdut.xota.xcore.o1a xdut.xota.xcore.o1b 1g\nlet s = v(xdut.sump) - v(xdac.xw4.xpa.bp)" xdut
+} -result "lfo1 xdut.xota_xcore_o1a xdut.xota_xcore_o1b 1g\nlet s = v(xdut.sump) - v(xdac.xw4.xpa.bp)"
+
+test model-probes-2 {an extracted cell is flat, a schematic one is not} -body {
+    set text [case_text model_netlist.spice]
+    list [model::is_flat $text resamp] [model::is_flat $text sar1_dac]
+} -result {1 0}
