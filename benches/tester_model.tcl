@@ -1,6 +1,4 @@
-# The tester procedure run on the real-number model, and the model's residue against the
-# transistors at the tester's test-mode points. scripts/tester.tcl sources this file, and
-# the model bench calls tester::bench_figures with the parameter file of its corner.
+# sourced by scripts/tester.tcl; the model bench calls tester::bench_figures
 
 namespace eval tester {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,7 +8,7 @@ namespace eval tester {
     variable period 400e-9
 }
 
-# callback prefix that runs the model batch runner (command, a prefix ahead of its plusargs)
+# callback on the model's batch runner
 proc tester::model_callback {command params folder} {
     return [list tester::model_convert $command $params $folder]
 }
@@ -38,7 +36,7 @@ proc tester::model_convert {command params folder inputs} {
     return [lmap row $rows {lrange $row 2 5}]
 }
 
-# rows {index vin code stage1 stage2 valid residue} of the runner's output, one a conversion
+# runner output, {index vin code stage1 stage2 valid residue} a conversion
 proc tester::read_model_output {path inputs} {
     if {![file exists $path]} {
         error "the model wrote no output $path"
@@ -83,9 +81,7 @@ proc tester::lseq_indices {count} {
     return $indices
 }
 
-# DC-transfer gain of the model, from its own residue: the magnitude of the slope of residue
-# against input at each forced code, by least squares over the test-mode conversions, and
-# the mean over the codes
+# DC-transfer gain: residue slope at each forced code, mean over the codes
 proc tester::dc_gain {rows} {
     set sums [dict create]
     foreach row $rows {
@@ -154,7 +150,7 @@ proc tester::pwl {pairs} {
     return "$text)"
 }
 
-# logic source that is high between the given pairs of times, with 0.1 ns edges
+# logic source high between pairs of times
 proc tester::pulses {intervals} {
     if {[llength $intervals] == 0} {
         return 0
@@ -166,11 +162,7 @@ proc tester::pulses {intervals} {
     return [pwl $pairs]
 }
 
-# The real sequence, one conversion every 400 ns from P0 at time zero: smp high from the
-# fall of P0 to the fall of P4, comp1 clocked in the high halves of P5 to P9, each stage-1
-# bit set at the fall of P5 to P9 and cleared at the fall of P1 of the next conversion, amp
-# high from P10 to the end of P15. The input of a conversion is applied 37.5 ns after the
-# sampling instant before it.
+# real sequence, P0 of the first conversion at time zero
 proc tester::residue_deck {points header netlist} {
     variable root
     variable period
@@ -187,13 +179,19 @@ proc tester::residue_deck {points header netlist} {
     set start 0.0
     foreach conversion $conversions {
         lassign $conversion vin code
+
+        # input 37.5 ns after the sampling instant before
         set change [expr {$start - $period + 150e-9}]
         if {$vin != $previous && $change > 0} {
             lappend input $change $previous [expr {$change + 1e-9}] $vin
         }
         set previous $vin
+
+        # smp from P0 to P4 falling, amp from P10 to P15
         lappend smp [expr {$start + 12.5e-9}] [expr {$start + 112.5e-9}]
         lappend amp [expr {$start + 250e-9}] [expr {$start + 400e-9}]
+
+        # comp1 clocked in P5 to P9, each bit set at its falling edge, cleared at P1 falling
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             set rise [expr {$start + 125e-9 + 25e-9 * (4 - $bit)}]
             lappend clock $rise [expr {$rise + 12.5e-9}]
@@ -231,7 +229,7 @@ proc tester::residue_deck {points header netlist} {
     return $deck
 }
 
-# residues printed by the deck as "point INDEX VALUE", exactly count of them in order
+# residues of the deck's point lines, exactly count of them
 proc tester::read_points {path count} {
     if {![file exists $path]} {
         error "no transistor log $path"
@@ -280,8 +278,7 @@ proc tester::transistor_residues {points folder header netlist} {
     return [read_points $log [llength $points]]
 }
 
-# largest difference, in volts, between the model residues (averaged over its repeats at
-# each point) and the transistor residues
+# largest model-transistor difference, volts
 proc tester::residue_error {model transistor} {
     if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
         error "[llength $model] model residues against [llength $transistor] transistor residues"
@@ -343,7 +340,7 @@ proc tester::bench_figures {params} {
     set transistor [transistor_residues $points $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     set transistor_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    # kept beside the run for the datasheet
+    # residue table
     set channel [open [file join $folder tester_residues.txt] w]
     puts $channel "# code vin_v model_v transistor_v"
     foreach point $points a $model b $transistor {
@@ -354,6 +351,7 @@ proc tester::bench_figures {params} {
     puts $channel [format "# model %.1f s, transistor deck %.1f s" $model_seconds $transistor_seconds]
     close $channel
 
+    # the single recovered gain against the DC-transfer gain, both means over the codes
     return [dict create \
         gain_error_pct [expr {100.0 * abs($gain - $dc) / $dc}] \
         residue_error_mv [expr {1e3 * [residue_error $model $transistor]}] \

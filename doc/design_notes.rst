@@ -361,3 +361,24 @@ Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling
    were skipped in the first sign-off run. They now carry rows of the project's own
    configuration.
+
+Production test
+---------------
+
+Run time of the tester's residue deck
+   The model's residue was first to be compared with the transistors at all 64 points on
+   which the tester centres its gain ramps, two a forced code. One conversion of stage 1,
+   resamp and stage 2 takes 12 to 14 s of one thread at tt, so the 65 conversions with
+   warm-up would have taken about 15 minutes against the 3.5 minutes that the model bench
+   can give the deck. Twelve points took 165 to 185 s at tt, too close to the limit, and
+   the deck now runs ten (forced codes 0, 8, 15, 16 and 31) after one warm-up conversion,
+   which took 128 s at tt in a first run and 100 s in the model bench (commit 481dabd).
+   Clocking comp1 as in the real sequence costs a third of the run time and moved one
+   residue by 0.05 mV, and is kept. The first conversion from the operating point came out
+   0.43 mV from its repeat and the second 0.06 mV, so one warm-up conversion is enough.
+
+Model residue at the plan's gain
+   With the model's nominal parameters, whose inter-stage gain is the plan's 8, the residue
+   differed from the transistors by 2.37 mV at tt against 2 mV, because the transistors
+   give 8.06 with resamp extracted. The model bench takes its gain from the residue block
+   run at the corner (8.063 at tt), which brings the difference to 0.26 mV.

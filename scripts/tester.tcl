@@ -1,6 +1,5 @@
-# Production test of the inter-stage gain and of the stage-1 thresholds, on any converter
-# reached through a conversion callback: a command prefix that takes a list of
-# {vin test force_code} and returns one {code stage1 stage2 valid} a conversion.
+# The converter is reached through a callback, a command prefix that takes a list of
+# {vin test force_code} and returns {code stage1 stage2 valid} for each.
 
 namespace eval tester {
     # nominal transfer, volts at the input unless named as residue
@@ -91,9 +90,7 @@ proc tester::ramp {centre half_width step} {
     return $inputs
 }
 
-# Transition of values to boundary or above on a ramp of equal steps: the first input plus
-# a step for each value below the boundary, less half a step. It is exact to half a step
-# without noise and averages noise that spreads the transition over several steps.
+# transition on a ramp of equal steps, from the count of values below the boundary
 proc tester::edge {inputs values boundary} {
     if {[llength $inputs] < 2 || [llength $inputs] != [llength $values]} {
         error "no ramp to find transition $boundary on"
@@ -111,7 +108,7 @@ proc tester::edge {inputs values boundary} {
     return [expr {[lindex $inputs 0] + ($below - 0.5) * $step}]
 }
 
-# boundary that splits the values most evenly, so that its transition lies well inside the ramp
+# boundary nearest the middle of the values
 proc tester::balanced_boundary {values} {
     set best ""
     set best_split 0
@@ -136,9 +133,7 @@ proc tester::balanced_boundary {values} {
     return $best
 }
 
-# Ramps across one transition for each task {key centre test force field boundary}, all in
-# one batch, and moves the ramps that missed their transition by a half width. Returns
-# key -> {position inputs results}.
+# one ramp a task {key centre test force field boundary}, moved where it missed
 proc tester::locate {callback tasks half_width step} {
     variable retries
     set found [dict create]
@@ -181,9 +176,8 @@ proc tester::locate {callback tasks half_width step} {
     return $found
 }
 
-# In test mode every stage-1 code is forced and stage-2 transitions 8 and 56 are found on
-# fine ramps. Their spacing, 48 stage-2 steps, gives the gain of each code, and the gain
-# reported is the mean over the 32 codes, since one amplifier serves them all.
+# gain of each forced code from stage-2 transitions 8 and 56
+# The mean over the codes is reported, since one amplifier serves them all.
 proc tester::gain_test {callback} {
     variable top_stage1
     variable gain_edges
@@ -233,10 +227,9 @@ proc tester::gain_test {callback} {
     return [dict create gain [expr {$sum / ($top_stage1 + 1)}] codes $codes found $found]
 }
 
-# Margins of one threshold from the stage-2 codes on a ramp across it: on each side the
-# residue at the threshold is carried from a stage-2 transition found among the conversions
-# clear of it, and the margin is its distance from the end of the stage-2 range, in volts
-# at the input. Returns {low high}.
+# margins below and above one threshold, volts at the input
+# Each side takes a stage-2 transition from the conversions clear of comparator noise and
+# carries the stage-2 code from there to the threshold along the recovered gain.
 proc tester::threshold_margins {code position inputs results gain} {
     variable residue_step
     variable stage2_codes
@@ -277,8 +270,7 @@ proc tester::threshold_margins {code position inputs results gain} {
     return [list $low $high]
 }
 
-# With test low every stage-1 threshold is found, first by a bisection of all of them at
-# once, then on a fine ramp, and its margin is taken from the stage-2 codes either side.
+# stage-1 thresholds and their margins, with test low
 proc tester::margin_test {callback gain} {
     variable top_stage1
     variable search_half_width

@@ -129,12 +129,13 @@ sampling instant (the fall of smp at the falling edge of P4).
 | cells/ | one subcircuit a block: bootstrap, sar1_dac, comp1, ota, resamp, sar2_dac, comp2, bias, the shared switch drivers (gates) and cahow_analog, which wires them with the reference decoupling |
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
-| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
+| scripts/tester.tcl | the production test of the inter-stage gain and the stage-1 threshold margins, on a conversion callback |
+| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; tester_model.tcl runs the production test on the model for the model bench and writes the transistor deck of its test-mode points around tester_residue.inc |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | sweeps/ | crossed.toml and mismatch.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log) |
-| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes) and corners.rst (the crossed-corner and mismatch sweeps) |
+| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes), corners.rst (the crossed-corner and mismatch sweeps) and tester.rst (the production test) |
 
 ## Using it
 
