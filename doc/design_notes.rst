@@ -361,3 +361,34 @@ Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling
    were skipped in the first sign-off run. They now carry rows of the project's own
    configuration.
+
+Real-number model
+-----------------
+
+Probes into the extracted amplifier
+   The model bench includes the noise deck in its own run, and its probes into resamp
+   (xdut.xota.vbl and the 1 GH holds) named nets that the extracted, flat resamp does not
+   have, so every step of the ctrl search failed. signoff renames such probes only in the
+   decks that it runs itself. The bench now renames them the same way (xdut.xota_vbl) when
+   the netlist's resamp holds no subcircuit instance.
+
+Operating points of the noise deck at ss_hot
+   The noise deck took 245 s at ss_hot inside the model bench against 60 s at tt. Each of
+   its 31 operating points first spent the 500 iterations of itl1 on a direct solution that
+   failed, then fell back to gmin stepping. With ``noopiter`` added by the model bench the
+   same deck took 61 s at ss_hot and 58 s at tt, and every value agreed within 0.1 %
+   (csum_f 405.98 against 405.66 fF at ss_hot). The noise bench itself still runs without
+   it.
+
+Run time of the residue run
+   The first residue run of the model bench, four warm-up conversions, seven points and a
+   1 us amplify with a 0.5 ns step limit, took 257 s at tt. It solves 3,992 equations, and
+   a time point costs about 25 ms, three quarters of it in device evaluation. With one
+   warm-up conversion, six points, a 400 ns long amplify and a 2 ns step limit it takes
+   about 70 s, and the ends moved by at most 0.2 mV against the first run.
+
+String case in Icarus
+   The parameter reader first matched names in a ``case`` on a string, which Icarus 13
+   compiled but failed at run time (``%cmp/u operand width mismatch``), so every name was
+   accepted and ignored. The reader now compares names in an if chain, and an unknown name
+   stops the run.

@@ -1,0 +1,191 @@
+Real-number model
+=================
+
+model/cahow_model.sv is the converter with the product logic, rtl/cahow_ctrl.sv, driving a
+real-number description of cahow_analog in place of the transistors. The logic is
+instantiated unchanged, so the sequence, the registers, the digital correction and the test
+mode are the product's own. The analog part acts on the logic's controls at their edges:
+the input is sampled at the fall of smp, comp1 decides at each rise of c1_clk, the residue
+is formed at the fall of amp and stage 2 samples it there, and comp2 decides at each rise
+of c2_clk. The model runs in Icarus 13 (``iverilog -g2012``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n, pd, test, force_code[4:0]
+     - in
+     - as the converter's pins
+   * - vin
+     - in, real
+     - vinp - vinn in volts, taken at the fall of smp
+   * - code[9:0], stage1_code[4:0], stage2_code[5:0], valid
+     - out
+     - from the product logic
+
+``residue`` (real, inside the module) is the differential residue in volts as stage 2 samples
+it, outn - outp of cahow_analog, so that it is positive when the input lies above the
+stage-1 DAC level.
+
+Equations
+---------
+
+Sampling path. The sampled input is
+vs = samp_gain·vin + samp_k2·vin² + samp_k3·vin³ + n, where n is a normal draw of
+input_noise_v rms for every conversion.
+
+Stage-1 array. Every half of every weight, on both sides, is a sum of its half units, and
+each half unit is drawn on its own as c1_half_f·(1 + c1_sigma·ξ). Each side holds the
+charge Q = Σ C·(v_side − V) against its sampled input v_side = vcm ± vs/2, where V is the
+bottom-plate level of that half (vrefp or vrefn as d1_set and d1_bit select, and the dummy
+unit held neutral). comp1 sees the top plates referred back to the input,
+
+   x1 = (top_n − top_p)·(C1 + Cp1)/C1 − comp1_offset_v − comp1_noise_v·ξ,
+
+with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0.
+
+Residue amplifier. The charge transferred at the end of the search gives
+r = Q_p/CF_p − Q_n/CF_n, with the feedback capacitors drawn unit by unit like the array.
+The settled output is r/(1 + 1/(A·β)) + ota_offset_v/β, with A = ota_gain and
+β = CF/(CF + C1 + Cp1 + Cx). What is left of the step at the end of amplify is
+amp_settle_frac, so v = v_settled + (amp_start_v − v_settled)·amp_settle_frac, and the
+output then takes v + amp_k2·v² + amp_k3·v³, clipped at ±amp_range_v.
+
+Stage-2 array. Both sides sample vcm ∓ residue/2 on their bottom plates, which then start
+at vrefn, and each decision lifts the switched half of one weight to vrefp on one side.
+comp2 compares the top plates referred back to the residue against comp2_offset_v with a
+normal draw of comp2_noise_v rms for every decision.
+
+Parameters
+----------
+
+``+model_params=FILE`` reads lines ``name value``. # starts a comment, a later line
+overrides an earlier one, and an unknown name, an unparsable line or a missing file stops
+the simulation with $fatal. Without the plusarg the model takes the values of
+model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain of 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Nominal
+     - Meaning
+     - Source in the model bench
+   * - seed
+     - 1
+     - seed of the capacitor and noise draws
+     - 1 to 10
+   * - vrefp, vrefn, vcm
+     - 1.3, 0.5, 0.9 V
+     - references
+     - the corner's parameters
+   * - samp_gain, samp_k2, samp_k3
+     - 1, 0, 0
+     - sampling-path transfer (1/V, 1/V²)
+     - Fourier terms 1 to 3 of the tracked bottom plates of sar1_dac behind the bootstraps,
+       1.1987 MHz at -1 dBFS through 50 ohm
+   * - input_noise_v
+     - 0
+     - input-referred noise, rms
+     - noise deck: stage-1 kT/C, amplifier, reset and stage-2 kT/C terms
+   * - c1_half_f, cf_half_f, c2_half_f
+     - 23.4, 23.4, 5.4 fF
+     - half units of stage 1, CF and stage 2
+     - AC of one kit capacitor of the netlist's size; CF from the settled residue gain
+   * - c1_units_w0 to w4, c1_units_dummy
+     - 1, 2, 4, 8, 16, 1
+     - half units in each half of a stage-1 weight
+     - instances of sar1_weight and sar1_half in sar1_dac
+   * - cf_units
+     - 8
+     - feedback half units a side
+     - capacitors from sump to the cfn plate and from sumn to cfp in resamp
+   * - c2_units_w0 to w4, c2_units_fixed
+     - 1, 2, 4, 8, 16, 33
+     - half units of each switched half and of the fixed halves of stage 2
+     - instances of sar2_weight and sar2_half in sar2_dac
+   * - c1_sigma, cf_sigma, c2_sigma
+     - 0
+     - relative sigma of one half unit
+     - the kit's sw_mm_cmim over the square root of the unit's area grown by the corner's
+       sw_cap_mim_dw
+   * - c1_top_f, c2_top_f, sum_parasitic_f
+     - 0
+     - top-plate parasitics a side and the rest of the summing node (Cp1, Cp2, Cx)
+     - noise deck: top-plate and summing-node capacitance less the drawn units
+   * - comp1_offset_v, comp2_offset_v
+     - 0
+     - comparator offsets referred to the input and to the residue; positive moves every
+       threshold up
+     - bisection of the switching point on each comparator's own array, wired as in
+       cahow_analog
+   * - comp1_noise_v, comp2_noise_v
+     - 0
+     - comparator noise, rms a decision
+     - comp2: noise deck's term referred to the residue; comp1 is left at zero
+   * - ota_gain, ota_offset_v
+     - 1e9, 0
+     - OTA DC gain and input offset
+     - residue run: summing node and output at the end of a 400 ns amplify and of the zero
+       point
+   * - amp_start_v, amp_settle_frac, amp_k2, amp_k3
+     - 0
+     - output at the start of amplify, step left at its end, output nonlinearity
+     - residue run: fit over the points of ±45, +20 and 0 mV
+   * - amp_range_v
+     - 0.8 V
+     - output range, differential
+     - residue run: outputs of the ±100 mV points
+
+Batch runner
+------------
+
+``vvp build/model/cahow_run.vvp +model_params=P +stimulus=S +out=O`` (built by ``make
+model``) converts one line of S a conversion, ``vin test force_code``. It first runs eight
+conversions with the first line's input, so that the first listed conversion comes out
+with valid high, and runs one more after the last. O holds one line a listed conversion,
+``index vin code stage1 stage2 valid residue``. A missing or garbled S stops with $fatal.
+
+Model bench
+-----------
+
+The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It reads
+the array and feedback structure from $SIGNOFF_NETLIST, so that a changed weight reaches
+the model, runs its block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST one after
+another, writes the corner's parameters (cahow.params, without mismatch or noise), passes
+them to the tester procedure, and then runs the model on a coherent 1.1987 MHz sine at
+-1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and the noise of seeds
+1 to 10. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
+(scripts/spectrum.tcl) with DC left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Gives
+   * - sampling
+     - bootstraps, sar1_dac and comp1, 1.05 periods of the sine; AC of one unit of each
+       array and of CF
+     - sampling path, half units
+   * - noise
+     - benches/noise.sp as the noise bench runs it
+     - noise terms, top-plate and summing-node capacitance
+   * - residue
+     - bootstraps, sar1_dac held neutral, resamp with bias, bootstraps and sar2_dac, comp1
+       and comp2 idle; one warm-up conversion, points of +45, -45, +20, 0, +100 and
+       -100 mV at the input with the real 150 ns amplify, then +45 mV with 400 ns
+     - residue amplifier terms
+   * - comp1, comp2
+     - each comparator on its array, eight bisection steps of benches/comp1_offset.inc
+     - comparator offsets
+
+The residue run holds the stage-1 weights neutral, so that its residue is the sampled input
+whatever the weights hold, and the weights act only through the model's charge equations.
+comp1's noise is not estimated, because the project has no .noise arrangement of comp1, and
+its decisions are corrected by the redundancy.

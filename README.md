@@ -128,13 +128,15 @@ sampling instant (the fall of smp at the falling edge of P4).
 |---|---|
 | cells/ | one subcircuit a block: bootstrap, sar1_dac, comp1, ota, resamp, sar2_dac, comp2, bias, the shared switch drivers (gates) and cahow_analog, which wires them with the reference decoupling |
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
+| model/ | cahow_model.sv, the real-number model around the product logic, cahow_run.sv, its batch runner, and nominal.params |
 | scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
-| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks |
+| scripts/spectrum.tcl | coherent spectrum of a code record: SNDR, SFDR and folded harmonics |
+| benches/ | ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; model.tcl is the model bench, which runs its own block decks and then the model |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | sweeps/ | crossed.toml and mismatch.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log) |
-| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes) and corners.rst (the crossed-corner and mismatch sweeps) |
+| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes), corners.rst (the crossed-corner and mismatch sweeps) and model.rst (the real-number model, its parameters and its bench) |
 
 ## Using it
 
@@ -152,6 +154,9 @@ Set-up and a whole conversion run at tt, printing each level's code and error:
 The tests of the project's own measurements:
 
     make test
+
+`make model` builds the model's batch runner, build/model/cahow_run.vvp, which the model
+bench needs (doc/model.rst).
 
 The whole sign-off, as CI runs it (both configurations, about 31 minutes on 8 cores):
 
