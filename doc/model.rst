@@ -189,3 +189,50 @@ The residue run holds the stage-1 weights neutral, so that its residue is the sa
 whatever the weights hold, and the weights act only through the model's charge equations.
 comp1's noise is not estimated, because the project has no .noise arrangement of comp1, and
 its decisions are corrected by the redundancy.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
+commit 6831840, with resamp and bias extracted and the other blocks from their schematics.
+The tester procedure was a local stand-in that returned zero for both of its figures, so
+gain_error_pct and residue_error_mv were not measured in these runs. The run time is that of
+the bench without the tester procedure, on one thread with four to five other simulations
+on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - sndr_db, worst of 10 seeds (model)
+     - 60.03 (60.03 to 60.34)
+     - 60.16 (60.16 to 60.48)
+   * - sfdr_db, worst of 10 seeds (model)
+     - 75.80
+     - 75.82
+   * - sampling HD2, HD3
+     - -143.5, -103.7 dBc
+     - -121.1, -102.2 dBc
+   * - settled residue gain
+     - 8.063
+     - 8.057
+   * - step left at the end of amplify
+     - 667 ppm
+     - 3,731 ppm
+   * - OTA gain from the summing node
+     - 107.1 dB
+     - 114.0 dB
+   * - comp1, comp2 offset
+     - -0.09, 0.19 mV
+     - 0.09, 0.56 mV
+   * - input-referred noise estimate, at the corner's temperature
+     - 129.7 uV
+     - 138.0 uV
+   * - run time (sampling, noise, residue, comparators, spectra)
+     - 208 s (14, 93, 68, 21, 13)
+     - 210 s (12, 85, 83, 19, 12)
+
+With the planted fault (one half unit too many in weight 8 of stage 1) the same bench gave
+28.09 dB of SNDR and 31.64 dB of SFDR at tt.
