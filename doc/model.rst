@@ -194,7 +194,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
-commit 6831840, with resamp and bias extracted and the other blocks from their schematics.
+commit 4d1adae, with resamp and bias extracted and the other blocks from their schematics.
 The tester procedure was a local stand-in that returned zero for both of its figures, so
 gain_error_pct and residue_error_mv were not measured in these runs. The run time is that of
 the bench without the tester procedure, on one thread with four to five other simulations
@@ -234,5 +234,5 @@ on the machine.
      - 208 s (14, 93, 68, 21, 13)
      - 210 s (12, 85, 83, 19, 12)
 
-With the planted fault (one half unit too many in weight 8 of stage 1) the same bench gave
+With the planted fault (nine half units in each half of weight 8 of stage 1, not eight) the same bench gave
 28.09 dB of SNDR and 31.64 dB of SFDR at tt.
