@@ -234,5 +234,5 @@ on the machine.
      - 208 s (14, 93, 68, 21, 13)
      - 210 s (12, 85, 83, 19, 12)
 
-With the planted fault (nine half units in each half of weight 8 of stage 1, not eight) the same bench gave
-28.09 dB of SNDR and 31.64 dB of SFDR at tt.
+With the planted fault (nine half units in each half of weight 8 of stage 1, not eight)
+the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt.

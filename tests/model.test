@@ -153,3 +153,47 @@ test model-probes-2 {an extracted cell is flat, a schematic one is not} -body {
     set text [case_text model_netlist.spice]
     list [model::is_flat $text resamp] [model::is_flat $text sar1_dac]
 } -result {1 0}
+
+# the batch runner on the nominal model: code centres, over-range, and test mode with
+# stage-1 codes 16 (DAC level +25 mV) and 17 (+75 mV), residue 8 (vin - level)
+set runner [file join $root build model cahow_run.vvp]
+
+proc run_model {args} {
+    set out [makeFile {} model_run.out]
+    exec vvp -n $::runner {*}$args +out=$out
+    return [string trim [measure::read_text $out]]
+}
+
+test model-runner-1 {codes and residues of the nominal model} -body {
+    set lines {}
+    foreach line [split [run_model +stimulus=[file join $cases model_levels.stim]] \n] {
+        lassign $line index vin code stage1 stage2 valid residue
+        lappend lines [list $index $code $stage1 $stage2 $valid [format %.6f $residue]]
+    }
+    join $lines \n
+} -result {0 0 0 16 1 -0.193750
+1 512 16 16 1 -0.193750
+2 511 15 47 1 0.193750
+3 1023 31 47 1 0.193750
+4 1023 31 54 1 0.280000
+5 556 16 60 1 0.360000
+6 556 17 28 1 -0.040000}
+
+test model-runner-2 {nominal.params gives what the model takes without a file} -body {
+    string equal [run_model +stimulus=[file join $cases model_levels.stim]] \
+        [run_model +stimulus=[file join $cases model_levels.stim] \
+            +model_params=[file join $root model nominal.params]]
+} -result 1
+
+test model-runner-3 {an unknown parameter stops the run} -body {
+    run_model +stimulus=[file join $cases model_levels.stim] \
+        +model_params=[file join $cases model_unknown.params]
+} -returnCodes error -match glob -result {*line 3 unknown name ota_gain_db*}
+
+test model-runner-4 {a garbled stimulus stops the run} -body {
+    run_model +stimulus=[file join $cases model_garbled.stim]
+} -returnCodes error -match glob -result {*model_garbled.stim line 2 unparsable*}
+
+test model-runner-5 {a missing parameter file stops the run} -body {
+    run_model +stimulus=[file join $cases model_levels.stim] +model_params=[file join $cases nokit.params]
+} -returnCodes error -match glob -result {*cannot open*}
