@@ -396,3 +396,55 @@ Benches without a row
    signoff runs only the benches that a row uses, so comp_time, switch_ron and sampling
    were skipped in the first sign-off run. They now carry rows of the project's own
    configuration.
+
+Real-number model
+-----------------
+
+Probes into the extracted amplifier
+   The model bench includes the noise deck in its own run, and its probes into resamp
+   (xdut.xota.vbl and the 1 GH holds) named nets that the extracted, flat resamp does not
+   have, so every step of the ctrl search failed. signoff renames such probes only in the
+   decks that it runs itself. The bench now renames them the same way (xdut.xota_vbl) when
+   the netlist's resamp holds no subcircuit instance.
+
+Operating points of the noise deck at ss_hot
+   The noise deck took 245 s at ss_hot inside the model bench against 60 s at tt. Each of
+   its 31 operating points first spent the 500 iterations of itl1 on a direct solution that
+   failed, then fell back to gmin stepping. With ``noopiter`` the same deck took 61 s at
+   ss_hot and 58 s at tt, and every value agreed within 0.1 % (csum_f 405.98 against
+   405.66 fF at ss_hot). The noise deck now sets ``noopiter`` itself, and at ff_cold, 125 C
+   its estimate moved by 4 nV.
+
+Run time of the residue run
+   The first residue run of the model bench, four warm-up conversions, seven points and a
+   1 us amplify with a 0.5 ns step limit, took 257 s at tt. It solves 3,992 equations, and
+   a time point costs about 25 ms, three quarters of it in device evaluation. With one
+   warm-up conversion, six points, a 400 ns long amplify and a 2 ns step limit it takes
+   about 70 s, and the ends moved by at most 0.2 mV against the first run.
+
+String case in Icarus
+   The parameter reader first matched names in a ``case`` on a string, which Icarus 13
+   compiled but failed at run time (``%cmp/u operand width mismatch``), so every name was
+   accepted and ignored. The reader now compares names in an if chain, and an unknown name
+   stops the run.
+
+Production test
+---------------
+
+Run time of the tester's residue deck
+   The model's residue was first to be compared with the transistors at all 64 points on
+   which the tester centres its gain ramps, two a forced code. One conversion of stage 1,
+   resamp and stage 2 takes 12 to 14 s of one thread at tt, so the 65 conversions with
+   warm-up would have taken about 15 minutes against the 3.5 minutes that the model bench
+   can give the deck. Twelve points took 165 to 185 s at tt, too close to the limit, and
+   the deck now runs ten (forced codes 0, 8, 15, 16 and 31) after one warm-up conversion,
+   which took 128 s at tt in a first run and 100 s in the model bench (commit 481dabd).
+   Clocking comp1 as in the real sequence costs a third of the run time and moved one
+   residue by 0.05 mV, and is kept. The first conversion from the operating point came out
+   0.43 mV from its repeat and the second 0.06 mV, so one warm-up conversion is enough.
+
+Model residue at the plan's gain
+   With the model's nominal parameters, whose inter-stage gain is the plan's 8, the residue
+   differed from the transistors by 2.37 mV at tt against 2 mV, because the transistors
+   give 8.06 with resamp extracted. The model bench takes its gain from the residue block
+   run at the corner (8.063 at tt), which brings the difference to 0.26 mV.
