@@ -5,6 +5,7 @@ set model_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $model_root benches lib measure.tcl]
 source [file join $model_root benches noise.tcl]
 source [file join $model_root scripts spectrum.tcl]
+source [file join $model_root benches ota_gain.tcl]
 
 namespace eval model {
     variable root $::model_root
@@ -306,7 +307,7 @@ proc model::least_squares {columns ys} {
 # residue amplifier from the residue run. run: inputs (volts at the input), ends and starts
 # (differential output at the end and the start of each amplify), long_input, long_end,
 # long_sum (summing node at the end of the long amplify) and zero_sum (at the end of the
-# point with zero input). caps: c1, cp1, cx in farads a side. Returns the model's terms.
+# point with zero input), or ota_gain in their place. caps: c1, cp1, cx in farads a side. Returns the model's terms.
 proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
     dict with run {}
     dict with caps {}
@@ -374,11 +375,16 @@ proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
             - $settle * $zero_start) / (1 - $settle)}]
     }
 
-    # static: OTA gain from the summing node, then the feedback capacitor from the settled gain
-    if {$long_sum == $zero_sum} {
+    # static: OTA gain from the summing node unless a run of the ota_gain deck gives it, then
+    # the feedback capacitor from the settled gain
+    if {[dict exists $run ota_gain]} {
+        set ota_gain [dict get $run ota_gain]
+        measure::number $ota_gain ota_gain
+    } elseif {$long_sum == $zero_sum} {
         error "the summing node does not move"
+    } else {
+        set ota_gain [expr {-($long_end - $zero_final) / ($long_sum - $zero_sum)}]
     }
-    set ota_gain [expr {-($long_end - $zero_final) / ($long_sum - $zero_sum)}]
     if {$ota_gain <= 0} {
         error "OTA gain not positive: $ota_gain"
     }
@@ -654,6 +660,21 @@ proc model::noise_deck {} {
     return $body
 }
 
+# the ota_gain bench's own deck, title line dropped, with a 2 ns step limit in its two long
+# amplify phases: 23 s in place of 72 s at tt, and 107.0 dB in place of 107.05 dB
+proc model::ota_gain_deck {} {
+    variable root
+    set text [measure::read_text [file join $root benches ota_gain.sp]]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    if {![regsub {\ntran 0\.2n 5760n\n} $body "\ntran 0.2n 5760n 0 2n\n" body]} {
+        error "benches/ota_gain.sp has no tran 0.2n 5760n line"
+    }
+    if {![regsub {\n\.end\s*$} $body "\n" body]} {
+        error "benches/ota_gain.sp does not end with .end"
+    }
+    return $body
+}
+
 proc model::offset_of {folder} {
     set log [measure::read_text [file join $folder run.log]]
     if {![regexp {offset_mv = (\S+)} $log -> value]} {
@@ -693,7 +714,7 @@ proc model::run_model {params stimulus out} {
     return [spectrum::read_codes $out [llength [split [string trim [measure::read_text $stimulus]] \n]]]
 }
 
-proc model::main {} {
+proc model::main {{every_code 0}} {
     global env
     variable root
     variable seeds
@@ -763,6 +784,18 @@ proc model::main {} {
         long_input $long_point long_end [dict get $residue end$count] \
         long_sum [dict get $residue sum$count] \
         zero_sum [dict get $residue sum[lsearch -exact -real $residue_points 0.0]]]
+    # At the slow, cold corner the summing node moves about 2 uV over the whole output swing,
+    # below what the residue run's tolerances resolve, so the OTA gain comes from a run of
+    # the ota_gain deck at its own tight tolerances.
+    set body [ota_gain_deck]
+    if {$flat} {
+        set body [flat_probes $body xdut]
+    }
+    set folder [run_deck ota_gain $body]
+    set gain_values [measure::read_values [file join $folder ota_gain_values.txt] {vo1 vo2 ve1 ve2}]
+    dict with gain_values {
+        dict set run ota_gain [expr {10 ** ([ota_gain::gain_db $vo1 $vo2 $ve1 $ve2] / 20.0)}]
+    }
     set amplifier [amplifier_terms $run [dict create c1 $c1 cp1 $cp1 cx $cx] 0.5]
 
     set comp1_offset [offset_of [run_deck comp1 [comp1_deck]]]
@@ -815,6 +848,12 @@ proc model::main {} {
     if {[info commands ::tester::bench_figures] eq ""} {
         error "$tester has no tester::bench_figures"
     }
+    if {$every_code} {
+        set ::tester::residue_codes {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend ::tester::residue_codes $code
+        }
+    }
     set start [clock milliseconds]
     set tested [::tester::bench_figures $params_file]
     timing tester [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -855,8 +894,13 @@ proc model::main {} {
     timing total [expr {([clock milliseconds] - $begin) / 1000.0}]
 }
 
+# "every_code" compares the residue at both points of all 32 forced codes (make model-residue)
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
-    if {[catch {model::main} message]} {
+    if {$argv ni {{} every_code}} {
+        puts stderr "usage: tclsh benches/model.tcl ?every_code?"
+        exit 2
+    }
+    if {[catch {model::main [expr {$argv eq "every_code"}]} message]} {
         puts stderr "model: $message"
         exit 1
     }

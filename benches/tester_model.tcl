@@ -1,6 +1,7 @@
 # sourced by scripts/tester.tcl; the model bench calls tester::bench_figures
 
 namespace eval tester {
+    variable residue_codes {0 8 15 16 31}
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable model_rows {}
     variable residue_repeats 64
@@ -126,10 +127,11 @@ proc tester::slope {points} {
 # where the tester's fine ramps are centred: both ends of the array (all bits low and all
 # high), both sides of the MSB carry (15 and 16) and code 8, whose weight 8 moves alone.
 # All 64 points of the tester's ramps would take about 15 minutes of one thread at tt,
-# against under 3 minutes for these 10.
+# against under 3 minutes for these 10, so every code is run by make model-residue instead.
 proc tester::residue_points {} {
+    variable residue_codes
     set points {}
-    foreach code {0 8 15 16 31} {
+    foreach code $residue_codes {
         foreach boundary $::tester::gain_edges {
             lappend points [list [transition_input $code $boundary] $code]
         }

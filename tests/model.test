@@ -133,6 +133,20 @@ test model-amplifier-7 {a residue of the wrong sign fails} -body {
     model::amplifier_terms $run $known_caps 0.5
 } -returnCodes error -match glob -result {residue gain not positive: *}
 
+test model-amplifier-8 {an OTA gain from the ota_gain deck stands in for the summing node} -body {
+    set run [known_run 0 0]
+    dict set run long_sum [dict get $run zero_sum]
+    dict set run ota_gain 1e4
+    set terms [model::amplifier_terms $run $known_caps 0.5]
+    list [format %.1f [dict get $terms ota_gain]] [format %.3f [expr {1e15 * [dict get $terms cf]}]]
+} -result {10000.0 187.500}
+
+test model-amplifier-9 {a negative OTA gain from the ota_gain deck fails} -body {
+    set run [known_run 0 0]
+    dict set run ota_gain -3e5
+    model::amplifier_terms $run $known_caps 0.5
+} -returnCodes error -match glob -result {OTA gain not positive: *}
+
 test model-pwl-1 {steps with 0.1 ns edges} -body {
     model::pwl vamp amp 0 [list [list 250e-9 "{vdd}"] [list 400e-9 0]]
 } -result {vamp amp 0 pwl(0 0 250n 0 250.1n {vdd} 400n {vdd} 400.1n 0)}
