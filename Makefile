@@ -10,7 +10,7 @@ CONFIG := signoff/cahow.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: model-residue all cosim model synth layout layout-resamp layout-png test convert logic logic-reset logic-bench \
+.PHONY: plots datasheet-table model-residue all cosim model synth layout layout-resamp layout-png test convert logic logic-reset logic-bench \
 	flow signoff crossed mismatch mismatch-residue mismatch-comp2 clean
 
 all: cosim model synth layout
@@ -105,6 +105,17 @@ mismatch-residue: all
 		signoff sim sweeps/mismatch.toml residue_mismatch -j $(JOBS) --out build/mismatch-residue 2>&1; } \
 		| tee build/residue_mismatch.log; status=$$?; \
 		cp build/residue_mismatch.log sweeps/residue_mismatch.log; exit $$status
+
+# datasheet plots and table from a whole sign-off run: make plots datasheet-table RUN=...
+RUN ?= build/signoff/cahow
+RUN_NAME ?= signoff run of commit $(shell git rev-parse --short HEAD)
+WORST ?= ss_cold
+
+plots: model
+	tclsh scripts/plots.tcl $(RUN)/spec/model/$(WORST) "$(WORST), $(RUN_NAME)"
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(RUN)/spec/values.csv "$(RUN_NAME)" > doc/electrical.inc
 
 # the model's residue at every forced code, outside CI; the printed figures and rows are kept
 model-residue: all

@@ -1,0 +1,227 @@
+cahow-pipe datasheet
+====================
+
+cahow-pipe is a 10-bit, 2.5 MS/s SAR-assisted two-stage pipelined ADC on SKY130 at 1.8 V,
+the converter of a sensor channel, with a production test mode. Stage 1 resolves 5 bits by
+successive approximation on its own 1.5 pF sampling array behind bootstrapped switches.
+The residue is amplified by 8, half the usual 16, by a fully differential folded-cascode
+OTA with a common-source second stage and switched-capacitor common-mode feedback, and a
+6-bit stage 2 with a StrongARM comparator resolves it from half the reference. Stage 2
+therefore spans twice the ideal residue, and the overlapping bit, worth ±16 LSB (±25 mV)
+at the input, absorbs the offset of the first comparator. The logic (sequencer, both SAR
+registers, the correction 32·D1 + D2 − 16 with clipping, test mode and valid) is one
+synthesised block on sky130_fd_sc_hd.
+
+::
+
+   vinp, vinn --> bootstrap --> stage-1 array, 5-bit SAR --+--> residue amplifier, gain 8
+                               comp1 (preamp and latch)    |     (OTA, CMFB, CF)
+                                                           |          |
+                                                           |          v
+                                                           |   stage-2 split array,
+                                                           |   6-bit SAR from vref/2,
+                                                           |   comp2 (StrongARM)
+                                                           v          v
+   clk, rst_n, pd, test, force_code --> cahow_ctrl: sequencer, SAR registers, correction,
+                                        test mode --> code, stage1_code, stage2_code, valid
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - analog in
+     - input, 1.6 Vpp differential around 0.9 V, driven through 50 ohm
+   * - vrefp, vrefn, vcm
+     - analog in
+     - references, 1.3 V, 0.5 V and 0.9 V, decoupled on chip
+   * - avdd, avss, dvdd, dvss
+     - supply
+     - 1.71 to 1.89 V
+   * - clk
+     - in
+     - 40 MHz, 45 to 55 % high
+   * - rst_n
+     - in
+     - reset, active low
+   * - pd
+     - in
+     - power-down: bias, OTA and comparator clocks off
+   * - test
+     - in
+     - test-mode select, registered at P4
+   * - force_code[4:0]
+     - in
+     - stage-1 code in test mode, registered at P4
+   * - code[9:0]
+     - out
+     - corrected code
+   * - stage1_code[4:0], stage2_code[5:0]
+     - out
+     - raw stage codes
+   * - valid
+     - out
+     - high for one clock period with each new code
+
+Timing
+------
+
+A conversion takes 16 periods of clk (P0 to P15), 400 ns. The input is sampled from the fall
+of P0 to the fall of P4, stage 1 decides at the rising edges of P5 to P9, and the residue is
+amplified in P10 to P15. Stage 2 samples the residue at the end of P15 and decides in P1 to
+P6 of the next conversion, while stage 1 samples again. The code of a sample, its stage
+codes and valid are registered together at P7 of the next conversion, 18.5 periods
+(462.5 ns) after its sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Behaviour
+   * - rst_n low
+     - sequencer parked with smp and amp low, valid low
+   * - rst_n released
+     - conversions start at P0, valid stays low for the first 2 codes
+   * - pd high
+     - bias, OTA and comparator clocks off, sequencer parked
+   * - pd released
+     - valid stays low for 8 codes (3.2 us), which cover the bias start-up and the settling
+       of the common-mode feedback
+   * - input beyond full scale
+     - the code clips at 0 or 1023
+
+rst_n, pd, test and force_code have no synchroniser and must come from registers on clk.
+The pins of the logic are constrained in the Logic section below.
+
+Electrical characteristics
+--------------------------
+
+Over the five corners of the specification: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C),
+ss_cold (1.71 V, −40 °C), ff_cold (1.89 V, −40 °C) and ff_hot (1.89 V, 125 °C), with
+resistors and capacitors high at ss and low at ff. *Extracted* figures come from benches
+that simulate the residue amplifier and the bias reference from their extracted layouts
+and the other blocks from their schematics, *schematic* figures from schematics alone and
+*model* figures from the real-number model, parameterised at each corner from block
+simulations of the same run. Typical is tt, noise is taken at 125 °C at every corner, and
+the mismatch rows are at tt.
+
+.. include:: electrical.inc
+
+Noise is an estimate. ngspice's devices are silent in transient, so the input-referred noise
+adds kT/C of both sampling arrays with their measured parasitics, the .noise of the OTA in
+amplify and of comp2 in its integration window, and the reset noise of the feedback plate,
+each referred to the input through the measured gains. The model draws the same terms as
+random numbers in every conversion.
+
+Test mode
+---------
+
+With test high, the stage-1 DAC takes force_code in P5 to P9 in place of comp1's decisions,
+and stage2_code reports stage 2's raw code for the residue of the forced code. Both test and
+force_code are registered once a conversion, at P4, so a change takes effect from the next
+sampling. The production test uses this to measure the inter-stage gain, and, with test
+low, the margin that each stage-1 threshold leaves in the redundancy.
+
+With test high, each of the 32 codes is forced in turn and a DC input is stepped across
+stage-2 transitions 8 and 56 in steps of 25 uV. The gain of a code is 48 stage-2 steps over
+the spacing of its two transitions, and the recovered gain is the mean over the codes. With
+test low, every stage1_code transition is located, and stage2_code on either side of it
+gives the threshold's position inside the ±25 mV of redundancy. The whole procedure takes
+18,151 conversions in 11 batches, 7.3 ms at 2.5 MS/s, plus the settling of the tester's DC
+source at each batch. The procedure and its checks are described in the Production test
+manual.
+
+Logic
+-----
+
+The logic was placed and routed by the stock OpenROAD flow at 40 MHz and timed one corner at
+a time on the routed layout, with a 5 % derate on cells and nets. Both edges of clk are
+used, so paths between a rising and a falling edge carry 0.25 ns of jitter and 1.25 ns of
+duty-cycle error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cells
+     - RC
+     - Setup slack
+     - Hold slack
+   * - slow
+     - ss, 1.60 V, 100 °C
+     - max
+     - 0.144 ns
+     - 0.707 ns
+   * - fast
+     - ff, 1.95 V, −40 °C
+     - min
+     - 0.721 ns
+     - 0.090 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Constraint
+   * - rst_n, pd, test, force_code; code, stage1_code, stage2_code, valid
+     - 0 to 7.5 ns after the rising edge of clk
+   * - c1_out, c2_out
+     - 0 to 3 ns (comp1) and 0 to 5 ns (comp2) after the rising edge of c1_clk and c2_clk
+   * - smp, d1_set, d1_bit, d2_set, d2_bit
+     - at the analog cells at least 10 ns before the next comparator edge, held 3 ns (comp1)
+       or 5 ns (comp2) after it
+   * - amp
+     - at the residue amplifier at least 3 ns before the falling edge that raises smp
+
+The routed block has no routing violation. It holds 465 cells (73 registers, tap and fill
+cells left out) with 5,001 um² of cells, on a die of 93.1 um by 93.1 um. The slack figures
+are those of `signoff sim` of the flow bench on the logic's first routed run. The standard
+cells have no 1.71 V or 125 °C view, so the slow corner is the kit's ss view at 1.60 V and
+100 °C, and the fast one its ff view at 1.95 V and −40 °C.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - From
+   * - residue amplifier (OTA, CMFB, feedback capacitors)
+     - 40,823 um² (151 um by 270 um)
+     - drawn in Magic
+   * - bias reference
+     - 1,458 um²
+     - drawn in Magic
+   * - logic
+     - 8,668 um² (die of the routed block)
+     - OpenROAD flow
+   * - arrays and reference decoupling
+     - not drawn
+     - 0.015 mm², estimated in the architecture (section Budgets)
+
+Plots
+-----
+
+The model's output spectrum at 1.2 MHz and −1 dBFS, at the worst corner and seed of the run
+named in its title:
+
+.. image:: spectrum.png
+
+The stage-1 residue of the model over the input, and at the tester's test-mode points from
+the model and from the transistors (stage 1 and the extracted residue amplifier), from the
+same run:
+
+.. image:: residue.png
+
+The layout of the residue amplifier:
+
+.. image:: ../layout/resamp.png
+
+Both plots are drawn by scripts/plots.tcl from the model bench's run folder.
