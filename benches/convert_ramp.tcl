@@ -76,23 +76,13 @@ proc convert_ramp::main {} {
     }
 
     # both runs at once
-    set script {}
-    set index 0
+    set jobs {}
     foreach {name deck} $runs {
         set folder [file join $env(SIGNOFF_DIR) $name]
         prepare $folder $deck
-        append script "(cd '$folder' && exec ngspice -b run.sp > run.log 2>&1) & pid$index=\$!\n"
-        incr index
+        lappend jobs [list $folder run.sp run.log 0]
     }
-    for {set i 0} {$i < $index} {incr i} {
-        append script "wait \$pid$i; echo \$?\n"
-    }
-    set codes [exec sh -c $script]
-    foreach {name deck} $runs code $codes {
-        if {$code != 0} {
-            error "$name: ngspice exited with $code, see [file join $env(SIGNOFF_DIR) $name run.log]"
-        }
-    }
+    measure::run_parallel $jobs
 
     # levels first, then the ramp, numbered on
     set records {}

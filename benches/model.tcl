@@ -416,32 +416,37 @@ proc model::write_file {path text} {
     close $channel
 }
 
-# runs one deck in its own folder; a failed run, an error line or a failed measure fails
-proc model::run_deck {name body} {
+proc model::spiceinit {folder} {
+    write_file [file join $folder .spiceinit] \
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+}
+
+# one deck in its own folder, written but not run
+proc model::prepare_deck {name body} {
     global env
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
-    write_file [file join $folder .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    spiceinit $folder
     write_file [file join $folder run.sp] "$name: block run of the model bench
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 $body
 .end
 "
-    set start [clock milliseconds]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    file delete [file join $folder run.log]
+    return $folder
+}
+
+# the log of a deck that has run; an error line or a failed measure fails
+proc model::check_deck {name} {
+    global env
+    set folder [file join $env(SIGNOFF_DIR) $name]
     set log [measure::read_text [file join $folder run.log]]
-    if {$status} {
-        error "$name: ngspice failed, see [file join $folder run.log]"
-    }
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
             error "$name: '[string trim $line]' in [file join $folder run.log]"
         }
     }
-    timing $name $seconds
     return $folder
 }
 
@@ -735,18 +740,53 @@ proc model::main {{every_code 0}} {
     set flat [is_flat $netlist resamp]
     lassign [kit_mismatch $env(SIGNOFF_HEADER)] coefficient edge
 
-    # block runs
-    set folder [run_deck sampling [sampling_deck $structure]]
+    # tester procedure, whose transistor deck runs with the block runs
+    set tester [file join $root scripts tester.tcl]
+    if {![file exists $tester]} {
+        error "the tester procedure $tester is missing"
+    }
+    uplevel #0 [list source $tester]
+    if {[info commands ::tester::bench_figures] eq ""} {
+        error "$tester has no tester::bench_figures"
+    }
+    if {$every_code} {
+        set ::tester::residue_codes {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend ::tester::residue_codes $code
+        }
+    }
+    spiceinit $dir
+    set points [::tester::residue_points]
+    set parts [expr {min(4, int(ceil([llength $points] / 5.0)))}]
+    set tester_decks [::tester::transistor_decks $points $dir $env(SIGNOFF_HEADER) \
+        $env(SIGNOFF_NETLIST) $parts]
+
+    # block runs, side by side at a lower priority, so that in a full sign-off run they
+    # take the cores that the other benches leave and the whole-converter runs go first
+    set decks [dict create sampling [sampling_deck $structure] noise [noise_deck] \
+        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck]]
+    set jobs {}
+    dict for {name body} $decks {
+        if {$flat} {
+            set body [flat_probes $body xdut]
+        }
+        lappend jobs [list [prepare_deck $name $body] run.sp run.log 5]
+    }
+    foreach deck $tester_decks {
+        lappend jobs [list $dir [lindex $deck 0] [lindex $deck 1] 5]
+    }
+    set start [clock milliseconds]
+    measure::run_parallel $jobs
+    timing "block runs" [expr {([clock milliseconds] - $start) / 1000.0}]
+    set transistor [::tester::transistor_read $dir $tester_decks]
+
+    set folder [check_deck sampling]
     set values [measure::read_values [file join $folder sampling_values.txt] \
         {c1_half_f c2_half_f cf_half_f a1 a2 a3 p1 p2 p3}]
     dict with values {}
     set sampling [sampling_terms $amplitude [list $a1 $a2 $a3] [list $p1 $p2 $p3]]
 
-    set body [noise_deck]
-    if {$flat} {
-        set body [flat_probes $body xdut]
-    }
-    set folder [run_deck noise $body]
+    set folder [check_deck noise]
     set noise_values [measure::read_values [file join $folder noise_values.txt] \
         {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp2_noise_v}]
     set terms [noise::terms $noise_values]
@@ -761,11 +801,7 @@ proc model::main {{every_code 0}} {
         error "a parasitic capacitance comes out negative: $cp1 $cp2 $cx"
     }
 
-    set body [residue_deck]
-    if {$flat} {
-        set body [flat_probes $body xdut]
-    }
-    set folder [run_deck residue $body]
+    set folder [check_deck residue]
     variable residue_points
     variable long_point
     set count [llength $residue_points]
@@ -787,19 +823,15 @@ proc model::main {{every_code 0}} {
     # At the slow, cold corner the summing node moves about 2 uV over the whole output swing,
     # below what the residue run's tolerances resolve, so the OTA gain comes from a run of
     # the ota_gain deck at its own tight tolerances.
-    set body [ota_gain_deck]
-    if {$flat} {
-        set body [flat_probes $body xdut]
-    }
-    set folder [run_deck ota_gain $body]
+    set folder [check_deck ota_gain]
     set gain_values [measure::read_values [file join $folder ota_gain_values.txt] {vo1 vo2 ve1 ve2}]
     dict with gain_values {
         dict set run ota_gain [expr {10 ** ([ota_gain::gain_db $vo1 $vo2 $ve1 $ve2] / 20.0)}]
     }
     set amplifier [amplifier_terms $run [dict create c1 $c1 cp1 $cp1 cx $cx] 0.5]
 
-    set comp1_offset [offset_of [run_deck comp1 [comp1_deck]]]
-    set comp2_offset [offset_of [run_deck comp2 [comp2_deck]]]
+    set comp1_offset [offset_of [check_deck comp1]]
+    set comp2_offset [offset_of [check_deck comp2]]
 
     # corner parameters, no mismatch and no noise
     set c1_weights [dict get $structure c1_weights]
@@ -840,22 +872,8 @@ proc model::main {{every_code 0}} {
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
 
     # tester procedure on the corner's parameters
-    set tester [file join $root scripts tester.tcl]
-    if {![file exists $tester]} {
-        error "the tester procedure $tester is missing"
-    }
-    uplevel #0 [list source $tester]
-    if {[info commands ::tester::bench_figures] eq ""} {
-        error "$tester has no tester::bench_figures"
-    }
-    if {$every_code} {
-        set ::tester::residue_codes {}
-        for {set code 0} {$code < 32} {incr code} {
-            lappend ::tester::residue_codes $code
-        }
-    }
     set start [clock milliseconds]
-    set tested [::tester::bench_figures $params_file]
+    set tested [::tester::bench_figures $params_file $transistor]
     timing tester [expr {([clock milliseconds] - $start) / 1000.0}]
 
     # spectra over the seeds, with mismatch and noise

@@ -260,24 +260,50 @@ proc tester::read_points {path count} {
 }
 
 proc tester::transistor_residues {points folder header netlist} {
-    set deck [file join $folder tester_residue.sp]
-    set log [file join $folder tester_residue.log]
-    set channel [open $deck w]
-    puts -nonewline $channel [residue_deck $points $header $netlist]
-    close $channel
-    file delete $log
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        error "ngspice failed on $deck, see $log"
+    set decks [transistor_decks $points $folder $header $netlist 1]
+    set deck [lindex $decks 0]
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b '[lindex $deck 0]' > '[lindex $deck 1]' 2>&1"}]} {
+        error "ngspice failed on [file join $folder [lindex $deck 0]], see [file join $folder [lindex $deck 1]]"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|aborted|timestep too small} $line]} {
-            error "ngspice failed on $deck: $line"
+    return [transistor_read $folder $decks]
+}
+
+# The points split into parts that run side by side, each after its own warm-up: one
+# {deck log count} for each part, written into the folder.
+proc tester::transistor_decks {points folder header netlist parts} {
+    set size [expr {int(ceil([llength $points] / double($parts)))}]
+    set decks {}
+    for {set part 0} {$part * $size < [llength $points]} {incr part} {
+        set slice [lrange $points [expr {$part * $size}] [expr {($part + 1) * $size - 1}]]
+        set name [expr {$parts == 1 ? "tester_residue" : "tester_residue_$part"}]
+        set channel [open [file join $folder $name.sp] w]
+        puts -nonewline $channel [residue_deck $slice $header $netlist]
+        close $channel
+        file delete [file join $folder $name.log]
+        lappend decks [list $name.sp $name.log [llength $slice]]
+    }
+    return $decks
+}
+
+proc tester::transistor_read {folder decks} {
+    set residues {}
+    foreach deck $decks {
+        lassign $deck name log count
+        set path [file join $folder $log]
+        if {![file exists $path]} {
+            error "ngspice left no log $path"
         }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*error\M|aborted|timestep too small} $line]} {
+                error "ngspice failed on [file join $folder $name]: $line"
+            }
+        }
+        lappend residues {*}[read_points $path $count]
     }
-    return [read_points $log [llength $points]]
+    return $residues
 }
 
 # largest model-transistor difference, volts
@@ -317,7 +343,8 @@ proc tester::model_residues {callback points} {
     return $residues
 }
 
-proc tester::bench_figures {params} {
+# transistor: the residues of the test-mode points when the caller has run their decks
+proc tester::bench_figures {params {transistor {}}} {
     global env
     variable root
     variable model_rows
@@ -339,7 +366,11 @@ proc tester::bench_figures {params} {
     set model_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set start [clock milliseconds]
-    set transistor [transistor_residues $points $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    if {$transistor eq ""} {
+        set transistor [transistor_residues $points $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    } elseif {[llength $transistor] != [llength $points]} {
+        error "[llength $transistor] transistor residues for [llength $points] points"
+    }
     set transistor_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     # residue table

@@ -448,3 +448,20 @@ Model residue at the plan's gain
    differed from the transistors by 2.37 mV at tt against 2 mV, because the transistors
    give 8.06 with resamp extracted. The model bench takes its gain from the residue block
    run at the corner (8.063 at tt), which brings the difference to 0.26 mV.
+
+No transition on a faulty part
+   With one unit too many in a stage-1 weight (the planted model fault), the tester stopped
+   with "no transition found" for forced codes 8 to 11 and 20 to 23, whose transitions had
+   moved beyond the three retries of 2 mV. The model bench then exited with an error at
+   every corner, which sign-off does not count as a catch. A ramp that misses now moves on
+   by the stage-2 codes still between its end and the transition, with six retries. On
+   the faulty part's parameters at tt the procedure then recovered a gain of 8.307 and a
+   worst threshold margin of -0.49 mV, in 20,727 conversions.
+
+Length of CI with the model
+   The first CI run with the model bench took 37 minutes (commit aac479e). Every bench had
+   ended after 25.5 minutes, but sign-off reruns a fault's row at each corner two at a
+   time after the benches, and the model bench took about 4 minutes a corner on the
+   faulty part. The model bench now runs its block decks and the tester's transistor
+   deck, split in two, side by side at a lower priority (2 min 7 s at tt alone, in place
+   of about 6 minutes), and the tests run beside sign-off.

@@ -26,7 +26,7 @@ namespace eval tester {
     variable margin_step 50e-6
     variable margin_half_width 6e-3
 
-    variable retries 3
+    variable retries 6
     variable conversions 0
 }
 
@@ -133,6 +133,17 @@ proc tester::balanced_boundary {values} {
     return $best
 }
 
+# input still to go past a ramp that missed, from the stage-2 codes between its end and
+# the transition; a stage-1 ramp moves by its own width alone
+proc tester::shortfall {field upper lower} {
+    variable residue_step
+    variable nominal_gain
+    if {$field ne "stage2"} {
+        return 0.0
+    }
+    return [expr {max(0, $upper - $lower - 0.5) * $residue_step / $nominal_gain}]
+}
+
 # one ramp a task {key centre test force field boundary}, moved where it missed
 proc tester::locate {callback tasks half_width step} {
     variable retries
@@ -164,9 +175,11 @@ proc tester::locate {callback tasks half_width step} {
             set column [expr {$field eq "stage1" ? 1 : 2}]
             set values [lmap result $own {lindex $result $column}]
             if {[lindex $values 0] >= $boundary} {
-                lappend missed [lreplace $task 1 1 [expr {$centre - $half_width}]]
+                lappend missed [lreplace $task 1 1 [expr {$centre - $half_width
+                    - [shortfall $field [lindex $values 0] $boundary]}]]
             } elseif {[lindex $values end] < $boundary} {
-                lappend missed [lreplace $task 1 1 [expr {$centre + $half_width}]]
+                lappend missed [lreplace $task 1 1 [expr {$centre + $half_width
+                    + [shortfall $field $boundary [lindex $values end]]}]]
             } else {
                 dict set found $key [list [edge $inputs $values $boundary] $inputs $own]
             }

@@ -135,3 +135,26 @@ proc measure::command {name main} {
         exit 1
     }
 }
+
+# ngspice runs side by side, one thread each: jobs are {folder deck log priority}. A run that
+# exits non-zero fails them all once every run has ended.
+proc measure::run_parallel {jobs} {
+    set script {}
+    set index 0
+    foreach job $jobs {
+        lassign $job folder deck log priority
+        append script "(cd '$folder' && exec nice -n $priority ngspice -b '$deck' > '$log' 2>&1) &\n"
+        append script "pid$index=\$!\n"
+        incr index
+    }
+    for {set i 0} {$i < $index} {incr i} {
+        append script "wait \$pid$i; echo \$?\n"
+    }
+    set codes [exec sh -c $script]
+    foreach job $jobs code $codes {
+        lassign $job folder deck log
+        if {$code ne "0"} {
+            error "ngspice exited with $code on [file join $folder $deck], see [file join $folder $log]"
+        }
+    }
+}
