@@ -107,10 +107,16 @@ resistors and capacitors high at ss and low at ff. *Extracted* figures come from
 that simulate the residue amplifier and the bias reference from their extracted layouts
 and the other blocks from their schematics, *schematic* figures from schematics alone and
 *model* figures from the real-number model, parameterised at each corner from block
-simulations of the same run. Typical is tt, noise is taken at 125 °C at every corner, and
-the mismatch rows are at tt.
+simulations of the same run. Every figure of the table comes from the CI run of commit
+bc0a906 (`signoff run` on both configurations in a clean clone). Typical is tt, noise is
+taken at 125 °C at every corner, and the mismatch rows are at tt.
 
 .. include:: electrical.inc
+
+The model's residue is compared with the transistors at 10 of the tester's 64 test-mode
+points in CI (forced codes 0, 8, 15, 16 and 31). ``make model-residue`` compares all 64 at
+every corner, outside CI. On commit bc0a906 it gave 0.21 to 0.76 mV (worst ss_cold) against
+the specification's 2 mV.
 
 Noise is an estimate. ngspice's devices are silent in transient, so the input-referred noise
 adds kT/C of both sampling arrays with their measured parasitics, the .noise of the OTA in
@@ -179,8 +185,10 @@ duty-cycle error.
      - at the residue amplifier at least 3 ns before the falling edge that raises smp
 
 The routed block has no routing violation. It holds 465 cells (73 registers, tap and fill
-cells left out) with 5,001 um² of cells, on a die of 93.1 um by 93.1 um. The slack figures
-are those of `signoff sim` of the flow bench on the logic's first routed run. The standard
+cells left out) with 5,001 um² of cells, on a die of 93.1 um by 93.1 um. The worst setup
+slack (slow) and hold slack (fast) are those of the CI run of commit bc0a906, which prints
+only the worst of each; the other two are from a `signoff sim` of the flow bench on the
+same logic before it was merged. The standard
 cells have no 1.71 V or 125 °C view, so the slow corner is the kit's ss view at 1.60 V and
 100 °C, and the fast one its ff view at 1.95 V and −40 °C.
 

@@ -131,7 +131,7 @@ model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain 
    * - ota_gain, ota_offset_v
      - 1e9, 0
      - OTA DC gain and input offset
-     - residue run: summing node and output at the end of a 400 ns amplify and of the zero
+     - ota_gain run for the gain; residue run for the offset, from the output of the zero
        point
    * - amp_start_v, amp_settle_frac, amp_k2, amp_k3
      - 0
@@ -156,8 +156,8 @@ Model bench
 
 The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It reads
 the array and feedback structure from $SIGNOFF_NETLIST, so that a changed weight reaches
-the model, runs its block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST one after
-another, writes the corner's parameters (cahow.params, without mismatch or noise), passes
+the model, runs its block decks and the tester's transistor deck, in two parts, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, writes the corner's parameters (cahow.params, without mismatch or noise), passes
 them to the tester procedure, and then runs the model on a coherent 1.1987 MHz sine at
 -1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and the noise of seeds
 1 to 10. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
@@ -181,6 +181,9 @@ them to the tester procedure, and then runs the model on a coherent 1.1987 MHz s
        and comp2 idle; one warm-up conversion, points of +45, -45, +20, 0, +100 and
        -100 mV at the input with the real 150 ns amplify, then +45 mV with 400 ns
      - residue amplifier terms
+   * - ota_gain
+     - benches/ota_gain.sp as the ota_gain bench runs it, with a 2 ns step limit
+     - OTA DC gain
    * - comp1, comp2
      - each comparator on its array, eight bisection steps of benches/comp1_offset.inc
      - comparator offsets
@@ -193,7 +196,12 @@ its decisions are corrected by the redundancy.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
+In the CI run of commit bc0a906 the bench gave, over the five corners, SNDR of 59.7 to
+60.3 dB (worst ff_hot), SFDR of 74.4 to 75.8 dB, gain_error_pct of 0.00006 to 0.0069 and
+residue_error_mv of 0.22 to 0.51 (worst ss_cold), and with the planted fault 28.1 dB of
+SNDR at every corner.
+
+The first figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
 commit 4d1adae, with resamp and bias extracted and the other blocks from their schematics.
 The tester procedure was a local stand-in that returned zero for both of its figures, so
 gain_error_pct and residue_error_mv were not measured in these runs. The run time is that of
@@ -221,7 +229,7 @@ on the machine.
    * - step left at the end of amplify
      - 667 ppm
      - 3,731 ppm
-   * - OTA gain from the summing node
+   * - OTA gain from the summing node (since replaced by the ota_gain run)
      - 107.1 dB
      - 114.0 dB
    * - comp1, comp2 offset

@@ -30,15 +30,17 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 7470a63 in a clean clone with an
+The figures below come from one run of `.ci/run` on commit bc0a906 in a clean clone with an
 empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
-the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 27 minutes on 8 cores and
-ended SIGNOFF OPEN for signoff/cahow.toml and SIGNOFF PASS for signoff/resamp.toml. The
-worst corner is given. *Extracted* means that the bench simulates resamp and bias from their
-extracted layouts, the other blocks from their schematics; *schematic* means that the bench
-holds no drawn block. The entry marked *sim* is a separate `signoff sim --schematic` run on
-commit 98858d1, whose circuits are unchanged since. Nothing is signed off: the open items
-are listed in signoff/pending.
+the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 32 minutes on 8 cores,
+against the 30 that CI aims at, and ended SIGNOFF PASS for signoff/cahow.toml (25 rows, 3
+planted faults caught) and for signoff/resamp.toml. The worst corner is given. *Extracted*
+means that the bench simulates resamp and bias from their extracted layouts, the other
+blocks from their schematics; *schematic* means that the bench holds no drawn block; *model*
+figures come from the real-number model, parameterised at each corner by the model bench's
+own block runs with resamp extracted. The entry marked *sim* is a separate `signoff sim
+--schematic` run on commit 98858d1, whose circuits are unchanged since. A pass is not a
+release: the rows of the crossed corners and the every-code residue sweep are outside CI.
 
 | row | limit | result | margin | from |
 |---|---|---|---|---|
@@ -60,24 +62,34 @@ are listed in signoff/pending.
 | comp2_decision (project row) | at most 5 ns | 0.72 ns at ss_cold | 4.28 ns | schematic |
 | sampling_hd3 (project row) | at most -62 dBc | -100.8 dBc at ss_hot | 38.8 dB | schematic |
 | slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | 124 kohm | schematic |
-| sndr, sfdr, tester_gain, model_residue | model | not built | | pending |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | logic | not built | | pending |
+| sndr, 1.2 MHz, -1 dBFS, worst of 10 seeds | at least 57 dB | 59.7 dB at ff_hot | 2.7 dB | model |
+| sfdr_stretch | at least 72 dB | 74.4 dB at ff_cold | 2.4 dB | model, stretch met |
+| tester_gain | at most 0.5 % | 0.0069 % at ff_cold | 0.49 % | model |
+| model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold) | at most 2 mV | 0.51 mV at ss_cold | 1.49 mV | model against extracted |
+| logic_bench | 0 failures | 0 | | Icarus |
+| logic_reset | 0 unknown outputs | 0 | | Icarus |
+| flow_routing | 0 violations | 0 | | OpenROAD |
+| flow_setup, 5 % derate | at least 0 ns | 0.144 ns at slow | 0.144 ns | OpenROAD |
+| flow_hold, 5 % derate | at least 0 ns | 0.090 ns at fast | 0.090 ns | OpenROAD |
 
 Both drawn cells have no DRC error in the kit's KLayout deck or in Magic's full rules, and
 match their schematics in LVS (resamp 174 devices and 15 ports, bias 17 devices and 4
 ports). The planted faults are caught: the boost capacitor with a misplaced decimal point by
 sampling_hd3, a feedback unit wired to the other side and Miller capacitors mistyped in the
-schematic by LVS. The redundancy row converts six levels 8.5 codes from each stage-1
+schematic by LVS, one unit too many in a stage-1 weight by sndr (the model's SNDR falls to
+about 28 dB), and test registered a period late by the logic bench. The redundancy row converts six levels 8.5 codes from each stage-1
 threshold with comp1's input pair skewed for 20 mV of offset either way, so that three
 decisions in each run are taken against an ideal comparator and corrected by stage 2;
 with comp1 at -20 mV one level of the six converts one code low.
 
 The convert benches run the whole converter on transistors (every analog block, with the
 logic in Icarus through d_cosim) for 9 and 33 conversions, every one judged from the first
-after reset. In that run a corner of convert_dc took 4.8 to 7.1 minutes of one thread and
-convert_ramp 18.7 minutes, against targets of 4 and 10 minutes (4 min 25 s for convert_dc at
-tt alone on the machine), and convert_ramp sets the length of CI. The crossed corners and
-fixed-seed mismatch, too long for CI, are in doc/corners.rst.
+after reset; convert_ramp runs its levels and its ramp as two runs side by side. A corner of
+convert_dc takes 4.8 to 7.1 minutes of one thread in CI against the plan's 4 (4 min 25 s at
+tt alone on the machine). The length of CI is set by the planted fault of the model, whose
+bench sign-off reruns at every corner, two at a time, after all other benches have ended
+(design notes, length of CI with the model). The crossed corners and fixed-seed mismatch,
+too long for CI, are in doc/corners.rst.
 
 ## Layout
 
@@ -168,7 +180,7 @@ OpenROAD flow with its slack at the slow and fast corners (about 4 minutes on on
 bench needs (doc/model.rst).
 
 The whole sign-off, both configurations one after the other (CI runs them side by side in
-about 27 minutes on 8 cores):
+about 32 minutes on 8 cores):
 
     make signoff
 
