@@ -9,7 +9,6 @@ source [file join $here code_error.tcl]
 namespace eval convert_ramp {
     variable root [file dirname $::here]
     variable runs {levels benches/convert_dc.sp ramp benches/convert_ramp.sp}
-    variable spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 }
 
 # deck text with every .include under $ROOT inlined and $ROOT made absolute
@@ -26,19 +25,12 @@ proc convert_ramp::expand {path} {
     return [join $lines \n]
 }
 
-proc convert_ramp::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # run folder with the corner's header and netlist ahead of the deck's body
 proc convert_ramp::prepare {folder deck} {
     global env
     variable root
-    variable spiceinit
     file mkdir $folder
-    write_file [file join $folder .spiceinit] $spiceinit
+    measure::spiceinit $folder
 
     # each run reads its own copy of the logic
     set vvp [file join $root build rtl cahow_cosim.vvp]
@@ -50,30 +42,15 @@ proc convert_ramp::prepare {folder deck} {
     set text [expand [file join $root $deck]]
     set text [string map [list $vvp ./cosim.vvp] $text]
     set body [split $text \n]
-    write_file [file join $folder run.sp] [join [concat \
+    measure::write_text [file join $folder run.sp] [join [concat \
         [list [lindex $body 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
         [lrange $body 1 end]] \n]\n
-}
-
-# an ngspice error, a failed measure or a run cut short fails the bench
-proc convert_ramp::check_log {name path} {
-    set log [measure::read_text $path]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
-            error "$name: '[string trim $line]' in $path"
-        }
-    }
-    return $log
 }
 
 proc convert_ramp::main {} {
     global env
     variable runs
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
+    measure::signoff_env
 
     # both runs at once
     set jobs {}
@@ -88,7 +65,7 @@ proc convert_ramp::main {} {
     set records {}
     set offset 0
     foreach {name deck} $runs {
-        set log [check_log $name [file join $env(SIGNOFF_DIR) $name run.log]]
+        set log [measure::spice_log $name [file join $env(SIGNOFF_DIR) $name run.log]]
         set last -1
         foreach record [code_error::parse $log] {
             lset record 0 [expr {[lindex $record 0] + $offset}]

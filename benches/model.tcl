@@ -410,24 +410,13 @@ proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
 
 # decks
 
-proc model::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc model::spiceinit {folder} {
-    write_file [file join $folder .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-}
-
 # one deck in its own folder, written but not run
 proc model::prepare_deck {name body} {
     global env
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
-    spiceinit $folder
-    write_file [file join $folder run.sp] "$name: block run of the model bench
+    measure::spiceinit $folder
+    measure::write_text [file join $folder run.sp] "$name: block run of the model bench
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 $body
@@ -441,12 +430,7 @@ $body
 proc model::check_deck {name} {
     global env
     set folder [file join $env(SIGNOFF_DIR) $name]
-    set log [measure::read_text [file join $folder run.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
-            error "$name: '[string trim $line]' in [file join $folder run.log]"
-        }
-    }
+    measure::spice_log $name [file join $folder run.log]
     return $folder
 }
 
@@ -654,28 +638,27 @@ cregister decision 0 5f
 .include [file join $root benches comp1_offset.inc]"
 }
 
-# the noise bench's own deck, title line dropped
-proc model::noise_deck {} {
+# a bench's own deck, title line and .end dropped
+proc model::bench_body {file} {
     variable root
-    set text [measure::read_text [file join $root benches noise.sp]]
+    set text [measure::read_text [file join $root benches $file]]
     set body [join [lrange [split $text \n] 1 end] \n]
     if {![regsub {\n\.end\s*$} $body "\n" body]} {
-        error "benches/noise.sp does not end with .end"
+        error "benches/$file does not end with .end"
     }
     return $body
 }
 
-# the ota_gain bench's own deck, title line dropped, with a 2 ns step limit in its two long
-# amplify phases: 23 s in place of 72 s at tt, and 107.0 dB in place of 107.05 dB
+proc model::noise_deck {} {
+    return [bench_body noise.sp]
+}
+
+# the ota_gain bench's own deck with a 2 ns step limit in its two long amplify phases:
+# 23 s in place of 72 s at tt, and 107.0 dB in place of 107.05 dB
 proc model::ota_gain_deck {} {
-    variable root
-    set text [measure::read_text [file join $root benches ota_gain.sp]]
-    set body [join [lrange [split $text \n] 1 end] \n]
+    set body [bench_body ota_gain.sp]
     if {![regsub {\ntran 0\.2n 5760n\n} $body "\ntran 0.2n 5760n 0 2n\n" body]} {
         error "benches/ota_gain.sp has no tran 0.2n 5760n line"
-    }
-    if {![regsub {\n\.end\s*$} $body "\n" body]} {
-        error "benches/ota_gain.sp does not end with .end"
     }
     return $body
 }
@@ -695,7 +678,7 @@ proc model::write_params {path values} {
     dict for {name value} $values {
         append text [format "%s %.10g\n" $name $value]
     }
-    write_file $path $text
+    measure::write_text $path $text
 }
 
 proc model::write_stimulus {path} {
@@ -707,7 +690,7 @@ proc model::write_stimulus {path} {
         set phase [expr {2.0 * acos(-1) * $cycles * $index / $samples + 0.1}]
         append text [format "%.9f 0 0\n" [expr {$amplitude * sin($phase)}]]
     }
-    write_file $path $text
+    measure::write_text $path $text
 }
 
 proc model::run_model {params stimulus out} {
@@ -725,11 +708,7 @@ proc model::main {{every_code 0}} {
     variable seeds
     variable cycles
     variable amplitude
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
+    measure::signoff_env
     set dir $env(SIGNOFF_DIR)
     file delete [file join $dir timing.txt]
     set begin [clock milliseconds]
@@ -755,7 +734,7 @@ proc model::main {{every_code 0}} {
             lappend ::tester::residue_codes $code
         }
     }
-    spiceinit $dir
+    measure::spiceinit $dir
     set points [::tester::residue_points]
     set parts [expr {min(4, int(ceil([llength $points] / 5.0)))}]
     set tester_decks [::tester::transistor_decks $points $dir $env(SIGNOFF_HEADER) \

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
+
 # sourced by scripts/tester.tcl; the model bench calls tester::bench_figures
 
 namespace eval tester {
@@ -348,11 +350,7 @@ proc tester::bench_figures {params {transistor {}}} {
     global env
     variable root
     variable model_rows
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
+    measure::signoff_env
     set folder $env(SIGNOFF_DIR)
     set callback [model_callback [list vvp [file join $root build model cahow_run.vvp]] \
         [file normalize $params] $folder]

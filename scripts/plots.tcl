@@ -3,6 +3,7 @@
 # (doc/residue.png). Drawn as ImageMagick vector graphics, so convert must be on PATH.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
 source [file join $root scripts spectrum.tcl]
 
 namespace eval plots {
@@ -10,16 +11,6 @@ namespace eval plots {
     variable geometry {640 360 70 20 40 50}
     variable cycles 491
     variable conversions 1024
-}
-
-proc plots::read_text {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # frame with ticks and labels; returns the MVG text and a mapping of data to pixels
@@ -60,9 +51,7 @@ proc plots::pixel {map x y} {
 
 proc plots::write_png {mvg path} {
     set source [file rootname $path].mvg
-    set channel [open $source w]
-    puts -nonewline $channel $mvg
-    close $channel
+    measure::write_text $source $mvg
     exec convert mvg:$source -strip $path
     file delete $source
 }
@@ -125,7 +114,7 @@ proc plots::residue_png {folder run path} {
     exec vvp -n [file join $root build model cahow_run.vvp] +model_params=$params \
         +stimulus=$stimulus +out=$output >@ stderr
     set sweep {}
-    foreach line [split [read_text $output] \n] {
+    foreach line [split [measure::read_text $output] \n] {
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 7} {
@@ -135,7 +124,7 @@ proc plots::residue_png {folder run path} {
     }
 
     set points {}
-    foreach line [split [read_text [file join $folder tester_residues.txt]] \n] {
+    foreach line [split [measure::read_text [file join $folder tester_residues.txt]] \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 4} {

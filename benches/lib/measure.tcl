@@ -136,6 +136,39 @@ proc measure::command {name main} {
     }
 }
 
+proc measure::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the variables of a command bench; a missing one fails
+proc measure::signoff_env {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+# the start-up file of a run folder of a command bench, as signoff writes it for its own runs
+proc measure::spiceinit {folder} {
+    write_text [file join $folder .spiceinit] \
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+}
+
+# the log of an ngspice run; an error line, a failed measure or a run cut short fails
+proc measure::spice_log {name path} {
+    set log [read_text $path]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
+            error "$name: '[string trim $line]' in $path"
+        }
+    }
+    return $log
+}
+
 # ngspice runs side by side, one thread each: jobs are {folder deck log priority}. A run that
 # exits non-zero fails them all once every run has ended.
 proc measure::run_parallel {jobs} {
