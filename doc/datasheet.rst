@@ -138,7 +138,8 @@ stage-2 transitions 8 and 56 in steps of 25 uV. The gain of a code is 48 stage-2
 the spacing of its two transitions, and the recovered gain is the mean over the codes. With
 test low, every stage1_code transition is located, and stage2_code on either side of it
 gives the threshold's position inside the ±25 mV of redundancy. The whole procedure takes
-18,151 conversions in 11 batches, 7.3 ms at 2.5 MS/s, plus the settling of the tester's DC
+18,151 conversions in 11 batches (model, tt parameters of the CI run of commit bc0a906),
+7.3 ms at 2.5 MS/s, plus the settling of the tester's DC
 source at each batch. The procedure and its checks are described in the Production test
 manual.
 
@@ -184,13 +185,14 @@ duty-cycle error.
    * - amp
      - at the residue amplifier at least 3 ns before the falling edge that raises smp
 
-The routed block has no routing violation. It holds 465 cells (73 registers, tap and fill
+The routed block has no routing violation (CI run of commit bc0a906). In the `signoff sim`
+of the flow bench before the logic was merged it held 465 cells (73 registers, tap and fill
 cells left out) with 5,001 um² of cells, on a die of 93.1 um by 93.1 um. The worst setup
 slack (slow) and hold slack (fast) are those of the CI run of commit bc0a906, which prints
-only the worst of each; the other two are from a `signoff sim` of the flow bench on the
-same logic before it was merged. The standard
-cells have no 1.71 V or 125 °C view, so the slow corner is the kit's ss view at 1.60 V and
-100 °C, and the fast one its ff view at 1.95 V and −40 °C.
+only the worst of each; the other two are from a `signoff sim` of the flow bench on the same
+logic before it was merged. The standard cells have no 1.71 V or 125 °C view, so the slow
+corner is the kit's ss view at 1.60 V and 100 °C, and the fast one its ff view at 1.95 V and
+−40 °C.
 
 Area
 ----
@@ -203,13 +205,13 @@ Area
      - From
    * - residue amplifier (OTA, CMFB, feedback capacitors)
      - 40,823 um² (151 um by 270 um)
-     - drawn in Magic
+     - drawn in Magic, resamp.area_um2 of the CI run of commit bc0a906
    * - bias reference
      - 1,458 um²
-     - drawn in Magic
+     - drawn in Magic, bias.area_um2 of the same run
    * - logic
      - 8,668 um² (die of the routed block)
-     - OpenROAD flow
+     - OpenROAD flow, the `signoff sim` of the flow bench named under Logic
    * - arrays and reference decoupling
      - not drawn
      - 0.015 mm², estimated in the architecture (section Budgets)

@@ -449,6 +449,14 @@ Model residue at the plan's gain
    give 8.06 with resamp extracted. The model bench takes its gain from the residue block
    run at the corner (8.063 at tt), which brings the difference to 0.26 mV.
 
+OTA gain of the model at ss_cold
+   The model bench stopped at ss_cold with "OTA gain not positive: -308521.6" (signoff sim
+   of the model bench on the merged branches). Its residue run took the OTA gain from the
+   summing node's move between two points, which at 110 dB is about 2 uV over the whole
+   output swing, below what that run's tolerances resolve. The gain now comes from a run
+   of the ota_gain deck at its own tolerances with a 2 ns step limit: 110.2 dB at ss_cold
+   against the ota_gain bench's 109.9 dB, and the bench then met every model row there.
+
 No transition on a faulty part
    With one unit too many in a stage-1 weight (the planted model fault), the tester stopped
    with "no transition found" for forced codes 8 to 11 and 20 to 23, whose transitions had

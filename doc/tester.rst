@@ -74,7 +74,8 @@ Results
    * - conversions
      - conversions used
 
-The procedure takes 18,151 conversions in 11 batches. At 2.5 MS/s they take 7.3 ms. Each
+The procedure takes 18,151 conversions in 11 batches (on the model with the tt parameters of
+the CI run of commit bc0a906). At 2.5 MS/s they take 7.3 ms. Each
 batch adds the latency of 18.5 clock periods, and a tester whose input source does not
 settle within one conversion needs more time than this.
 
