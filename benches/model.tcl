@@ -693,15 +693,6 @@ proc model::write_stimulus {path} {
     measure::write_text $path $text
 }
 
-proc model::run_model {params stimulus out} {
-    variable runner
-    if {![file exists $runner]} {
-        error "$runner is not built (make model)"
-    }
-    exec vvp -n $runner +model_params=$params +stimulus=$stimulus +out=$out >@ stderr 2>@ stderr
-    return [spectrum::read_codes $out [llength [split [string trim [measure::read_text $stimulus]] \n]]]
-}
-
 proc model::main {{every_code 0}} {
     global env
     variable root
@@ -850,12 +841,12 @@ proc model::main {{every_code 0}} {
     measure::figure comp2_offset_mv [expr {1e3 * $comp2_offset}]
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
 
-    # tester procedure on the corner's parameters
-    set start [clock milliseconds]
-    set tested [::tester::bench_figures $params_file $transistor]
-    timing tester [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    # spectra over the seeds, with mismatch and noise
+    # spectra over the seeds, with mismatch and noise, side by side with the tester
+    # procedure on the corner's parameters
+    variable runner
+    if {![file exists $runner]} {
+        error "$runner is not built (make model)"
+    }
     set stimulus [file join $dir sine.stim]
     write_stimulus $stimulus
     set stage1_noise 0.0
@@ -868,17 +859,31 @@ proc model::main {{every_code 0}} {
         c2_sigma [mim_sigma $coefficient $edge [dict get $structure c2_size]] \
         input_noise_v [expr {sqrt($stage1_noise)}] \
         comp2_noise_v [expr {[dict get $terms comp2] * $noise::array_halves / $noise::feedback_halves}]]
-    set start [clock milliseconds]
-    set records {}
+    set runs {}
     foreach seed $seeds {
         set file [file join $dir seed$seed.params]
         write_params $file [dict merge $params $statistics [dict create seed $seed]]
-        set codes [run_model $file $stimulus [file join $dir seed$seed.out]]
+        lappend runs [list $dir [list vvp -n $runner +model_params=$file +stimulus=$stimulus \
+            +out=[file join $dir seed$seed.out]] seed$seed.log 5]
+    }
+    set start [clock milliseconds]
+    set spectra [measure::start_parallel $runs]
+    if {[catch {::tester::bench_figures $params_file $transistor} tested options]} {
+        catch {measure::finish_parallel $spectra $runs}
+        return -options $options $tested
+    }
+    timing tester [expr {([clock milliseconds] - $start) / 1000.0}]
+    measure::finish_parallel $spectra $runs
+    timing "spectra (with tester)" [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set records {}
+    set count [llength [split [string trim [measure::read_text $stimulus]] \n]]
+    foreach seed $seeds {
+        set codes [spectrum::read_codes [file join $dir seed$seed.out] $count]
         set record [spectrum::figures $codes $cycles]
         lappend records $record
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]
     }
-    timing spectra [expr {([clock milliseconds] - $start) / 1000.0}]
 
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]

@@ -124,11 +124,13 @@ xc2t c2p c2n c2clk c2tout avdd 0 comp2
 .control
 * comp2 integration time: clk at half swing to the mean of its integration nodes 0.4 V down;
 * the holding inductors are made small for the transient, where 1 GH would leave the
-* integration badly conditioned
+* integration badly conditioned. The clock rises at 1.05 ns and the integration ends by
+* 1.25 ns at every corner, so the run stops at 2 ns; the whole converter is in the deck, and
+* the 2 ns after that took a third of the deck's run time.
 foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
   alter $ind = 1n
 end
-tran 2p 4n
+tran 2p 2n
 let vsup = v(avdd)[0]
 set vsup = $&vsup
 let dmean = (v(xc2t.dp)+v(xc2t.dn))/2

@@ -157,10 +157,11 @@ Model bench
 The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It reads
 the array and feedback structure from $SIGNOFF_NETLIST, so that a changed weight reaches
 the model, runs its block decks and the tester's transistor deck, in two parts, through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, writes the corner's parameters (cahow.params, without mismatch or noise), passes
-them to the tester procedure, and then runs the model on a coherent 1.1987 MHz sine at
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, and writes the
+corner's parameters (cahow.params, without mismatch or noise). It then passes them to the
+tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz sine at
 -1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and the noise of seeds
-1 to 10. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
+1 to 10, one run a seed, side by side. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
 (scripts/spectrum.tcl) with DC left out.
 
 .. list-table::

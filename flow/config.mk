@@ -22,5 +22,7 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 
-export NUM_CORES = 1
+# The flow is among the last benches of a sign-off run, when most cores are free. Its
+# figures were the same on 1 core (CI run of bc0a906) and on 4 and 8 (runs of 2026-12-21).
+export NUM_CORES = 8
 export OR_SEED = 1

@@ -60,3 +60,37 @@ test measure-at-1 {linear interpolation inside and at the ends} -body {
 test measure-at-2 {a point outside the data fails} -body {
     measure::at {0.0 1.0} {0.0 1.0} 1.5
 } -returnCodes error -result {1.5 lies outside the data}
+
+test measure-parallel-1 {runs side by side, each in its folder with its log, words quoted} -setup {
+    set folder [makeDirectory parallel_one]
+} -body {
+    set jobs [list [list $folder {sh -c {echo "it's one" > one.txt}} one.log 0] \
+        [list $folder {sh -c {echo two; echo three >&2}} two.log 0]]
+    measure::finish_parallel [measure::start_parallel $jobs] $jobs
+    list [measure::read_text [file join $folder one.txt]] [measure::read_text [file join $folder two.log]]
+} -cleanup {
+    removeDirectory parallel_one
+} -result [list "it's one\n" "two\nthree\n"]
+
+test measure-parallel-2 {a run that exits non-zero fails, whichever it is} -setup {
+    set folder [makeDirectory parallel_two]
+} -body {
+    set results {}
+    foreach pair {{0 3} {3 0}} {
+        set jobs [lmap code $pair {list $folder [list sh -c "exit $code"] run$code.log 0}]
+        catch {measure::finish_parallel [measure::start_parallel $jobs] $jobs} message
+        lappend results $message
+    }
+    set results
+} -cleanup {
+    removeDirectory parallel_two
+} -match glob -result {{sh exited with 3 in */parallel_two, see */parallel_two/run3.log} {sh exited with 3 in *}}
+
+test measure-parallel-3 {a missing program fails} -setup {
+    set folder [makeDirectory parallel_three]
+} -body {
+    set jobs [list [list $folder {no_such_program_here} run.log 0]]
+    measure::finish_parallel [measure::start_parallel $jobs] $jobs
+} -cleanup {
+    removeDirectory parallel_three
+} -returnCodes error -match glob -result {no_such_program_here exited with 127 *}

@@ -169,25 +169,51 @@ proc measure::spice_log {name path} {
     return $log
 }
 
-# ngspice runs side by side, one thread each: jobs are {folder deck log priority}. A run that
-# exits non-zero fails them all once every run has ended.
-proc measure::run_parallel {jobs} {
+# a word for sh, quoted
+proc measure::shell_word {word} {
+    return "'[string map [list ' '\\''] $word]'"
+}
+
+# commands side by side: jobs are {folder words log priority}, each run in its folder with
+# both its outputs in its log. They start at once and the caller goes on until
+# finish_parallel, which waits for them all.
+proc measure::start_parallel {jobs} {
     set script {}
     set index 0
     foreach job $jobs {
-        lassign $job folder deck log priority
-        append script "(cd '$folder' && exec nice -n $priority ngspice -b '$deck' > '$log' 2>&1) &\n"
+        lassign $job folder words log priority
+        set command [join [lmap word $words {shell_word $word}]]
+        append script "(cd [shell_word $folder] && exec nice -n $priority $command\
+            > [shell_word $log] 2>&1) &\n"
         append script "pid$index=\$!\n"
         incr index
     }
     for {set i 0} {$i < $index} {incr i} {
         append script "wait \$pid$i; echo \$?\n"
     }
-    set codes [exec sh -c $script]
+    return [open |[list sh -c $script 2>@ stderr]]
+}
+
+# a run that exited non-zero fails them all once every run has ended
+proc measure::finish_parallel {channel jobs} {
+    set codes [read $channel]
+    close $channel
+    if {[llength $codes] != [llength $jobs]} {
+        error "[llength $codes] exit codes for [llength $jobs] runs: '$codes'"
+    }
     foreach job $jobs code $codes {
-        lassign $job folder deck log
+        lassign $job folder words log
         if {$code ne "0"} {
-            error "ngspice exited with $code on [file join $folder $deck], see [file join $folder $log]"
+            error "[lindex $words 0] exited with $code in $folder, see [file join $folder $log]"
         }
     }
+}
+
+# ngspice runs side by side, one thread each: jobs are {folder deck log priority}
+proc measure::run_parallel {jobs} {
+    set runs [lmap job $jobs {
+        lassign $job folder deck log priority
+        list $folder [list ngspice -b $deck] $log $priority
+    }]
+    finish_parallel [start_parallel $runs] $runs
 }

@@ -171,7 +171,7 @@ The tests of the project's own measurements:
     make test
 
 The logic's reset test and its bench around the model (Icarus, seconds), and the stock
-OpenROAD flow with its slack at the slow and fast corners (about 4 minutes on one core):
+OpenROAD flow with its slack at the slow and fast corners (1 min 47 s on 8 cores, alone):
 
     make logic
     make flow
