@@ -473,3 +473,14 @@ Length of CI with the model
    faulty part. The model bench now runs its block decks and the tester's transistor
    deck, split in two, side by side at a lower priority (2 min 7 s at tt alone, in place
    of about 6 minutes), and the tests run beside sign-off.
+   That CI run took 31 min 56 s (commit bc0a906): the benches had ended after 26.4
+   minutes, with the flow on one core and convert_offset the last, and the model fault
+   took 5.4 minutes more. Three changes that leave every figure as it was followed. The
+   noise deck, which holds the whole converter, ran its comparator transient to 4 ns
+   while the integration ends by 1.25 ns; it stops at 2 ns now (32.4 s against 44.9 s at
+   tt, both run side by side, same values). The model bench runs its ten seeds side by side with the tester
+   procedure in place of one after the other after it. The flow runs on 8 cores (1 min
+   47 s alone, same figures). The next CI run (commit 38a1525) took 24 min 6 s, the
+   benches 19.4 minutes and the faults 4.6, with the same figures. The length of a run
+   varies from run to run: the same residue deck of the model bench at tt took 46 s in
+   one run and 79 s in another on the same day.

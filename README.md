@@ -34,7 +34,9 @@ The figures below come from one run of `.ci/run` on commit bc0a906 in a clean cl
 empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
 the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 32 minutes on 8 cores,
 against the 30 that CI aims at, and ended SIGNOFF PASS for signoff/cahow.toml (25 rows, 3
-planted faults caught) and for signoff/resamp.toml. The worst corner is given. *Extracted*
+planted faults caught) and for signoff/resamp.toml. The run of `.ci/run` on commit 38a1525,
+whose changes to the model bench, the noise deck's run length and the flow's cores left
+every figure as it was, gave the same figures and verdicts in 24 minutes. The worst corner is given. *Extracted*
 means that the bench simulates resamp and bias from their extracted layouts, the other
 blocks from their schematics; *schematic* means that the bench holds no drawn block; *model*
 figures come from the real-number model, parameterised at each corner by the model bench's
@@ -179,8 +181,8 @@ OpenROAD flow with its slack at the slow and fast corners (1 min 47 s on 8 cores
 `make model` builds the model's batch runner, build/model/cahow_run.vvp, which the model
 bench needs (doc/model.rst).
 
-The whole sign-off, both configurations one after the other (CI runs them side by side in
-about 32 minutes on 8 cores):
+The whole sign-off, both configurations one after the other (CI runs them side by side; the
+whole of CI took 24 minutes on 8 cores on commit 38a1525):
 
     make signoff
 
