@@ -697,6 +697,7 @@ proc model::main {{every_code 0}} {
     global env
     variable root
     variable seeds
+    variable samples
     variable cycles
     variable amplitude
     measure::signoff_env
@@ -877,9 +878,8 @@ proc model::main {{every_code 0}} {
     timing "spectra (with tester)" [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set records {}
-    set count [llength [split [string trim [measure::read_text $stimulus]] \n]]
     foreach seed $seeds {
-        set codes [spectrum::read_codes [file join $dir seed$seed.out] $count]
+        set codes [spectrum::read_codes [file join $dir seed$seed.out] $samples]
         set record [spectrum::figures $codes $cycles]
         lappend records $record
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]

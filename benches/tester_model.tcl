@@ -295,14 +295,7 @@ proc tester::transistor_read {folder decks} {
         if {![file exists $path]} {
             error "ngspice left no log $path"
         }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*error\M|aborted|timestep too small} $line]} {
-                error "ngspice failed on [file join $folder $name]: $line"
-            }
-        }
+        measure::spice_log [file join $folder $name] $path
         lappend residues {*}[read_points $path $count]
     }
     return $residues

@@ -4,13 +4,7 @@ namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {slow fast}
 }
-
-proc flow::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $flow::root benches lib measure.tcl]
 
 # the one value that a pattern finds in a report, which must be a number
 proc flow::single {text pattern what path} {
@@ -27,7 +21,7 @@ proc flow::single {text pattern what path} {
 
 # {corner setup hold} from one corner's timing report, in ns
 proc flow::read_timing {path} {
-    set text [read_text $path]
+    set text [measure::read_text $path]
     if {![regexp -line {^corner (\S+)$} $text -> corner]} {
         error "$path: no corner line"
     }
@@ -68,7 +62,7 @@ proc flow::worst_timing {records corners} {
 # {drc antenna_nets} after detailed routing, from the route stage's metrics and its DRC report,
 # which must agree
 proc flow::read_routing {metrics_path drc_path} {
-    set metrics [json::json2dict [read_text $metrics_path]]
+    set metrics [json::json2dict [measure::read_text $metrics_path]]
     set counts {}
     foreach key {detailedroute__route__drc_errors detailedroute__antenna__violating__nets} {
         if {![dict exists $metrics $key]} {
@@ -80,7 +74,7 @@ proc flow::read_routing {metrics_path drc_path} {
         }
         lappend counts $value
     }
-    set listed [regexp -all -line {^\s*violation type:} [read_text $drc_path]]
+    set listed [regexp -all -line {^\s*violation type:} [measure::read_text $drc_path]]
     if {$listed != [lindex $counts 0]} {
         error "$drc_path lists $listed violations, the metrics [lindex $counts 0]"
     }
@@ -90,7 +84,7 @@ proc flow::read_routing {metrics_path drc_path} {
 # {cells registers cell_area die_area} of the final layout, tap cells left out (the flow's
 # count of standard cells holds no fill)
 proc flow::read_size {metrics_path} {
-    set metrics [json::json2dict [read_text $metrics_path]]
+    set metrics [json::json2dict [measure::read_text $metrics_path]]
     set values {}
     foreach key {
         finish__design__instance__count__stdcell

@@ -94,3 +94,19 @@ test measure-parallel-3 {a missing program fails} -setup {
 } -cleanup {
     removeDirectory parallel_three
 } -returnCodes error -match glob -result {no_such_program_here exited with 127 *}
+
+test measure-spice-log-1 {a clean log is returned, an error, failed measure or aborted run fails} -body {
+    set results {}
+    foreach text {
+        "tclk = 1.05e-09\n"
+        "Error: no such vector x\n"
+        "meas tran tint_end failed!\n"
+        "doAnalyses: TRAN:  Timestep too small\n"
+        "simulation aborted\n"
+    } {
+        set path [makeFile $text spice_log.txt]
+        lappend results [catch {measure::spice_log deck $path}]
+        removeFile spice_log.txt
+    }
+    set results
+} -result {0 1 1 1 1}

@@ -158,11 +158,12 @@ proc measure::spiceinit {folder} {
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 }
 
-# the log of an ngspice run; an error line, a failed measure or a run cut short fails
+# the log of an ngspice run; an error line, a failed measure or a run cut short or aborted
+# fails
 proc measure::spice_log {name path} {
     set log [read_text $path]
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|measure.*fail|failed!|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error|measure.*fail|failed!|aborted|timestep too small} $line]} {
             error "$name: '[string trim $line]' in $path"
         }
     }
