@@ -478,7 +478,7 @@ Length of CI with the model
    took 5.4 minutes more. Three changes that leave every figure as it was followed. The
    noise deck, which holds the whole converter, ran its comparator transient to 4 ns
    while the integration ends by 1.25 ns; it stops at 2 ns now (32.4 s against 44.9 s at
-   tt, both run side by side, same values). The model bench runs its ten seeds side by side with the tester
+   tt, both run side by side on the deck of commit 4df9161, same values). The model bench runs its ten seeds side by side with the tester
    procedure in place of one after the other after it. The flow runs on 8 cores (1 min
    47 s alone, same figures). The next CI run (commit 38a1525) took 24 min 6 s, the
    benches 19.4 minutes and the faults 4.6, with the same figures. The length of a run
