@@ -57,6 +57,6 @@ set_output_delay -clock c2_clk -min -5.0 [get_ports {d2_set[*] d2_bit[*]}]
 set_output_delay -clock clk -clock_fall -max 3.0 [get_ports amp]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports amp]
 
-# pd passes straight through to the bias and clock gates of the analog cells
+# pd_analog leaves the power-down register, which pd sets at once and clk clears
 set_output_delay -clock clk -max 10.0 [get_ports pd_analog]
 set_output_delay -clock clk -min 0 [get_ports pd_analog]

@@ -6,7 +6,6 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(CAHOW_ROOT)/rtl/cahow_ctrl.sv
 export SDC_FILE = $(CAHOW_ROOT)/flow/cahow_ctrl.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # The kit has no view at 1.71 V or 125 C. The slow view is ss at 1.60 V and 100 C, the fast
 # one ff at 1.95 V and -40 C, both beyond the supply range of the converter.

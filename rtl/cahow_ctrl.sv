@@ -24,6 +24,7 @@ module cahow_ctrl (
 
   localparam int unsigned ResetWarmup = 2;
   localparam int unsigned PowerDownWarmup = 8;
+  localparam int unsigned PowerDownEdges = 17;
 
   logic [3:0] period;
   logic       running;
@@ -37,17 +38,50 @@ module cahow_ctrl (
   logic       c1_en, c2_en;
   logic       decision1;
   logic signed [11:0] corrected;
+  logic       powered_down;
+  logic [4:0] low_edges;
+  logic       pd_clear_n;
+  logic       controls_clear_n;
 
-  assign pd_analog = pd;
+  assign pd_analog = powered_down;
   assign c1_clk = clk & c1_en;
   assign c2_clk = clk & c2_en;
   assign decision1 = test_q ? force_q[4 - (period - 4'd5)] : c1_out;
   assign corrected = $signed({2'b00, d1_hold, 5'b00000}) + $signed({6'b000000, d2_code}) - 12'sd16;
   assign warmup = after_pd ? PowerDownWarmup[3:0] : ResetWarmup[3:0];
 
+  // power-down register
+  // pd sets the register at once, so a pulse between two clock edges still powers the analog
+  // down and parks the sequencer. It is cleared at the 17th rising edge with pd low, the first
+  // more than 16 periods after pd fell, so the analog stays off for a whole conversion however
+  // short the pulse. pd high overrides rst_n; with pd low, rst_n clears the register.
+  assign pd_clear_n = rst_n | pd;
+
+  always_ff @(posedge clk or posedge pd or negedge pd_clear_n) begin
+    if (pd) begin
+      powered_down <= 1'b1;
+      low_edges    <= '0;
+    end else if (!pd_clear_n) begin
+      powered_down <= 1'b0;
+      low_edges    <= '0;
+    end else if (powered_down) begin
+      if (low_edges == 5'(PowerDownEdges - 1))
+        powered_down <= 1'b0;
+      else
+        low_edges <= low_edges + 5'd1;
+    end
+  end
+
+  // powered_down rises asynchronously to clk. The sequencer registers may take the park at
+  // the first edge after it or only at the next, where they all do, because it then stays high
+  // for 16 more edges and the parked values are constants. valid also needs powered_down low
+  // at the edge that registers a code, so a code is valid only if its last bit was taken
+  // before pd rose, and a conversion that the power-down cut never gives a valid code. pd
+  // falling near an edge only moves the end of the stretch by one period.
+
   // sequencer, parked at P15 in reset and power-down
-  // after_pd picks the longer warm-up. It is set on every rising edge with pd high, so a reset
-  // released while pd is still high also ends with the warm-up of a power-down.
+  // after_pd picks the longer warm-up. It is set on every rising edge with powered_down high,
+  // so a reset released while pd is still high also ends with the warm-up of a power-down.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       period   <= 4'd15;
@@ -55,7 +89,7 @@ module cahow_ctrl (
       warm     <= '0;
       after_pd <= 1'b0;
       amp      <= 1'b0;
-    end else if (pd) begin
+    end else if (powered_down) begin
       period   <= 4'd15;
       running  <= 1'b0;
       warm     <= '0;
@@ -73,8 +107,12 @@ module cahow_ctrl (
   // falling-edge controls
   // Comparator decisions start on rising edges and their bits are registered on the next
   // falling edge, so both edges of clk are used. The clock-gate enables change while clk is low.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // powered_down clears these at once, so no sampling or comparator clock follows its rise. A
+  // comparator clock already high is cut short, and its decision is never used.
+  assign controls_clear_n = rst_n & ~powered_down;
+
+  always_ff @(negedge clk or negedge controls_clear_n) begin
+    if (!controls_clear_n) begin
       smp   <= 1'b0;
       c1_en <= 1'b0;
       c2_en <= 1'b0;
@@ -144,7 +182,7 @@ module cahow_ctrl (
           code <= 10'd1023;
         else
           code <= corrected[9:0];
-        valid <= (warm == warmup);
+        valid <= (warm == warmup) && !powered_down;
       end
     end
   end

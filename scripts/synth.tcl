@@ -21,9 +21,10 @@ foreach pattern {*probe* *lpflow*} {
     lappend dont_use -dont_use $pattern
 }
 
-# elaborate, with the kit cells as black boxes
+# Elaborate, with the kit cells as black boxes. Yosys's own reader is used because yosys-slang
+# rejects pd_analog, a register with both an asynchronous set and an asynchronous clear.
 yosys read_liberty -lib $liberty
-yosys read_slang $root/rtl/cahow_ctrl.sv
+yosys read_verilog -sv $root/rtl/cahow_ctrl.sv
 yosys hierarchy -check -top cahow_ctrl
 yosys synth -top cahow_ctrl -flatten
 
