@@ -6,6 +6,7 @@ module logic_bench;
   localparam real HalfScale = 0.8;
   localparam int ResetWarmup = 2;
   localparam int PowerDownWarmup = 8;
+  localparam int PowerDownPeriods = 16;
   localparam int Cases = 16;
   localparam int Slots = 4;
   localparam int MaxConversions = 1000;
@@ -87,7 +88,9 @@ module logic_bench;
 
   // The bench's own sequencer, from the plan: P0 starts at the first rising edge after the
   // release, test and force_code are taken at P4, vin is sampled at the falling edge of P4,
-  // and the code of conversion n comes with valid at P7 of conversion n + 1.
+  // and the code of conversion n comes with valid at P7 of conversion n + 1. The analog is
+  // off from the rise of pd until the first rising edge more than 16 periods after its fall,
+  // and the sequencer is parked at every rising edge that finds it off.
 
   bit         running = 0;
   int         phase = 15;
@@ -105,6 +108,9 @@ module logic_bench;
   tolerance_t tolerance = Exact;
   event       period_start;
   event       conversion_start;
+  bit         analog_off = 0;
+  bit         parked_off = 0;
+  time        pd_fall = 0;
 
   // test and force_code for each period of a conversion, applied on falling edges
   bit         toggling = 0;
@@ -116,12 +122,25 @@ module logic_bench;
     phase = 15;
     warmup = ResetWarmup;
     strobe = 0;
+    if (!pd)
+      analog_off = 0;
+  end
+
+  // pd wins over rst_n
+  always @(posedge pd)
+    analog_off = 1;
+
+  always @(negedge pd) begin
+    pd_fall = $time;
+    if (!rst_n)
+      analog_off = 0;
   end
 
   always @(posedge clk) begin
-    strobe = rst_n && running && phase == 6 && conversion >= warmup;
+    strobe = rst_n && running && phase == 6 && conversion >= warmup && !analog_off;
+    parked_off = analog_off;
     if (!rst_n) begin
-    end else if (pd) begin
+    end else if (analog_off) begin
       running = 0;
       phase = 15;
       warmup = PowerDownWarmup;
@@ -136,6 +155,8 @@ module logic_bench;
       if (phase == 0)
         conversion++;
     end
+    if (analog_off && !pd && $time - pd_fall > PowerDownPeriods * Period)
+      analog_off = 0;
     if (running && phase == 4) begin
       test_p4 = test;
       force_p4 = force_code;
@@ -171,6 +192,45 @@ module logic_bench;
                             valid, phase, conversion, strobe, warmup));
     if (clk && strobe)
       check_code(conversion - 1);
+    if (model.pd_analog !== analog_off)
+      fail(owner, $sformatf("pd_analog is %b, %b expected", model.pd_analog, analog_off));
+    if (parked_off)
+      check_parked("after a rising edge");
+  end
+
+  // power-down
+
+  time analog_rise;
+  bit  analog_rose = 0;
+
+  task automatic check_parked(string when);
+    if ({model.smp, model.amp, model.c1_clk, model.c2_clk} !== 4'b0000)
+      fail(case_index, $sformatf("%s with pd_analog high: smp %b, amp %b, c1_clk %b, c2_clk %b",
+                                 when, model.smp, model.amp, model.c1_clk, model.c2_clk));
+  endtask
+
+  always @(posedge pd) begin
+    #1000;
+    if (model.pd_analog !== 1'b1)
+      fail(case_index, $sformatf("pd_analog is %b 1 ns after the rise of pd", model.pd_analog));
+  end
+
+  always @(posedge model.smp or posedge model.amp or posedge model.c1_clk or posedge model.c2_clk) begin
+    #100;
+    if (parked_off)
+      check_parked("a rise");
+  end
+
+  always @(posedge model.pd_analog) begin
+    analog_rise = $time;
+    analog_rose = 1;
+  end
+
+  always @(negedge model.pd_analog) begin
+    if (analog_rose && $time - analog_rise < PowerDownPeriods * Period)
+      fail(case_index, $sformatf("pd_analog high for %0t ps only", $time - analog_rise));
+    if (analog_rose && $time - pd_fall < PowerDownPeriods * Period)
+      fail(case_index, $sformatf("pd_analog falls %0t ps after pd", $time - pd_fall));
   end
 
   task automatic check_code(int index);
@@ -329,6 +389,32 @@ module logic_bench;
     some_levels(12);
   endtask
 
+  // Pulses shorter than a period between two rising edges, the first while clk is low in P6,
+  // whose code must not come out valid, the second while clk is high in P2, during sampling.
+  task automatic power_down_short();
+    begin_case("power_down_short");
+    some_levels(2);
+    wait_phase(6);
+    #16000 pd = 1'b1;
+    #5000 pd = 1'b0;
+    some_levels(11);
+    wait_phase(2);
+    #3000 pd = 1'b1;
+    #8000 pd = 1'b0;
+    some_levels(11);
+  endtask
+
+  // a few periods, from P8 while clk is low, so that c1_clk would rise at the next edge
+  task automatic power_down_periods();
+    begin_case("power_down_periods");
+    some_levels(2);
+    wait_phase(8);
+    #20000 pd = 1'b1;
+    repeat (4) @(posedge clk);
+    #9000 pd = 1'b0;
+    some_levels(12);
+  endtask
+
   // reset is released while pd is still high, so the longer warm-up applies
   task automatic power_down_in_reset();
     begin_case("power_down_in_reset");
@@ -405,6 +491,8 @@ module logic_bench;
     sine();
     reset_mid_conversion();
     power_down();
+    power_down_short();
+    power_down_periods();
     power_down_in_reset();
     test_toggle();
     forced_codes();
