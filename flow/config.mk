@@ -7,15 +7,19 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(CAHOW_ROOT)/rtl/cahow_ctrl.sv
 export SDC_FILE = $(CAHOW_ROOT)/flow/cahow_ctrl.sdc
 
-# The kit has no view at 1.71 V or 125 C. The slow view is ss at 1.60 V and 100 C, the fast
-# one ff at 1.95 V and -40 C, both beyond the supply range of the converter.
+# The kit has no view at 1.71 V or 125 C. The slow views are ss at 1.60 V, at 100 C and at
+# -40 C, where the cells are slower still at this low supply, and the fast one is ff at 1.95 V
+# and -40 C, all beyond the supply range of the converter. The flow itself works at slow and
+# fast; scripts/flow.tcl times slow_cold as well.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_COLD_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # the timing of scripts/flow.tcl extracts the routed layout again for each corner
 export SLOW_RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre
 export FAST_RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
+export SLOW_COLD_RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60

@@ -8,7 +8,7 @@ read_db $results/6_final.odb
 read_sdc $::env(TIMING_SDC)
 set_cmd_units -time ns
 
-# parasitics from the routed layout, maximum RC at slow and minimum RC at fast
+# parasitics from the routed layout, maximum RC at slow and slow_cold and minimum RC at fast
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(TIMING_RULES)
 write_spef $results/6_final_$corner.spef

@@ -2,7 +2,7 @@ package require json
 
 namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable corners {slow fast}
+    variable corners {slow fast slow_cold}
 }
 source [file join $flow::root benches lib measure.tcl]
 
