@@ -226,10 +226,11 @@ module logic_bench;
     analog_rose = 1;
   end
 
+  // only rst_n may end a power-down early
   always @(negedge model.pd_analog) begin
-    if (analog_rose && $time - analog_rise < PowerDownPeriods * Period)
+    if (analog_rose && rst_n && $time - analog_rise < PowerDownPeriods * Period)
       fail(case_index, $sformatf("pd_analog high for %0t ps only", $time - analog_rise));
-    if (analog_rose && $time - pd_fall < PowerDownPeriods * Period)
+    if (analog_rose && rst_n && $time - pd_fall < PowerDownPeriods * Period)
       fail(case_index, $sformatf("pd_analog falls %0t ps after pd", $time - pd_fall));
   end
 
@@ -415,6 +416,20 @@ module logic_bench;
     some_levels(12);
   endtask
 
+  // a reset with pd low ends the stretch of a short pulse, and the reset's warm-up applies
+  task automatic reset_in_stretch();
+    begin_case("reset_in_stretch");
+    some_levels(2);
+    wait_phase(3);
+    #15000 pd = 1'b1;
+    #6000 pd = 1'b0;
+    repeat (5) @(posedge clk);
+    #4000 rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #7000 rst_n = 1'b1;
+    some_levels(6);
+  endtask
+
   // reset is released while pd is still high, so the longer warm-up applies
   task automatic power_down_in_reset();
     begin_case("power_down_in_reset");
@@ -493,6 +508,7 @@ module logic_bench;
     power_down();
     power_down_short();
     power_down_periods();
+    reset_in_stretch();
     power_down_in_reset();
     test_toggle();
     forced_codes();
