@@ -51,7 +51,7 @@ Pins
      - reset, active low
    * - pd
      - in
-     - power-down: bias, OTA and comparator clocks off
+     - power-down: bias, OTA and comparator clocks off for at least one conversion
    * - test
      - in
      - test-mode select, registered at P4
@@ -66,7 +66,7 @@ Pins
      - raw stage codes
    * - valid
      - out
-     - high for one clock period with each new code
+     - high for one clock period with each new code, low after a reset or a power-down
 
 Timing
 ------
@@ -87,16 +87,26 @@ codes and valid are registered together at P7 of the next conversion, 18.5 perio
      - sequencer parked with smp and amp low, valid low
    * - rst_n released
      - conversions start at P0, valid stays low for the first 2 codes
-   * - pd high
-     - bias, OTA and comparator clocks off, sequencer parked
-   * - pd released
-     - valid stays low for 8 codes (3.2 us), which cover the bias start-up and the settling
-       of the common-mode feedback
+   * - pd rises
+     - bias, OTA and comparator clocks off and smp low at once, amp low and the sequencer
+       parked from the next rising edge of clk
+   * - pd falls
+     - the analog stays off until the first rising edge of clk more than 16 periods (400 ns)
+       later, conversions start at P0 on the next rising edge, and valid stays low for 8 codes
+       (3.2 us), which cover the bias start-up and the settling of the common-mode feedback
    * - input beyond full scale
      - the code clips at 0 or 1023
 
-rst_n, pd, test and force_code have no synchroniser and must come from registers on clk.
-The pins of the logic are constrained in the Logic section below.
+The power-down is held by a register that pd sets at once, so a pd pulse shorter than a
+period, placed between two clock edges, also turns the analog off for a whole conversion and
+is followed by the 8 codes of warm-up. A code whose conversion the power-down cut short is
+never flagged valid. pd high keeps the analog off during a reset as well, while rst_n with
+pd low ends a power-down at once, and the release is then followed by the 2 codes of a
+reset.
+
+rst_n, test and force_code have no synchroniser and must come from registers on clk. A fall
+of pd close to a rising edge of clk moves the end of the power-down by one period. The pins
+of the logic are constrained in the Logic section below.
 
 Electrical characteristics
 --------------------------

@@ -339,6 +339,25 @@ Budget of amp
    non-overlap chain in resamp ends amplify before smp rises on the falling edge, so amp
    is now constrained to leave 3 ns of the half period to that chain.
 
+Power-down register in yosys-slang
+   The first ``make synth`` of the registered pd stopped in elaboration with "multiple
+   asynchronous loads unsupported": yosys-slang takes no register with both an asynchronous
+   set (pd) and an asynchronous clear (rst_n with pd low). scripts/synth.tcl and the flow
+   now read the RTL with Yosys's own Verilog reader, which maps the register to one
+   sky130_fd_sc_hd__dfbbp_1. On the RTL before the change both readers gave the same
+   logic, all 93 compare points proven by Yosys's equivalence passes with the asynchronous
+   resets taken as synchronous. The new gate netlist, simulated with the kit's functional
+   cell models at zero delay, passes the logic bench with 0 failures and the reset test
+   with 0 unknown outputs.
+
+Reset within a power-down
+   In its first run the logic bench's reset_in_stretch case gave 2 failures, pd_analog high
+   for 114 ns only, because rst_n with pd low clears the power-down register at once. The
+   clear is needed for a known state after a reset with pd unknown, and a reset with pd low
+   must not power the analog down, so the behaviour stays. The bench now expects it, the
+   release is followed by the reset's 2 conversions of warm-up, and the datasheet states
+   it.
+
 Logic on transistors
 --------------------
 

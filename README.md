@@ -126,12 +126,12 @@ coupling to every switching net (design notes, offset from wiring that was not m
 | avdd, avss, dvdd, dvss | supply | 1.71 to 1.89 V |
 | clk | in | 40 MHz, 16 periods a conversion |
 | rst_n | in | reset, active low; parks the sequencer with sampling and amplify off |
-| pd | in | power-down: bias, OTA and comparator clocks off |
+| pd | in | power-down: bias, OTA and comparator clocks off at once, also for a pulse shorter than a period, and kept off until the first rising edge of clk more than 16 periods after pd falls |
 | test | in | test mode, registered at P4 of each conversion |
 | force_code[4:0] | in | stage-1 code used in test mode |
 | code[9:0] | out | corrected code, 32 D1 + D2 - 16 clipped to 0 to 1023 |
 | stage1_code[4:0], stage2_code[5:0] | out | raw stage codes |
-| valid | out | high for one period (P7) with each new code, low for the first 2 conversions after the release of rst_n and the first 8 after the release of pd |
+| valid | out | high for one period (P7) with each new code, low for the first 2 conversions after the release of rst_n and the first 8 after every power-down, however short |
 
 The code of a sample is registered at P7 of the next conversion, 18.5 periods after its
 sampling instant (the fall of smp at the falling edge of P4).
