@@ -10,10 +10,12 @@ CONFIG := signoff/cahow.toml
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: plots datasheet-table model-residue all cosim model synth layout layout-resamp layout-png test convert logic logic-reset logic-bench \
+.PHONY: plots datasheet-table model-residue all cosim model logic-spice layout layout-resamp layout-png test convert logic logic-reset logic-bench \
 	flow signoff crossed mismatch mismatch-residue mismatch-comp2 clean
 
-all: cosim model synth layout
+ROUTED := build/flow/results/sky130hd/cahow_ctrl/base/6_final.v
+
+all: cosim model logic-spice layout
 
 cosim: $(COSIM)
 
@@ -27,11 +29,16 @@ $(MODEL): model/cahow_run.sv model/cahow_model.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ model/cahow_run.sv model/cahow_model.sv $(RTL)
 
-synth: build/synth/cahow_ctrl.spice
+# the routed logic in SPICE for the power bench, and the cells that drive the analog core in it
+# for the converter benches
+logic-spice: build/logic/cahow_ctrl.spice
 
-build/synth/cahow_ctrl.spice: $(RTL) scripts/synth.tcl
-	mkdir -p build/synth
-	yosys -q -c scripts/synth.tcl -l build/synth/synth.log
+$(ROUTED): $(RTL) scripts/flow.tcl flow/config.mk flow/cahow_ctrl.sdc flow/timing.tcl
+	tclsh scripts/flow.tcl
+
+build/logic/cahow_ctrl.spice: $(ROUTED) scripts/logic_spice.tcl
+	mkdir -p build/logic
+	ROUTED_NETLIST=$(ROUTED) yosys -q -c scripts/logic_spice.tcl -l build/logic/logic_spice.log
 
 test:
 	tclsh tests/all.tcl

@@ -1,9 +1,11 @@
 # Largest code error of the whole-converter benches.
-# Reads the "conversion" lines that benches/converter.spice prints into run.log and
-# prints max_error_lsb, the largest distance of a code from the ideal code of its
+# Reads the "conversion" lines that benches/conversions.inc prints into run.log, checks that
+# valid is low exactly for the reset warm-up, and judges the valid conversions alone.
+# Prints max_error_lsb, the largest distance of a code from the ideal code of its
 # sampled input, in LSB; the ideal code of a code-centre input is exact.
 # Also prints stage1_moved, the number of conversions whose stage-1 code differs from
-# that of an ideal first comparator, which only the redundancy can have corrected.
+# that of an ideal first comparator, which only the redundancy can have corrected, and the
+# highest and lowest stage-2 codes reached.
 
 namespace eval code_error {
     variable lsb 1.5625e-3
@@ -11,6 +13,8 @@ namespace eval code_error {
     variable top_code 1023
     variable stage1_step 0.05
     variable top_stage1 31
+    # samples after the release of rst_n whose code the logic marks invalid
+    variable reset_warmup 1
 }
 
 # one record a conversion: {index vin code stage1 stage2 valid}
@@ -90,15 +94,49 @@ proc code_error::worst {records} {
     return [list $worst $where]
 }
 
+# valid must be low for the samples of the reset warm-up and high for every later one
+proc code_error::check_valid {records} {
+    variable reset_warmup
+    foreach record $records {
+        lassign $record index vin code stage1 stage2 valid
+        set expected [expr {$index >= $reset_warmup}]
+        if {$valid != $expected} {
+            error "conversion $index has valid $valid, the reset warm-up gives $expected"
+        }
+    }
+}
+
+proc code_error::valid_records {records} {
+    set judged [lmap record $records {
+        expr {[lindex $record 5] ? $record : [continue]}
+    }]
+    if {[llength $judged] == 0} {
+        error "no conversion with valid high"
+    }
+    return $judged
+}
+
+# {highest lowest} stage-2 code
+proc code_error::stage2_span {records} {
+    set codes [lmap record $records {lindex $record 4}]
+    return [list [tcl::mathfunc::max {*}$codes] [tcl::mathfunc::min {*}$codes]]
+}
+
 proc code_error::report {records} {
     foreach record $records {
         lassign $record index vin code stage1 stage2 valid
-        puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d ideal %d, stage2 %d)" \
-            $index $vin $code [ideal $vin] [error_lsb $record] $stage1 [ideal_stage1 $vin] $stage2]
+        set note [expr {$valid ? "" : ", warm-up, not judged"}]
+        puts [format "conversion %d vin %+.6f V code %4d ideal %7.2f error %+.2f LSB (stage1 %d ideal %d, stage2 %d%s)" \
+            $index $vin $code [ideal $vin] [error_lsb $record] $stage1 [ideal_stage1 $vin] $stage2 $note]
     }
-    lassign [worst $records] worst where
+    set judged [valid_records $records]
+    lassign [worst $judged] worst where
+    lassign [stage2_span $judged] highest lowest
+    puts "judged_conversions = [llength $judged]"
     puts "worst_conversion = $where"
-    puts "stage1_moved = [moved $records]"
+    puts "stage2_max = $highest"
+    puts "stage2_min = $lowest"
+    puts "stage1_moved = [moved $judged]"
     puts [format "max_error_lsb = %.3f" $worst]
 }
 
@@ -106,7 +144,9 @@ proc code_error::main {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    report [parse $text]
+    set records [parse $text]
+    check_valid $records
+    report $records
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "code_error.tcl"} {

@@ -35,11 +35,18 @@ xswn2 c2n smpb topn_src avdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 
 xc2p c2p bot2_r sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xc2n c2n bot2_r sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
-* comparator clocks, rising 5 ns after the plates are released
+* comparator clocks, rising 5 ns after the plates are released, each through the cell that
+* drives it in the routed logic
+.include "$ROOT/build/logic/drivers.spice"
+vdvdd dvdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 25n 100p 100p 12.4n 40n)
+xdrive 0 clk 0 0 0 0 0 0 0 0 0 0 0 clk 0 0 0 0 0 0 0 0 0 0 0
++ x_smp c1_clk x_d1s4 x_d1s3 x_d1s2 x_d1s1 x_d1s0 x_d1b4 x_d1b3 x_d1b2 x_d1b1 x_d1b0
++ x_amp c2_clk x_d2s4 x_d2s3 x_d2s2 x_d2s1 x_d2s0 x_d2b4 x_d2b3 x_d2b2 x_d2b1 x_d2b0 x_pda dvdd 0
++ cahow_drivers
 
-xcomp1 c1p c1n clk out1 avdd avss comp1
-xcomp2 c2p c2n clk out2 avdd avss comp2
+xcomp1 c1p c1n c1_clk out1 avdd avss comp1
+xcomp2 c2p c2n c2_clk out2 avdd avss comp2
 cload1 out1 0 10f
 cload2 out2 0 10f
 
@@ -48,10 +55,10 @@ cload2 out2 0 10f
 .control
 run
 let half = v(avdd)[0] / 2
-meas tran t1_rise trig v(clk) val=$&half rise=2 targ v(out1) val=$&half rise=1 td=60n
-meas tran t1_fall trig v(clk) val=$&half rise=3 targ v(out1) val=$&half fall=1 td=100n
-meas tran t2_rise trig v(clk) val=$&half rise=2 targ v(out2) val=$&half rise=1 td=60n
-meas tran t2_fall trig v(clk) val=$&half rise=3 targ v(out2) val=$&half fall=1 td=100n
+meas tran t1_rise trig v(c1_clk) val=$&half rise=2 targ v(out1) val=$&half rise=1 td=60n
+meas tran t1_fall trig v(c1_clk) val=$&half rise=3 targ v(out1) val=$&half fall=1 td=100n
+meas tran t2_rise trig v(c2_clk) val=$&half rise=2 targ v(out2) val=$&half rise=1 td=60n
+meas tran t2_fall trig v(c2_clk) val=$&half rise=3 targ v(out2) val=$&half fall=1 td=100n
 let diff1 = v(c1p) - v(c1n)
 let diff2 = v(c2p) - v(c2n)
 let common2 = (v(c2p) + v(c2n)) / 2

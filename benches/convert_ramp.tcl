@@ -67,7 +67,9 @@ proc convert_ramp::main {} {
     foreach {name deck} $runs {
         set log [measure::spice_log $name [file join $env(SIGNOFF_DIR) $name run.log]]
         set last -1
-        foreach record [code_error::parse $log] {
+        set run_records [code_error::parse $log]
+        code_error::check_valid $run_records
+        foreach record $run_records {
             lset record 0 [expr {[lindex $record 0] + $offset}]
             lappend records $record
             set last [lindex $record 0]

@@ -2,9 +2,11 @@
 * the parameters tstop and the input sources vinp_src and vinn_src
 
 .include "$ROOT/cells/cahow_analog.spice"
+.include "$ROOT/build/logic/drivers.spice"
 
 * supplies, references through 10 ohm and 1 nH into the on-chip decoupling
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
 vrefp_src vrefp_ext 0 {vrefp}
 rrefp vrefp_ext vrefp_l 10
 lrefp vrefp_l vrefp 1n
@@ -42,12 +44,44 @@ actrl [d_clk d_rst_n d_pd d_test d_f4 d_f3 d_f2 d_f1 d_f0 d_c1 d_c2]
 .model cahow_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cahow_cosim.vvp"]
 apads [d_smp d_c1_clk d_d1s4 d_d1s3 d_d1s2 d_d1s1 d_d1s0 d_d1b4 d_d1b3 d_d1b2 d_d1b1 d_d1b0
 + d_amp d_c2_clk d_d2s4 d_d2s3 d_d2s2 d_d2s1 d_d2s0 d_d2b4 d_d2b3 d_d2b2 d_d2b1 d_d2b0 d_pda]
-+ [smp c1_clk d1s4 d1s3 d1s2 d1s1 d1s0 d1b4 d1b3 d1b2 d1b1 d1b0
-+ amp c2_clk d2s4 d2s3 d2s2 d2s1 d2s0 d2b4 d2b3 d2b2 d2b1 d2b0 pda] pad_out
++ [l_smp l_c1_clk l_d1s4 l_d1s3 l_d1s2 l_d1s1 l_d1s0 l_d1b4 l_d1b3 l_d1b2 l_d1b1 l_d1b0
++ l_amp l_c2_clk l_d2s4 l_d2s3 l_d2s2 l_d2s1 l_d2s0 l_d2b4 l_d2b3 l_d2b2 l_d2b1 l_d2b0 l_pda] pad_out
 acode [d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_s14 d_s13 d_s12 d_s11 d_s10
 + d_s25 d_s24 d_s23 d_s22 d_s21 d_s20 d_valid]
 + [k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 s14 s13 s12 s11 s10 s25 s24 s23 s22 s21 s20 valid] pad_out
 .model pad_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* the kit cells that drive the analog core in the routed logic, so its edges are theirs
+xdrive l_smp l_c1_clk l_d1s4 l_d1s3 l_d1s2 l_d1s1 l_d1s0 l_d1b4 l_d1b3 l_d1b2 l_d1b1 l_d1b0
++ l_amp l_c2_clk l_d2s4 l_d2s3 l_d2s2 l_d2s1 l_d2s0 l_d2b4 l_d2b3 l_d2b2 l_d2b1 l_d2b0 l_pda
++ smp c1_clk d1s4 d1s3 d1s2 d1s1 d1s0 d1b4 d1b3 d1b2 d1b1 d1b0
++ amp c2_clk d2s4 d2s3 d2s2 d2s1 d2s0 d2b4 d2b3 d2b2 d2b1 d2b0 pda dvdd 0 cahow_drivers
+cw_smp smp 0 10f
+cw_c1_clk c1_clk 0 10f
+cw_d1s4 d1s4 0 10f
+cw_d1s3 d1s3 0 10f
+cw_d1s2 d1s2 0 10f
+cw_d1s1 d1s1 0 10f
+cw_d1s0 d1s0 0 10f
+cw_d1b4 d1b4 0 10f
+cw_d1b3 d1b3 0 10f
+cw_d1b2 d1b2 0 10f
+cw_d1b1 d1b1 0 10f
+cw_d1b0 d1b0 0 10f
+cw_amp amp 0 10f
+cw_c2_clk c2_clk 0 10f
+cw_d2s4 d2s4 0 10f
+cw_d2s3 d2s3 0 10f
+cw_d2s2 d2s2 0 10f
+cw_d2s1 d2s1 0 10f
+cw_d2s0 d2s0 0 10f
+cw_d2b4 d2b4 0 10f
+cw_d2b3 d2b3 0 10f
+cw_d2b2 d2b2 0 10f
+cw_d2b1 d2b1 0 10f
+cw_d2b0 d2b0 0 10f
+cw_pda pda 0 10f
+
 cpin_c1 c1_out 0 5f
 cpin_c2 c2_out 0 5f
 
@@ -64,50 +98,9 @@ xadc vinp vinn vrefp vrefn vcm smp c1_clk d1s4 d1s3 d1s2 d1s1 d1s0 d1b4 d1b3 d1b
 + amp c2_clk d2s4 d2s3 d2s2 d2s1 d2s0 d2b4 d2b3 d2b2 d2b1 d2b0 pda c1_out c2_out avdd 0 cahow_analog
 + c1skew={c1skew}
 
-* one line a judged conversion: index, differential input at its sampling instant (P4
-* falling), and the code, stage codes and valid registered for it at P7 of the next conversion
 .control
 save v(vinp) v(vinn) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
 + v(s14) v(s13) v(s12) v(s11) v(s10) v(s25) v(s24) v(s23) v(s22) v(s21) v(s20) v(valid)
 run
-let vind = v(vinp) - v(vinn)
-
-let k = first_judged
-while k < conversions
-  let ts = 162.5e-9 + 400e-9*k
-  let tr = 640e-9 + 400e-9*k
-  meas tran vsampled find vind at=$&ts
-  meas tran b9 find v(k9) at=$&tr
-  meas tran b8 find v(k8) at=$&tr
-  meas tran b7 find v(k7) at=$&tr
-  meas tran b6 find v(k6) at=$&tr
-  meas tran b5 find v(k5) at=$&tr
-  meas tran b4 find v(k4) at=$&tr
-  meas tran b3 find v(k3) at=$&tr
-  meas tran b2 find v(k2) at=$&tr
-  meas tran b1 find v(k1) at=$&tr
-  meas tran b0 find v(k0) at=$&tr
-  meas tran e4 find v(s14) at=$&tr
-  meas tran e3 find v(s13) at=$&tr
-  meas tran e2 find v(s12) at=$&tr
-  meas tran e1 find v(s11) at=$&tr
-  meas tran e0 find v(s10) at=$&tr
-  meas tran f5 find v(s25) at=$&tr
-  meas tran f4 find v(s24) at=$&tr
-  meas tran f3 find v(s23) at=$&tr
-  meas tran f2 find v(s22) at=$&tr
-  meas tran f1 find v(s21) at=$&tr
-  meas tran f0 find v(s20) at=$&tr
-  meas tran vv find v(valid) at=$&tr
-  let code = 512*(b9 gt logic_high) + 256*(b8 gt logic_high) + 128*(b7 gt logic_high) +
-  + 64*(b6 gt logic_high) + 32*(b5 gt logic_high) + 16*(b4 gt logic_high) +
-  + 8*(b3 gt logic_high) + 4*(b2 gt logic_high) + 2*(b1 gt logic_high) + (b0 gt logic_high)
-  let stage1 = 16*(e4 gt logic_high) + 8*(e3 gt logic_high) + 4*(e2 gt logic_high) +
-  + 2*(e1 gt logic_high) + (e0 gt logic_high)
-  let stage2 = 32*(f5 gt logic_high) + 16*(f4 gt logic_high) + 8*(f3 gt logic_high) +
-  + 4*(f2 gt logic_high) + 2*(f1 gt logic_high) + (f0 gt logic_high)
-  let flag = vv gt logic_high
-  echo "conversion $&k $&vsampled $&code $&stage1 $&stage2 $&flag"
-  let k = k + 1
-end
 .endc
+.include "$ROOT/benches/conversions.inc"

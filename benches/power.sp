@@ -1,7 +1,7 @@
-power: whole converter with the synthesised logic on the kit's cell transistors
+power: whole converter with the routed logic on the kit's cell transistors
 
 .include "$ROOT/cells/cahow_analog.spice"
-.include "$ROOT/build/synth/cahow_ctrl.spice"
+.include "$ROOT/build/logic/cahow_ctrl.spice"
 
 * supplies, references through 10 ohm and 1 nH into the on-chip decoupling
 vavdd avdd 0 {vdd}
@@ -16,11 +16,12 @@ vcm_src vcm_ext 0 {vcm}
 rcm vcm_ext vcm_l 10
 lcm vcm_l vcm 1n
 
-* input at the centre of code 524, through 50 ohm a side
+* inputs at code centres through 50 ohm a side: sample 0, converted in the reset warm-up, and
+* sample 1 at code 524, sample 2 at code 255, beside the stage-1 threshold at 256
 .param lsb=1.5625m
-.param din={524.5*lsb-0.8}
-vinp_src vinp_src 0 {0.9+din/2}
-vinn_src vinn_src 0 {0.9-din/2}
+.param da={524.5*lsb-0.8} db={255.5*lsb-0.8}
+vinp_src vinp_src 0 pwl(0 {0.9+da/2} 599n {0.9+da/2} 600n {0.9+db/2})
+vinn_src vinn_src 0 pwl(0 {0.9-da/2} 599n {0.9-da/2} 600n {0.9-db/2})
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
@@ -100,18 +101,23 @@ cload_valid valid 0 5f
 
 * Conversion k runs from 50 ns + 400 ns k, and the run ends with the last averaged one. The
 * analog power is within 0.3 % of its final value from the third conversion on.
-.csparam warm_conversions=2 averaged_conversions=2
+.csparam warm_conversions=2 averaged_conversions=2 conversions=3
+.csparam logic_high={vdd/2}
 .tran 1n 1.65u
 
-* KLU takes about a quarter off the time of this deck, which the 3300 transistors of the logic dominate.
-.option klu
+* KLU takes about a quarter off the time of this deck, which the transistors of the logic
+* dominate. At the default trtol of 7 the steps through comp2's regeneration grew to 85 ps and
+* it mis-decided inputs of 143 mV; 3, as in benches/converter.spice, gives the decisions of
+* trtol 1.
+.option klu trtol=3
 
 * Power is the product of each source's voltage and current, so a reference that sinks current
 * counts negative. pd, test and force_code sit at 0 V and deliver none.
 .control
 save avdd dvdd vrefp_ext vrefn_ext vcm_ext vinp_src vinn_src clk_src rst_src
 + i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vinp_src) i(vinn_src) i(vclk) i(vrst)
-+ k9 k8 k7 k6 k5 k4 k3 k2 k1 k0
++ v(vinp) v(vinn) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
++ v(s14) v(s13) v(s12) v(s11) v(s10) v(s25) v(s24) v(s23) v(s22) v(s21) v(s20) v(valid)
 run
 let t_start = 50e-9 + 400e-9*warm_conversions
 let t_stop = t_start + 400e-9*averaged_conversions
@@ -133,14 +139,6 @@ echo "power_logic_mw = $&power_logic_mw"
 echo "power_refs_mw = $&power_refs_mw"
 echo "power_input_mw = $&power_input_mw"
 echo "power_mw = $&power_mw"
-
-* code of the third conversion, registered at P7 of the fourth
-let logic_high = v(dvdd)[0]/2
-let code = 0
-foreach bit k9 k8 k7 k6 k5 k4 k3 k2 k1 k0
-  meas tran level find v($bit) at=1.44e-6
-  let code = 2*code + (level gt logic_high)
-end
-echo "code = $&code"
 .endc
+.include "$ROOT/benches/conversions.inc"
 .end

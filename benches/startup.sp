@@ -1,6 +1,6 @@
 startup: bias current after a supply ramp and after power-down release, with the residue amplifier converting
 
-* run 1: avdd ramps from 0 in 200 ns, conversions start at 400 ns
+* run 1: avdd ramps from 0 in 200 ns, conversions start at 400 ns as after a reset released there
 * run 2: avdd on, pd high until 1 us, conversions start at 1 us
 .param on = 0
 .param v0 = {on*vdd}
@@ -65,6 +65,13 @@ print ibias_ref > startup_values.txt
 tran 1n 6u
 let bias_current = i(vmeas)
 wrdata startup_ramp.txt bias_current
+
+* Output common mode at the end of the second amplify phase after the ramp, which takes the
+* first sample whose code is valid after a reset released at 400 ns.
+meas tran vop_up find v(outp) at=1.199u
+meas tran von_up find v(outn) at=1.199u
+let ota_out_cm_power_up_v = (vop_up+von_up)/2
+echo "ota_out_cm_power_up_v = $&ota_out_cm_power_up_v"
 
 * power-down release
 alterparam on = 1

@@ -342,9 +342,9 @@ Budget of amp
 Power-down register in yosys-slang
    The first ``make synth`` of the registered pd stopped in elaboration with "multiple
    asynchronous loads unsupported": yosys-slang takes no register with both an asynchronous
-   set (pd) and an asynchronous clear (rst_n with pd low). scripts/synth.tcl and the flow
-   now read the RTL with Yosys's own Verilog reader, which maps the register to one
-   sky130_fd_sc_hd__dfbbp_1. On the RTL before the change both readers gave the same
+   set (pd) and an asynchronous clear (rst_n with pd low). The Yosys synthesis of the power
+   bench and the flow then read the RTL with Yosys's own Verilog reader, which maps the
+   register to one sky130_fd_sc_hd__dfbbp_1. On the RTL before the change both readers gave the same
    logic, all 93 compare points proven by Yosys's equivalence passes with the asynchronous
    resets taken as synchronous. The new gate netlist, simulated with the kit's functional
    cell models at zero delay, passes the logic bench with 0 failures and the reset test
@@ -368,7 +368,7 @@ Unknown kit cells in synthesis
 
 Port order of the gate netlist
    Yosys listed test ahead of rst_n. The SPICE port order is an explicit list in
-   scripts/synth.tcl, checked against the netlist.
+   scripts/logic_spice.tcl, checked against the netlist.
 
 Power bench run time
    The first whole-converter power run hit the 30-minute limit with the default solver and a

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan. The findings, their fixes and the run of this project that
 covers each are listed below. A second reading of the plan added cases 15 to 18, and a
-reading of the first transistor-level cut with two short ngspice runs added cases 19 to 21.
+reading of the first transistor-level cut with two short ngspice runs added cases 19 to 21,
+and a review of the signed-off converter cases 22 to 32 (last section).
 Runs
 named "signoff" are benches of ``signoff/cahow.toml``, which ``signoff run`` executes at
 every corner of the locked limits; their figures and the corners at which they were run
@@ -165,3 +166,111 @@ for this table are given in the Results section of the README.
 The reviewers also checked and found sound the DAC levels and correction formula, the
 capacitor values and mismatch, 1/(A beta) at 76 dB, the reference network, overrange and
 clipping, forced codes 0 and 31, the power and area budgets and the CPU arithmetic.
+
+Review of the signed-off converter
+----------------------------------
+
+The converter signed off with resamp and bias drawn was reviewed once more, on its circuits,
+layout and benches and on its model, tester, logic and planted faults, with a clean-clone
+CI run and short ngspice and Icarus runs of the reviewers' own. Rows marked "open" have no
+repair in the project yet and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The model read its capacitor weights, the dummy and fixed halves and the CF unit
+       count from the netlist text, so a swapped pair of bit nets left every model
+       parameter and the SNDR unchanged.
+     - high
+     - open
+     - open
+   * - 23
+     - residue_settling subtracts two runs with the same offset current, so the 3-sigma
+       stand-in cancels, and the only mismatch sweep predates the current extracted
+       resamp.
+     - high
+     - open
+     - open
+   * - 24
+     - The redundancy row judged conversion 0 after reset, whose valid is low, ran at tt
+       only, and placed its levels 8.5 codes from the thresholds, so stage 2 never worked
+       near the ends of its range.
+     - medium
+     - code_error checks that valid is low exactly for the reset warm-up (the first sample
+       after the release) and judges valid conversions only; each convert deck converts its
+       first level once more in front. convert_offset places ten levels 11.5 codes either
+       side of the thresholds of all five stage-1 decisions, so that under either sign five
+       of them are just inside the shifted threshold and stage 2 works at code 59 or 4,
+       and prints the highest and lowest stage-2 codes.
+     - convert_offset at tt and ss_cold, rows redundancy, redundancy_exercised,
+       redundancy_upper_edge and redundancy_lower_edge
+   * - 25
+     - The extracted summing nodes couple more to nets that follow the opposite output than
+       to their own feedback plate, so the settled inter-stage gain is 8.06 to 8.09.
+     - medium
+     - open
+     - open
+   * - 26
+     - pd_analog was the pd pin while the sequencer sampled pd on rising edges, so a 15 ns
+       pulse between two edges powered the analog down with valid still high; after a
+       power-up only the 2 conversions of the reset warm-up passed before the first valid
+       code.
+     - medium
+     - pd sets a register at once, which drives pd_analog, parks the sequencer and holds
+       until the 17th rising edge with pd low, so the analog is off for at least a whole
+       conversion and the 8-conversion warm-up follows every power-down. After a supply
+       ramp with the reset released 200 ns later, the OTA output common mode at the
+       amplify phase of the first valid sample is shown within 0.85 to 0.95 V at every
+       corner, so the reset warm-up stays at 2 conversions.
+     - logic (cases power_down_short, power_down_periods, reset_in_stretch); planted fault
+       pd_unregistered; startup at every corner, row ota_cm_power_up
+   * - 27
+     - comp1's noise was neither estimated nor modelled.
+     - low
+     - open
+     - open
+   * - 28
+     - tester_gain compared the tester with the chord of the same noiseless model, and no
+       run measured the stage-2 transition spacing on transistors.
+     - medium
+     - open
+     - open
+   * - 29
+     - The production test applied 18,151 DC levels, which a precision source cannot settle
+       in the 7.3 ms stated.
+     - medium
+     - open
+     - open
+   * - 30
+     - The flow's slow view was ss, 1.60 V, 100 C, while ss at -40 C is slower in the cell
+       tables.
+     - low
+     - scripts/flow.tcl times the routed logic at ss, 1.60 V, -40 C with the maximum RC
+       rules as well, and flow_setup and flow_hold are the worst of the three corners.
+     - flow
+   * - 31
+     - The whole-converter benches ran on an ideal avdd and on node 0 as avss.
+     - low
+     - open
+     - open
+   * - 32
+     - The power bench, the only whole-converter run on the logic's cell transistors,
+       printed its code without judging it, and read 528, 520 and 522 for an input at the
+       centre of code 524.
+     - high
+     - The misreads were the simulator's: without an XSPICE device the deck ran at
+       ngspice's default trtol of 7, whose 85 ps steps through comp2's regeneration turned
+       decisions of up to 143 mV. At trtol 3 and 1 the same deck, with the real 300 ps
+       edges of c2_clk, took every decision as the Icarus-logic run did. The deck runs at
+       trtol 3 on the routed netlist of the flow, and its valid codes are judged. Every
+       converter bench now drives the analog core through copies of the routed netlist's
+       output cells, so the edges of the real cells reach every block at every corner.
+     - power, row logic_conversion; convert_dc, convert_offset and convert_ramp through the
+       driver cells

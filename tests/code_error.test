@@ -30,11 +30,31 @@ test code_error-clip-1 {inputs beyond full scale clip to the end codes} -body {
     list [code_error::ideal -0.9] [code_error::ideal 0.9]
 } -result {0.0 1023.0}
 
-test code_error-case-1 {known answer from a case log} -body {
+test code_error-case-1 {known answer from a case log, its warm-up conversion not judged} -body {
     set records [code_error::parse [read_case convert_known.log]]
-    lassign [code_error::worst $records] worst where
-    list [llength $records] [format %.3f $worst] $where
-} -result {4 2.000 5}
+    code_error::check_valid $records
+    set judged [code_error::valid_records $records]
+    lassign [code_error::worst $judged] worst where
+    list [llength $records] [llength $judged] [format %.3f $worst] $where
+} -result {5 4 2.000 3}
+
+test code_error-valid-1 {valid still low after the reset warm-up fails} -body {
+    code_error::check_valid [code_error::parse [read_case convert_valid_late.log]]
+} -returnCodes error -result {conversion 1 has valid 0, the reset warm-up gives 1}
+
+test code_error-valid-2 {valid high during the reset warm-up fails} -body {
+    code_error::check_valid [code_error::parse [read_case convert_valid_early.log]]
+} -returnCodes error -result {conversion 0 has valid 1, the reset warm-up gives 0}
+
+test code_error-valid-3 {a run without a valid conversion fails} -body {
+    code_error::valid_records {{0 0.0 512 16 16 0}}
+} -returnCodes error -result {no conversion with valid high}
+
+test code_error-span-1 {highest and lowest stage-2 codes in either order} -body {
+    set low {1 0.0 512 16 3 1}
+    set high {2 0.0 512 16 60 1}
+    list [code_error::stage2_span [list $low $high]] [code_error::stage2_span [list $high $low]]
+} -result {{60 3} {60 3}}
 
 test code_error-order-1 {the worst is found in either order} -body {
     set small {1 0.00078125 513 16 17 1}
@@ -56,8 +76,8 @@ test code_error-moved-1 {moved stage-1 decisions counted from a case log} -body 
     code_error::moved [code_error::parse [read_case convert_moved.log]]
 } -result 2
 
-test code_error-moved-2 {a converter without moved decisions counts none} -body {
-    code_error::moved [code_error::parse [read_case convert_known.log]]
+test code_error-moved-2 {a converter without moved decisions counts none among its valid conversions} -body {
+    code_error::moved [code_error::valid_records [code_error::parse [read_case convert_known.log]]]
 } -result 0
 
 test code_error-garbled-1 {a garbled conversion line fails} -body {

@@ -143,11 +143,11 @@ sampling instant (the fall of smp at the falling edge of P4).
 | cells/ | one subcircuit a block: bootstrap, sar1_dac, comp1, ota, resamp, sar2_dac, comp2, bias, the shared switch drivers (gates) and cahow_analog, which wires them with the reference decoupling |
 | rtl/ | cahow_ctrl.sv, and cahow_cosim.sv, its wrapper for ngspice's d_cosim |
 | model/ | cahow_model.sv, the real-number model around the product logic, cahow_run.sv, its batch runner, and nominal.params |
-| scripts/synth.tcl | Yosys synthesis to sky130_fd_sc_hd and the gate netlist in SPICE for the power bench |
+| scripts/logic_spice.tcl | the flow's routed netlist in SPICE for the power bench, and the cells that drive the analog core in it, with their fingers merged, for the converter benches |
 | scripts/spectrum.tcl | coherent spectrum of a code record: SNDR, SFDR and folded harmonics |
 | scripts/tester.tcl | the production test of the inter-stage gain and the stage-1 threshold margins, on a conversion callback |
 | scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet's plots (ImageMagick's convert) and electrical table, from a whole sign-off run |
-| scripts/flow.tcl, flow/ | the logic through the stock OpenROAD flow (flow/config.mk, constraints in flow/cahow_ctrl.sdc), timed again at the slow and fast corners one at a time (flow/timing.tcl) |
+| scripts/flow.tcl, flow/ | the logic through the stock OpenROAD flow (flow/config.mk, constraints in flow/cahow_ctrl.sdc), timed again at the slow, cold slow and fast corners one at a time (flow/timing.tcl) |
 | benches/ | logic.sv, the self-checking logic bench around the model, and logic_reset.sv, the reset test of the logic, both in Icarus; ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; model.tcl is the model bench, which runs its own block decks and then the model; tester_model.tcl runs the production test on the model for the model bench and writes the transistor deck of its test-mode points around tester_residue.inc |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
@@ -173,10 +173,15 @@ The tests of the project's own measurements:
     make test
 
 The logic's reset test and its bench around the model (Icarus, seconds), and the stock
-OpenROAD flow with its slack at the slow and fast corners (1 min 47 s on 8 cores, alone):
+OpenROAD flow with its slack at the slow, cold slow and fast corners (3 min 12 s on 8 cores
+beside other runs):
 
     make logic
     make flow
+
+`make all` builds the logic for Icarus and the model, runs the flow once and writes its
+routed netlist in SPICE (`make logic-spice`), which the power bench and the converter
+benches need, and draws both cells.
 
 `make model` builds the model's batch runner, build/model/cahow_run.vvp, which the model
 bench needs (doc/model.rst).
