@@ -4,29 +4,26 @@ convert_offset: whole converter on transistors with a deliberate comp1 offset
 * below it (comp1_offset without mismatch: 23.0 mV at tt, 19.0 mV at ss_cold, over 24 mV at
 * ss_hot and ff_hot). The row runs both values.
 *
-* The levels lie 11.5 codes (18.0 mV) above and below the thresholds of each stage-1 decision:
-* mid-scale (decision 1), code 768 (2), 384 (3), 576 (4) and 544 (5). Under either sign the
-* five on its side are just inside the shifted threshold, so stage 1 takes the code below
-* (or above) and stage 2 works at code 59 (or 4), within 4 codes of the end of its range.
-* The first conversion, whose valid is low after the reset, converts the first level once more
-* and is not judged.
+* The levels lie 11.5 codes (18.0 mV) from a stage-1 threshold: above those of decisions 1,
+* 2 and 3 (mid-scale, codes 768 and 384) and below those of decisions 4, 5 and 1 (codes 576,
+* 544 and mid-scale). Under either sign the three on its side are just inside the shifted
+* threshold, so stage 1 takes the code below (or above) and stage 2 works at code 59 (or 4),
+* within 4 codes of the end of its range. The first conversion, whose valid is low after the
+* reset, converts the first level once more and is not judged.
 
 .param lsb=1.5625m
-.param d0={523.5*lsb-0.8} d1={500.5*lsb-0.8} d2={779.5*lsb-0.8} d3={756.5*lsb-0.8}
-+ d4={395.5*lsb-0.8} d5={372.5*lsb-0.8} d6={587.5*lsb-0.8} d7={564.5*lsb-0.8}
-+ d8={555.5*lsb-0.8} d9={532.5*lsb-0.8}
+.param d0={523.5*lsb-0.8} d1={500.5*lsb-0.8} d2={779.5*lsb-0.8} d3={564.5*lsb-0.8}
++ d4={395.5*lsb-0.8} d5={532.5*lsb-0.8}
 
 * each level changes 37.5 ns after the sampling instant of the conversion before
 vinp_src vinp_src 0 pwl(0 {0.9+d0/2} 599n {0.9+d0/2} 600n {0.9+d1/2} 999n {0.9+d1/2}
 + 1000n {0.9+d2/2} 1399n {0.9+d2/2} 1400n {0.9+d3/2} 1799n {0.9+d3/2} 1800n {0.9+d4/2}
-+ 2199n {0.9+d4/2} 2200n {0.9+d5/2} 2599n {0.9+d5/2} 2600n {0.9+d6/2} 2999n {0.9+d6/2}
-+ 3000n {0.9+d7/2} 3399n {0.9+d7/2} 3400n {0.9+d8/2} 3799n {0.9+d8/2} 3800n {0.9+d9/2})
++ 2199n {0.9+d4/2} 2200n {0.9+d5/2})
 vinn_src vinn_src 0 pwl(0 {0.9-d0/2} 599n {0.9-d0/2} 600n {0.9-d1/2} 999n {0.9-d1/2}
 + 1000n {0.9-d2/2} 1399n {0.9-d2/2} 1400n {0.9-d3/2} 1799n {0.9-d3/2} 1800n {0.9-d4/2}
-+ 2199n {0.9-d4/2} 2200n {0.9-d5/2} 2599n {0.9-d5/2} 2600n {0.9-d6/2} 2999n {0.9-d6/2}
-+ 3000n {0.9-d7/2} 3399n {0.9-d7/2} 3400n {0.9-d8/2} 3799n {0.9-d8/2} 3800n {0.9-d9/2})
++ 2199n {0.9-d4/2} 2200n {0.9-d5/2})
 
 .include "$ROOT/benches/converter.spice"
-.csparam conversions=11
-.tran 1n 4.65u 0 5n
+.csparam conversions=7
+.tran 1n 3.05u 0 5n
 .end

@@ -99,11 +99,12 @@ cload_s21 s21 0 5f
 cload_s20 s20 0 5f
 cload_valid valid 0 5f
 
-* Conversion k runs from 50 ns + 400 ns k, and the run ends with the last averaged one. The
-* analog power is within 0.3 % of its final value from the third conversion on.
-.csparam warm_conversions=2 averaged_conversions=2 conversions=3
+* Conversion k runs from 50 ns + 400 ns k. The analog power is within 0.3 % of its final
+* value from the third conversion on, which is averaged, and the run ends once the code of
+* sample 2 is registered.
+.csparam warm_conversions=2 averaged_conversions=1 conversions=3
 .csparam logic_high={vdd/2}
-.tran 1n 1.65u
+.tran 1n 1.45u
 
 * KLU takes about a quarter off the time of this deck, which the transistors of the logic
 * dominate. At the default trtol of 7 the steps through comp2's regeneration grew to 85 ps and

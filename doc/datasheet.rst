@@ -10,7 +10,7 @@ OTA with a common-source second stage and switched-capacitor common-mode feedbac
 therefore spans twice the ideal residue, and the overlapping bit, worth ±16 LSB (±25 mV)
 at the input, absorbs the offset of the first comparator. The logic (sequencer, both SAR
 registers, the correction 32·D1 + D2 − 16 with clipping, test mode and valid) is one
-synthesised block on sky130_fd_sc_hd.
+block placed and routed on sky130_fd_sc_hd.
 
 ::
 
@@ -172,13 +172,18 @@ duty-cycle error.
    * - slow
      - ss, 1.60 V, 100 °C
      - max
-     - 0.144 ns
-     - 0.707 ns
+     - 0.177 ns
+     - 0.810 ns
+   * - slow_cold
+     - ss, 1.60 V, −40 °C
+     - max
+     - 0.178 ns
+     - 0.692 ns
    * - fast
      - ff, 1.95 V, −40 °C
      - min
-     - 0.721 ns
-     - 0.090 ns
+     - 0.732 ns
+     - 0.093 ns
 
 .. list-table::
    :header-rows: 1
@@ -195,14 +200,17 @@ duty-cycle error.
    * - amp
      - at the residue amplifier at least 3 ns before the falling edge that raises smp
 
-The routed block has no routing violation (CI run of commit bc0a906). In the `signoff sim`
-of the flow bench before the logic was merged it held 465 cells (73 registers, tap and fill
-cells left out) with 5,001 um² of cells, on a die of 93.1 um by 93.1 um. The worst setup
-slack (slow) and hold slack (fast) are those of the CI run of commit bc0a906, which prints
-only the worst of each; the other two are from a `signoff sim` of the flow bench on the same
-logic before it was merged. The standard cells have no 1.71 V or 125 °C view, so the slow
-corner is the kit's ss view at 1.60 V and 100 °C, and the fast one its ff view at 1.95 V and
-−40 °C.
+The routed block has no routing violation and holds 513 cells (79 registers, tap and fill
+cells left out) with 5,518 um² of cells, on a die of 98.8 um by 98.8 um (``make flow`` on
+commit 4f3dc9d, which printed every figure of the table). The standard cells have no 1.71 V
+or 125 °C view, so the slow corners are the kit's ss views at 1.60 V and 100 °C or −40 °C,
+and the fast one its ff view at 1.95 V and −40 °C. The flow's own repair works at slow and
+fast only, and the cold slow corner is timed on its result.
+
+Every analog control leaves the routed block through an output buffer, a
+sky130_fd_sc_hd__buf_6, or a clkdlybuf4s15_1 on c1_clk, c2_clk, amp and pd_analog. The power
+bench simulates the routed netlist, and every converter bench drives the analog core
+through copies of those cells.
 
 Area
 ----
@@ -220,8 +228,8 @@ Area
      - 1,458 um²
      - drawn in Magic, bias.area_um2 of the same run
    * - logic
-     - 8,668 um² (die of the routed block)
-     - OpenROAD flow, the `signoff sim` of the flow bench named under Logic
+     - 9,769 um² (die of the routed block)
+     - OpenROAD flow, ``make flow`` on commit 4f3dc9d
    * - arrays and reference decoupling
      - not drawn
      - 0.015 mm², estimated in the architecture (section Budgets)

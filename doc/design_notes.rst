@@ -157,6 +157,19 @@ OTA output common mode at 125 C
    distance from vcm. xla and xlb went from 25 to 27 um to centre it, which gives 0.884 to
    0.909 V over the five corners (startup, schematic).
 
+Common mode after a power-up
+   The switched-capacitor common-mode loop is refreshed only in amplify, and the reset
+   warm-up lets the second sample after the release be valid. The startup bench's supply
+   ramp, with conversions from 400 ns as after a reset released there, read the output
+   common mode at the end of each amplify phase: 0.814 to 0.828 V at the first and 0.861 to
+   0.867 V at the second over the five corners, 0.877 to 0.883 V at the third (startup with
+   resamp and bias extracted, commit 57e0367). The second is the amplify phase of the first
+   valid sample, so the reset warm-up stays at 2 conversions and the row ota_cm_power_up
+   holds that figure to 0.85 to 0.95 V. After a power-down the loop starts from ctrl parked
+   at avdd and reads 0.03, 0.50 and 0.75 V at the first three (tt), which the 8-conversion
+   warm-up covers. A reset within the stretch of a power-down ends it with the reset's
+   warm-up, so its first valid code is taken near 0.5 V (tt).
+
 Residue settling after extraction
    With resamp extracted, residue read 2.44 mV at ss_hot against 0.61 mV on the schematic,
    and 4.45 mV at ff, 125 C with high-resistance poly and high capacitance, a crossing of
@@ -381,8 +394,67 @@ Logic power without wiring
    0.068 mW. With each kit cell's layout extracted the logic alone read 0.152 mW; the power
    row keeps the plain netlist and has margin for the difference.
 
+Decisions lost to the step control
+   The power bench, until then the only whole-converter run on the logic's cell
+   transistors, read 528, 520 and 522 for an input at the centre of code 524, while
+   convert_dc with the logic in Icarus converted it exactly. In its waveforms at tt
+   (conversion 1) comp2 decided low on a stage-2 input of +143 mV, with steps of 85 ps
+   through its regeneration. The power deck holds no XSPICE device, so ngspice kept its
+   default trtol of 7, where the converter benches run at 3. At trtol 3 and at trtol 1 the
+   same deck, whose c2_clk rises in 300 to 320 ps (10 to 90 %), took all twelve stage-2
+   decisions of conversions 1 and 2 as the run with the Icarus logic did, so neither comp2
+   nor its clock drive was at fault. The power deck runs at trtol 3, and the row
+   logic_conversion judges its valid codes. Checked in the same runs: the stage-2 top plates
+   sat at 1.15 to 1.70 V in those first conversions, not at 0.94 to 1.11 V, because the
+   benches start from the DC solution, where the OTA output common mode is 0.27 V at the
+   end of the first amplify phase and 0.67 V at the second (tt); comp2 decides right there
+   too.
+
+Routed logic in the benches
+   The power bench simulated a Yosys mapping of the logic in which flip-flops and
+   sky130_fd_sc_hd__and2_0 gates drove the analog core, while the flow's routed netlist
+   drives every analog control through an output buffer (buf_6, and clkdlybuf4s15_1 on
+   c1_clk, c2_clk, amp and pd_analog). The power bench now simulates the routed netlist,
+   which raised the logic's share of the power from 0.07 to 0.20 mW at tt, and the
+   converter harness and comp_time pass each control from Icarus or the clock source
+   through a copy of the cell that drives it there, so every converter bench sees the
+   edges of the real cells at every corner. The routed power bench converted codes 524
+   and 255 exactly, with valid low for the first sample only (signoff sim at tt on the
+   change of commit 3f752fa, before its finger merge).
+
+Run time of the driver cells
+   With the driver cells a three-conversion convert_dc run at tt took 113 s of CPU against
+   60 s without them, with 7 % more Newton iterations but twice the device evaluation time.
+   The buffers' parallel fingers made up most of their 370 transistors, and the kit's
+   pfet_01v8_hvt costs several times a pfet_01v8 to evaluate: with the fingers merged into
+   devices with m the run took 103 s, and with the hvt devices swapped for pfet_01v8 in a
+   trial only, 76 s. scripts/logic_spice.tcl writes the driver cells and the routed netlist
+   with their fingers merged, under names of their own; the hvt devices stay as the kit
+   draws them.
+
 Measurements
 ------------
+
+Warm-up code judged
+   code_error judged every conversion from the first after reset, whose valid the logic
+   holds low, and the redundancy row's only miss was that conversion. It now checks that
+   valid is low for the first sample after the release and high for every later one, judges
+   the valid conversions only, and each converter deck converts its first level once more
+   in front.
+
+Redundancy at the ends of stage 2
+   The redundancy row's levels sat 8.5 codes from the stage-1 thresholds, so stage 2 never
+   worked near the ends of its range. The skew of comp1's input pair gives 23.0 mV of
+   offset at tt, 19.0 mV at ss_cold, 21.5 mV at ff_cold and more than 24 mV at ss_hot and
+   ff_hot (comp1_offset without mismatch), so levels 11.5 codes (18.0 mV) from a threshold
+   lie just inside the shifted threshold at tt and ss_cold, and a moved decision leaves
+   stage 2 at code 59 or 4. convert_offset converts ten such levels, one either side of the
+   threshold of each stage-1 decision. At tt all five levels on the side of each sign moved
+   and stage 2 reached 59 and 4; at ss_cold four of five moved with c1skew = -0.77 and five
+   with +0.77, stage 2 again reaching 59 and 4, and every valid code was exact (signoff sim
+   on the change of commit 3f752fa, before its finger merge). The row runs at tt and
+   ss_cold, and redundancy_upper_edge and redundancy_lower_edge hold the stage-2 codes
+   reached.
 
 Rounding through ngspice variables
    The residue and noise decks carried values through ``set``, which rounds to 6 digits,

@@ -178,8 +178,14 @@ proc flow::main {argv} {
         report $folder $folder
         return
     }
+    # the run of make all, whose routed netlist the power and converter benches simulate
+    if {$argv eq "--built"} {
+        set work [file join $root build flow]
+        report [make_variable $work REPORTS_DIR] [make_variable $work LOG_DIR]
+        return
+    }
     if {[llength $argv] != 0} {
-        error "usage: tclsh scripts/flow.tcl \[--report FOLDER\]"
+        error "usage: tclsh scripts/flow.tcl \[--report FOLDER | --built\]"
     }
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set work [file join $::env(SIGNOFF_DIR) flow]
