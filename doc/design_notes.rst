@@ -39,7 +39,8 @@ trtol
    Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, which doubled the
    run time. At trtol 7 comp2 decided a +15 mV input as negative in convert_dc at tt (steps
    of 60 ps through its regeneration), giving a code 2 LSB low. The converter benches use
-   trtol 3, at which the same decision is right, with KLU and a 5 ns step limit.
+   trtol 3, at which the same decision is right, with KLU, a 5 ns step limit and xmu=0.4
+   (profile of a conversion, below).
 
 Run time of the whole converter
    convert_dc took 6 minutes of one thread at tt on an idle machine, 8.5 to 10 minutes a
@@ -87,6 +88,64 @@ Device bypass
    out as 256 (stage-2 code 16 for 17), and the first conversion after reset in
    convert_offset was 1 LSB off in four of six runs. Both were exact without bypass, which
    is therefore not used.
+
+Profile of a conversion
+   A deck of the convert_dc harness cut to its first four conversions (1.85 us at tt, on
+   commit 57e0367) took 7,113 accepted and 1,871 rejected time points and 32,390 Newton
+   iterations. By ngspice's rusage, 76 % of its analysis time went to device evaluation,
+   10 % to factoring, 2.5 % to solving and 3 % to the truncation-error check. A perf profile
+   of the same deck put 90 % of the process in ngspice itself, 6 % in libm, 2.7 % in libc
+   and 0.2 % in the bridges, d_cosim and Icarus together, so the logic co-simulation
+   leaves nothing to cut.
+
+   A conversion takes about 1,530 accepted time points. A half period in which only the
+   clock moves takes 16 or 17, the others 50 to 100. Of all points, 27 % fall within 1 ns
+   after a clock edge, where the step drops to a few picoseconds at the edge's breakpoints
+   and doubles back towards the 5 ns limit, and 48 % fall 1 to 3 ns after it, where the pads
+   switch, the comparators regenerate, the arrays move and the references ring. The pads
+   switch 1.08 ns after the clock edge. The logic's outputs leave Icarus 1 ps after the
+   edge, and d_cosim adds its default output delay of 1 ns.
+
+   Each option below was tried alone, first on that deck and then on a deck of the first
+   conversion of convert_dc at ff_cold, whose code 3 (stage-2 code 19) was the first to
+   move. The counts repeat exactly from run to run, while the CPU time of one deck varied by
+   a factor of two with the load on the machine, so the counts are the measure.
+
+   ================  ==================  ==================  ============================
+   Option            Iterations, four    Iterations, first   Codes
+                     conversions at tt   at ff_cold
+   ================  ==================  ==================  ============================
+   none              32,390              13,124
+   xtrtol=4          28,506              12,058              ff_cold conversion 0 is 2
+   xtrtol=5          27,442              not run             unchanged at tt
+   method=gear       40,691              not run             unchanged at tt
+   xmu=0.45          31,463              13,121              unchanged
+   xmu=0.4           31,630              12,508              unchanged
+   xmu=0.3           31,387              12,978              ff_cold conversion 0 is 2
+   abstol=1e-11      not run             13,065              unchanged
+   vntol=1e-5        not run             13,074              unchanged
+   ================  ==================  ==================  ============================
+
+   ngspice reads xtrtol as an integer, so 3.5 runs as 3. An xmu below 0.5 damps the
+   trapezoidal rule towards backward Euler. xtrtol=4 and xmu=0.4 were each run on every
+   convert bench (convert_dc at all five corners, convert_offset at tt with c1skew at -0.77
+   and +0.77, and convert_ramp), and each conversion line (code, stage codes and valid) was
+   compared with that of the same commit without the option. With xtrtol=4 the first
+   conversion of convert_dc at ff_cold came out as code 2 with stage-2 code 18 for 3 and 19,
+   and every other line matched, so xtrtol stays at 3. With xmu=0.4 every line matched, and
+   the convert benches now use it.
+
+   convert_dc at tt was then run whole without and with xmu=0.4, both side by side on one
+   thread each with nothing else on the machine, twice over. Without xmu it took 212.0 and
+   208.1 s of user time (23.6 and 23.1 s a conversion, 66,874 Newton iterations, 14,708
+   accepted and 3,894 rejected time points), and with xmu=0.4 it took 199.8 and 197.9 s
+   (22.2 and 22.0 s a conversion, 64,959 iterations, 14,505 and 3,716 points). The power
+   bench has no XSPICE device, so it runs at ngspice's default trtol of 7, and it keeps the
+   undamped rule because it has no codes to check a change against.
+
+   A clock from a d_osc code model, which has no analog edge, was tried to take the clock's
+   time points out. d_cosim then ran the logic across analog steps longer than its 1 ns output
+   delay, and the Icarus shim reported time reversals, so that run was void.
 
 Comparators and sampling switch
 -------------------------------
