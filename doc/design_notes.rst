@@ -140,8 +140,8 @@ Profile of a conversion
    208.1 s of user time (23.6 and 23.1 s a conversion, 66,874 Newton iterations, 14,708
    accepted and 3,894 rejected time points), and with xmu=0.4 it took 199.8 and 197.9 s
    (22.2 and 22.0 s a conversion, 64,959 iterations, 14,505 and 3,716 points). The power
-   bench has no XSPICE device, so it runs at ngspice's default trtol of 7, and it keeps the
-   undamped rule because it has no codes to check a change against.
+   bench keeps the undamped rule at trtol 3 (Decisions lost to the step control, under
+   Logic on transistors).
 
    A clock from a d_osc code model, which has no analog edge, was tried to take the clock's
    time points out. d_cosim then ran the logic across analog steps longer than its 1 ns output
