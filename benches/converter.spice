@@ -88,9 +88,7 @@ cpin_c2 c2_out 0 5f
 * an XSPICE device lowers trtol to 1 for the whole circuit; 3 keeps the comparator decisions
 * right (at 7 a StrongARM mis-decides 15 mV) at two thirds of the run time of 1,
 * and KLU factors this matrix faster than the default solver
-* xmu=0.4 damps the trapezoidal rule a little for 3 % fewer Newton iterations with every
-* code unchanged, where xmu=0.3 or xtrtol=4 moves the first code at ff_cold
-.option xtrtol=3 klu xmu=0.4
+.option xtrtol=3 klu
 .csparam logic_high={vdd/2}
 
 * comp1 offset, zero unless a deck sets it

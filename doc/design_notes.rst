@@ -132,8 +132,7 @@ Profile of a conversion
    and +0.77, and convert_ramp), and each conversion line (code, stage codes and valid) was
    compared with that of the same commit without the option. With xtrtol=4 the first
    conversion of convert_dc at ff_cold came out as code 2 with stage-2 code 18 for 3 and 19,
-   and every other line matched, so xtrtol stays at 3. With xmu=0.4 every line matched, and
-   the convert benches now use it.
+   and every other line matched, so xtrtol stays at 3. With xmu=0.4 every line matched.
 
    convert_dc at tt was then run whole without and with xmu=0.4, both side by side on one
    thread each with nothing else on the machine, twice over. Without xmu it took 212.0 and
@@ -142,6 +141,13 @@ Profile of a conversion
    (22.2 and 22.0 s a conversion, 64,959 iterations, 14,505 and 3,716 points). The power
    bench keeps the undamped rule at trtol 3 (Decisions lost to the step control, under
    Logic on transistors).
+
+   Once the converter harness drove the analog core through the routed netlist's driver
+   cells and converted a warm-up conversion in front, xmu=0.4 was checked again on every
+   convert bench (convert_dc at the five corners, convert_offset at tt and ss_cold with both
+   signs, convert_ramp), against the same commit without it. The first conversion at
+   ff_cold, the warm-up whose valid is low, came out as code 2 with stage-2 code 18 for 3
+   and 19, so the harness runs without xmu, and no option of the profile is kept.
 
    A clock from a d_osc code model, which has no analog edge, was tried to take the clock's
    time points out. d_cosim then ran the logic across analog steps longer than its 1 ns output
