@@ -5,15 +5,16 @@ convert_offset: whole converter on transistors with a deliberate comp1 offset
 * ss_hot and ff_hot). The row runs both values.
 *
 * The levels lie 11.5 codes (18.0 mV) from a stage-1 threshold: above those of decisions 1,
-* 2 and 3 (mid-scale, codes 768 and 384) and below those of decisions 4, 5 and 1 (codes 576,
-* 544 and mid-scale). Under either sign the three on its side are just inside the shifted
+* 3 and 5 (mid-scale, codes 384 and 544) and below those of decisions 2, 4 and 1 (codes 768,
+* 576 and mid-scale). Under either sign the three on its side are just inside the shifted
 * threshold, so stage 1 takes the code below (or above) and stage 2 works at code 59 (or 4),
-* within 4 codes of the end of its range. The first conversion, whose valid is low after the
-* reset, converts the first level once more and is not judged.
+* within 4 codes of the end of its range. At ss_cold the offset of the second decision
+* falls short of 18 mV, so decision 2 is moved from below. The first conversion, whose
+* valid is low after the reset, converts the first level once more and is not judged.
 
 .param lsb=1.5625m
-.param d0={523.5*lsb-0.8} d1={500.5*lsb-0.8} d2={779.5*lsb-0.8} d3={564.5*lsb-0.8}
-+ d4={395.5*lsb-0.8} d5={532.5*lsb-0.8}
+.param d0={523.5*lsb-0.8} d1={500.5*lsb-0.8} d2={395.5*lsb-0.8} d3={756.5*lsb-0.8}
++ d4={555.5*lsb-0.8} d5={564.5*lsb-0.8}
 
 * each level changes 37.5 ns after the sampling instant of the conversion before
 vinp_src vinp_src 0 pwl(0 {0.9+d0/2} 599n {0.9+d0/2} 600n {0.9+d1/2} 999n {0.9+d1/2}

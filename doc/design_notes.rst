@@ -513,12 +513,17 @@ Redundancy at the ends of stage 2
    offset at tt, 19.0 mV at ss_cold, 21.5 mV at ff_cold and more than 24 mV at ss_hot and
    ff_hot (comp1_offset without mismatch), so levels 11.5 codes (18.0 mV) from a threshold
    lie just inside the shifted threshold at tt and ss_cold, and a moved decision leaves
-   stage 2 at code 59 or 4. convert_offset converts ten such levels, one either side of the
+   stage 2 at code 59 or 4. A first deck converted ten such levels, one either side of the
    threshold of each stage-1 decision. At tt all five levels on the side of each sign moved
    and stage 2 reached 59 and 4; at ss_cold four of five moved with c1skew = -0.77 and five
    with +0.77, stage 2 again reaching 59 and 4, and every valid code was exact (signoff sim
-   on the change of commit 3f752fa, before its finger merge). The row runs at tt and
-   ss_cold, and redundancy_upper_edge and redundancy_lower_edge hold the stage-2 codes
+   on the change of commit 3f752fa, before its finger merge). The level that stayed was the
+   one above code 768, taken by the second decision, whose offset from the skew falls short
+   of 18 mV at ss_cold. To fit the CPU budget convert_offset keeps six of the levels, above
+   the thresholds of decisions 1, 3 and 5 and below those of 2, 4 and 1; a first choice of
+   1, 2 and 3 above left only two moved decisions at ss_cold with c1skew = -0.77, against
+   the 3 that redundancy_exercised asks (signoff sim of commit 908cc60). The row runs at tt
+   and ss_cold, and redundancy_upper_edge and redundancy_lower_edge hold the stage-2 codes
    reached.
 
 Rounding through ngspice variables
