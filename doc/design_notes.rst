@@ -495,7 +495,12 @@ Run time of the driver cells
    devices with m the run took 103 s, and with the hvt devices swapped for pfet_01v8 in a
    trial only, 76 s. scripts/logic_spice.tcl writes the driver cells and the routed netlist
    with their fingers merged, under names of their own; the hvt devices stay as the kit
-   draws them.
+   draws them. To keep CI within its CPU budget with the dearer conversions, the ramp of
+   convert_ramp was cut from 24 to 16 conversions at the same half-LSB step across the
+   threshold at code 544, convert_offset converts six levels, the power bench averages one
+   settled conversion in place of two, and the flow bench reports the flow run of
+   ``make all``, whose routed netlist the benches simulate, in place of running the flow a
+   second time.
 
 Measurements
 ------------
@@ -645,3 +650,9 @@ Length of CI with the model
    benches 19.4 minutes and the faults 4.6, with the same figures. The length of a run
    varies from run to run: the same residue deck of the model bench at tt took 46 s in
    one run and 79 s in another on the same day.
+
+   With the routed logic and its driver cells in the benches, CI took 33 minutes (1,978 s)
+   and 206.7 CPU-minutes on commit 78b13e6, against 30 minutes and 200 CPU-minutes. The
+   build with its flow run took about 5 minutes, sign-off's benches 1,614 s and its faults
+   236 s. The power bench set the length: it started about 6 minutes into sign-off and ran
+   21 minutes, where the convert_dc corners ran 6 to 8 minutes and convert_offset 3 to 4.

@@ -30,19 +30,19 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit bc0a906 in a clean clone with an
+The figures below come from one run of `.ci/run` on commit 78b13e6 in a clean clone with an
 empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
-the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 32 minutes on 8 cores,
-against the 30 that CI aims at, and ended SIGNOFF PASS for signoff/cahow.toml (25 rows, 3
-planted faults caught) and for signoff/resamp.toml. The run of `.ci/run` on commit 38a1525,
-whose changes to the model bench, the noise deck's run length and the flow's cores left
-every figure as it was, gave the same figures and verdicts in 24 minutes. The worst corner is given. *Extracted*
-means that the bench simulates resamp and bias from their extracted layouts, the other
-blocks from their schematics; *schematic* means that the bench holds no drawn block; *model*
-figures come from the real-number model, parameterised at each corner by the model bench's
-own block runs with resamp extracted. The entry marked *sim* is a separate `signoff sim
---schematic` run on commit 98858d1, whose circuits are unchanged since. A pass is not a
-release: the rows of the crossed corners and the every-code residue sweep are outside CI.
+the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 33 minutes on 8 cores
+(1,978 s) and 206.7 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI aims at,
+and ended SIGNOFF PASS for signoff/cahow.toml (29 rows, 4 planted faults caught) and for
+signoff/resamp.toml. The worst corner is given. *Extracted* means that the bench simulates
+resamp and bias from their extracted layouts, the other blocks from their schematics;
+*schematic* means that the bench holds no drawn block; *model* figures come from the
+real-number model, parameterised at each corner by the model bench's own block runs with
+resamp extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on
+commit 98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
+crossed corners and the every-code residue sweep are outside CI, and signoff/pending lists
+the cells not drawn yet and the findings of the design review not repaired yet.
 
 | row | limit | result | margin | from |
 |---|---|---|---|---|
@@ -55,43 +55,57 @@ release: the rows of the crossed corners and the every-code residue sweep are ou
 | comp1_offset_sigma, 30 seeds, tt | at most 5 mV | 2.33 mV | 2.67 mV | schematic |
 | comp1_offset_sigma_stretch | at most 3 mV | 2.33 mV | 0.67 mV | schematic, stretch met |
 | input_noise, estimate from kT/C and .noise, 125 C | at most 180 uV | 160.8 uV at ff (158.6 uV with resamp and bias from their schematics, *sim*) | 19.2 uV (21.4 uV) | extracted |
-| power, synthesised logic on kit cells, tt | at most 4 mW | 0.98 mW | 3.02 mW | extracted |
+| power, routed logic on kit cells, tt | at most 4 mW | 1.10 mW | 2.90 mW | extracted |
 | bias_startup | at most 2 us | 0.32 us at ss_hot | 1.68 us | extracted |
 | ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.885 V at ss_hot | 35 mV | extracted |
-| redundancy (project row), comp1 at +20 mV and -20 mV, tt | at most 1 LSB | 1 LSB with comp1 at -20 mV | none | extracted |
-| redundancy_exercised (project row) | at least 3 moved decisions | 3 at either offset | none | extracted |
-| comp1_decision (project row) | at most 3 ns | 1.42 ns at ss_cold | 1.58 ns | schematic |
-| comp2_decision (project row) | at most 5 ns | 0.72 ns at ss_cold | 4.28 ns | schematic |
+| ota_cm_power_up (project row), after a supply ramp | 0.85 to 0.95 V | 0.861 V at ss_hot | 11 mV | extracted |
+| logic_conversion (project row), power bench, tt | at most 1 LSB | 0 LSB (codes 524 and 255) | 1 LSB | extracted |
+| redundancy (project row), comp1 at about +20 mV and -20 mV, tt and ss_cold | at most 1 LSB | 0.001 LSB at ss_cold | 1.0 LSB | extracted |
+| redundancy_exercised (project row) | at least 3 moved decisions | 3 in every run | none | extracted |
+| redundancy_upper_edge (project row), comp1 deciding late | stage-2 code at least 59 | 59 | none | extracted |
+| redundancy_lower_edge (project row), comp1 deciding early | stage-2 code at most 4 | 4 | none | extracted |
+| comp1_decision (project row), clock through its driver cell | at most 3 ns | 1.43 ns at ss_cold | 1.57 ns | schematic |
+| comp2_decision (project row), clock through its driver cell | at most 5 ns | 0.72 ns at ss_cold | 4.28 ns | schematic |
 | sampling_hd3 (project row) | at most -62 dBc | -100.8 dBc at ss_hot | 38.8 dB | schematic |
 | slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | 124 kohm | schematic |
 | sndr, 1.2 MHz, -1 dBFS, worst of 10 seeds | at least 57 dB | 59.7 dB at ff_hot | 2.7 dB | model |
 | sfdr_stretch | at least 72 dB | 74.4 dB at ff_cold | 2.4 dB | model, stretch met |
 | tester_gain | at most 0.5 % | 0.0069 % at ff_cold | 0.49 % | model |
-| model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold) | at most 2 mV | 0.51 mV at ss_cold | 1.49 mV | model against extracted |
+| model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold, commit bc0a906) | at most 2 mV | 0.51 mV at ss_cold | 1.49 mV | model against extracted |
 | logic_bench | 0 failures | 0 | | Icarus |
 | logic_reset | 0 unknown outputs | 0 | | Icarus |
 | flow_routing | 0 violations | 0 | | OpenROAD |
-| flow_setup, 5 % derate | at least 0 ns | 0.144 ns at slow | 0.144 ns | OpenROAD |
-| flow_hold, 5 % derate | at least 0 ns | 0.090 ns at fast | 0.090 ns | OpenROAD |
+| flow_setup, 5 % derate, slow, cold slow and fast | at least 0 ns | 0.177 ns at slow (0.178 ns at cold slow) | 0.177 ns | OpenROAD |
+| flow_hold, 5 % derate | at least 0 ns | 0.093 ns at fast | 0.093 ns | OpenROAD |
 
 Both drawn cells have no DRC error in the kit's KLayout deck or in Magic's full rules, and
 match their schematics in LVS (resamp 174 devices and 15 ports, bias 17 devices and 4
 ports). The planted faults are caught: the boost capacitor with a misplaced decimal point by
 sampling_hd3, a feedback unit wired to the other side and Miller capacitors mistyped in the
 schematic by LVS, one unit too many in a stage-1 weight by sndr (the model's SNDR falls to
-about 28 dB), and test registered a period late by the logic bench. The redundancy row converts six levels 8.5 codes from each stage-1
-threshold with comp1's input pair skewed for 20 mV of offset either way, so that three
-decisions in each run are taken against an ideal comparator and corrected by stage 2;
-with comp1 at -20 mV one level of the six converts one code low.
+about 28 dB), and test registered a period late and pd_analog driven from the pin in place
+of the power-down register by the logic bench. The redundancy row converts six levels 11.5
+codes from the stage-1 thresholds with comp1's input pair skewed for about 20 mV of offset
+either way, so that in each run three decisions are taken against an ideal comparator,
+stage 2 works at code 59 or 4, within 4 codes of the ends of its range, and stage 2
+corrects them; every valid code is exact at tt and ss_cold.
 
 The convert benches run the whole converter on transistors (every analog block, with the
-logic in Icarus through d_cosim) for 9 and 33 conversions, every one judged from the first
-after reset; convert_ramp runs its levels and its ramp as two runs side by side. A corner of
-convert_dc takes 4.8 to 7.1 minutes of one thread in CI against the plan's 4 (4 min 25 s at
-tt alone on the machine). The length of CI is set by the planted fault of the model, whose
-bench sign-off reruns at every corner, two at a time, after all other benches have ended
-(design notes, length of CI with the model). The crossed corners and fixed-seed mismatch,
-too long for CI, are in doc/corners.rst.
+logic in Icarus through d_cosim, each control passing through a copy of the cell that
+drives it in the flow's routed netlist) and judge only the conversions whose valid is high,
+after checking that valid is low exactly for the first sample after the reset. convert_dc
+converts 10 levels, the first as the warm-up, convert_offset 7, and convert_ramp its 10
+levels and a 17-conversion ramp as two runs side by side. The power bench runs the whole
+converter on the routed netlist's cell transistors and judges its codes as well. A
+conversion of the convert benches costs more CPU than before the driver cells: convert_dc
+took 29 to 36 s of user time a conversion at the five corners, run eight benches at a time
+on the 8 cores (commit 908cc60, whose convert benches but convert_offset are those of
+78b13e6), against 23.1 to 23.6 s at tt without the driver cells, two runs side by side on
+commit 57e0367. In CI a corner of convert_dc took 36 to 50 s of wall time a conversion,
+against 32 to 47 s in the CI runs before (design notes, run time of the driver cells and
+profile of a conversion). In the CI run the power bench was the longest, 21 minutes from its start about
+6 minutes into sign-off. The crossed corners and fixed-seed mismatch, too long for CI, are in
+doc/corners.rst.
 
 ## Layout
 
