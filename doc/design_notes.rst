@@ -653,6 +653,6 @@ Length of CI with the model
 
    With the routed logic and its driver cells in the benches, CI took 33 minutes (1,978 s)
    and 206.7 CPU-minutes on commit 78b13e6, against 30 minutes and 200 CPU-minutes. The
-   build with its flow run took about 5 minutes, sign-off's benches 1,614 s and its faults
+   build with its flow run took about 2 minutes, sign-off's benches 1,614 s and its faults
    236 s. The power bench set the length: it started about 6 minutes into sign-off and ran
    21 minutes, where the convert_dc corners ran 6 to 8 minutes and convert_offset 3 to 4.
