@@ -198,7 +198,8 @@ proc analog_drivers {modules controls} {
 
 # Transistors of a cell that share their gate, body, model and size and join the same two nets
 # are the fingers of one device, written once with m. The circuit is the same and ngspice
-# evaluates it once, which halves the run time that the drivers add to a converter run.
+# evaluates it once, which takes about a fifth off the run time that the drivers add to a
+# converter run.
 proc merge_fingers {lines} {
     set order {}
     set count [dict create]
