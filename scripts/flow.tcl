@@ -187,12 +187,7 @@ proc flow::main {argv} {
     if {[llength $argv] != 0} {
         error "usage: tclsh scripts/flow.tcl \[--report FOLDER | --built\]"
     }
-    if {[info exists ::env(SIGNOFF_DIR)]} {
-        set work [file join $::env(SIGNOFF_DIR) flow]
-    } else {
-        set work [file join $root build flow]
-    }
-    report {*}[run $work]
+    report {*}[run [file join $root build flow]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {
