@@ -463,7 +463,8 @@ Decisions lost to the step control
    The power bench, until then the only whole-converter run on the logic's cell
    transistors, read 528, 520 and 522 for an input at the centre of code 524, while
    convert_dc with the logic in Icarus converted it exactly. In its waveforms at tt
-   (conversion 1) comp2 decided low on a stage-2 input of +143 mV, with steps of 85 ps
+   (conversion 1, the power deck of commit 57e0367 run to 1.05 us, schematic logic with
+   resamp and bias extracted) comp2 decided low on a stage-2 input of +143 mV, with steps of 85 ps
    through its regeneration. The power deck holds no XSPICE device, so ngspice kept its
    default trtol of 7, where the converter benches run at 3. At trtol 3 and at trtol 1 the
    same deck, whose c2_clk rises in 300 to 320 ps (10 to 90 %), took all twelve stage-2
@@ -488,7 +489,8 @@ Routed logic in the benches
    change of commit 3f752fa, before its finger merge).
 
 Run time of the driver cells
-   With the driver cells a three-conversion convert_dc run at tt took 113 s of CPU against
+   With the driver cells a three-conversion convert_dc run at tt (the deck of the change of
+   commit 3f752fa cut to 1.25 us, resamp and bias extracted) took 113 s of CPU against
    60 s without them, with 7 % more Newton iterations but twice the device evaluation time.
    The buffers' parallel fingers made up most of their 370 transistors, and the kit's
    pfet_01v8_hvt costs several times a pfet_01v8 to evaluate: with the fingers merged into
