@@ -653,14 +653,8 @@ proc model::noise_deck {} {
     return [bench_body noise.sp]
 }
 
-# the ota_gain bench's own deck with a 2 ns step limit in its two long amplify phases:
-# 23 s in place of 72 s at tt, and 107.0 dB in place of 107.05 dB
 proc model::ota_gain_deck {} {
-    set body [bench_body ota_gain.sp]
-    if {![regsub {\ntran 0\.2n 5760n\n} $body "\ntran 0.2n 5760n 0 2n\n" body]} {
-        error "benches/ota_gain.sp has no tran 0.2n 5760n line"
-    }
-    return $body
+    return [bench_body ota_gain.sp]
 }
 
 proc model::offset_of {folder} {

@@ -49,7 +49,9 @@ xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 save v(avddr) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcore.tail) i(vddr) v(xdut.xota.ctrl)
-tran 0.2n 5760n
+* The step limit of 2 ns in place of the 0.2 ns that the print step sets moved the gain by
+* 0.07 dB at tt and cut the run to a quarter.
+tran 0.2n 5760n 0 2n
 let vod = v(outp)-v(outn)
 let ves = v(xdut.sump)-v(xdut.sumn)
 meas tran vo1 find vod at=3440n

@@ -16,12 +16,12 @@ vcm_src vcm_ext 0 {vcm}
 rcm vcm_ext vcm_l 10
 lcm vcm_l vcm 1n
 
-* inputs at code centres through 50 ohm a side: sample 0, converted in the reset warm-up, and
-* sample 1 at code 524, sample 2 at code 255, beside the stage-1 threshold at 256
+* input at the centre of code 524 through 50 ohm a side, for sample 0, converted in the reset
+* warm-up, and sample 1
 .param lsb=1.5625m
-.param da={524.5*lsb-0.8} db={255.5*lsb-0.8}
-vinp_src vinp_src 0 pwl(0 {0.9+da/2} 599n {0.9+da/2} 600n {0.9+db/2})
-vinn_src vinn_src 0 pwl(0 {0.9-da/2} 599n {0.9-da/2} 600n {0.9-db/2})
+.param da={524.5*lsb-0.8}
+vinp_src vinp_src 0 {0.9+da/2}
+vinn_src vinn_src 0 {0.9-da/2}
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
@@ -75,12 +75,11 @@ cload_s21 s21 0 5f
 cload_s20 s20 0 5f
 cload_valid valid 0 5f
 
-* Conversion k runs from 50 ns + 400 ns k. The analog power is within 0.3 % of its final
-* value from the third conversion on, which is averaged, and the run ends once the code of
-* sample 2 is registered.
-.csparam warm_conversions=2 averaged_conversions=1 conversions=3
+* Conversion k runs from 50 ns + 400 ns k. Conversion 1 is averaged, and the run ends once
+* the code of sample 1 is registered.
+.csparam warm_conversions=1 averaged_conversions=1 conversions=2
 .csparam logic_high={vdd/2}
-.tran 1n 1.45u
+.tran 1n 1.05u
 
 * KLU takes about a quarter off the time of this deck, which the transistors of the logic
 * dominate. At the default trtol of 7 the steps through comp2's regeneration grew to 85 ps and

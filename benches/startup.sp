@@ -62,7 +62,9 @@ let ibias_ref = i(vmeasr)
 print ibias_ref > startup_values.txt
 
 * supply ramp
-tran 1n 6u
+* The step limit of 5 ns, as in the converter decks, in place of the 1 ns that the print step
+* sets, moved the common-mode figures by under 1 mV at tt, as 2 ns did, for half the run time.
+tran 1n 6u 0 5n
 let bias_current = i(vmeas)
 wrdata startup_ramp.txt bias_current
 
@@ -76,7 +78,7 @@ echo "ota_out_cm_power_up_v = $&ota_out_cm_power_up_v"
 * power-down release
 alterparam on = 1
 reset
-tran 1n 6u
+tran 1n 6u 0 5n
 let bias_current = i(vmeas)
 wrdata startup_pd.txt bias_current
 

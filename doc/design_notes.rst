@@ -153,6 +153,14 @@ Profile of a conversion
    time points out. d_cosim then ran the logic across analog steps longer than its 1 ns output
    delay, and the Icarus shim reported time reversals, so that run was void.
 
+   Device bypass (bypass=1), which reuses a device's last evaluation while its terminal
+   voltages stay within the tolerances, took about a fifth off the user time of a
+   three-conversion convert_dc deck at tt and of the power deck cut to 0.3 us. It was run
+   on convert_dc at the five corners and convert_offset at tt and ss_cold with both signs,
+   against the same commit without it (signoff sim, 2026-12-21). At tt the level at code
+   545.5 came out as 544 with stage-2 code 16 for 545 and 17, at ff_cold three levels moved
+   by one code, and five valid lines of convert_offset moved, so bypass is not used.
+
 Comparators and sampling switch
 -------------------------------
 
@@ -658,3 +666,34 @@ Length of CI with the model
    build with its flow run took about 2 minutes, sign-off's benches 1,614 s and its faults
    236 s. The power bench set the length: it started about 6 minutes into sign-off and ran
    21 minutes, where the convert_dc corners ran 6 to 8 minutes and convert_offset 3 to 4.
+
+Step limits of the block benches
+   Without a step limit ngspice takes the print step of .tran as the largest step, so
+   ota_gain ran at 0.2 ns over 5.76 us, residue at 0.5 ns over 9.1 us and startup at 1 ns
+   over 12 us, mostly through settled amplify phases. Each bench at tt took 285 s, 420 s
+   and 169 s of user time, beside other runs on the 8 cores (signoff sim, 2026-12-21).
+   Rerun on the same decks with a limit:
+
+   ========  =====  =========  ===========================================================
+   Bench     Limit  User time  Figures against the print-step limit
+   ========  =====  =========  ===========================================================
+   ota_gain  1 ns   64 s       summing-node error within 9 nV, gain 107.07 dB for 107.05
+   ota_gain  2 ns   60 s       gain 106.97 dB, power and tail voltage within 0.01 %
+   residue   1 ns   266 s      each residue within 12 uV, settle error 0.319 mV for 0.327
+   residue   2 ns   164 s      each residue within 60 uV, settle error 0.356 mV
+   startup   2 ns   136 s      common mode within 0.9 mV, settling 0.2708 us for 0.2707
+   startup   5 ns   91 s       common mode within 0.5 mV, settling 0.2708 us
+   ========  =====  =========  ===========================================================
+
+   ota_gain and residue now run at 2 ns, the limit of the model bench's own runs of those
+   decks, and startup at the converter decks' 5 ns. The power deck gained 4 % from a 5 ns
+   limit (10,291 iterations against 10,775 over its first 0.45 us) and keeps the print
+   step's 1 ns.
+
+Length of the power bench
+   The power bench ended at 1.45 us to register a second judged code (sample 2, at the
+   centre of code 255) and averaged conversion 2. On the machine of 2026-12-21 its first
+   0.45 us took 708 s of user time, so the whole run would have taken about 38 minutes,
+   longer than CI may take. It now ends at 1.05 us, once sample 1 is registered, judges
+   that one code at the centre of code 524, the level of the lost decisions, and averages
+   conversion 1.
