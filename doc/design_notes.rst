@@ -688,7 +688,28 @@ Step limits of the block benches
    ota_gain and residue now run at 2 ns, the limit of the model bench's own runs of those
    decks, and startup at the converter decks' 5 ns. The power deck gained 4 % from a 5 ns
    limit (10,291 iterations against 10,775 over its first 0.45 us) and keeps the print
-   step's 1 ns.
+   step's 1 ns, and comp1_offset took the same time at 1 ns and 2 ns, with the same
+   offsets. ota_gain's two amplify windows were then cut from 2 us to 0.8 us, which moved
+   the gain from 106.97 to 106.95 dB at tt and from 110.21 to 110.37 dB at ss_cold, for 37 s
+   in place of 60 s at tt. The summing-node error of about 2 uV that the gain comes from
+   lies below the 4 uV that reltol resolves on the output, so its last 0.2 dB is the
+   solver's.
+
+   In the CI run of commit c2b53cb (43.8 minutes and 302.3 CPU-minutes on the machine of
+   2026-12-21, where a convert_dc conversion took 53 to 70 s of wall time against 36 to 50 s
+   in the CI run of 78b13e6) two more items were long. The planted weight fault reran the
+   sndr row, and so the whole model bench, at all five corners, though each of them alone
+   catches it (28.1 dB against 57), so the fault is now caught through the project row
+   sndr_typical, the same figure and limit at tt. convert_offset converted all six levels
+   in each of its four runs, where only the three on the side of the offset's sign move a
+   decision, and now converts those three after the warm-up (the same codes at tt with
+   c1skew at -0.77 and +0.77, signoff sim).
+
+   ota_loop took 215 s at ss_hot and 265 s at ff_hot in that run, against 14 s at tt,
+   because every operating point of its search failed dynamic gmin stepping there before
+   true gmin stepping found it. gminsteps=0 (source stepping) found the same points at
+   ff_hot in a third of the time but took over 10 minutes at ss_hot, and gminsteps=10 saved
+   a quarter at ss_hot, so the deck keeps ngspice's default.
 
 Length of the power bench
    The power bench ended at 1.45 us to register a second judged code (sample 2, at the
