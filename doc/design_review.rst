@@ -205,10 +205,11 @@ repair in the project yet and are listed in signoff/pending.
      - medium
      - code_error checks that valid is low exactly for the reset warm-up (the first sample
        after the release) and judges valid conversions only; each convert deck converts its
-       first level once more in front. convert_offset places six levels 11.5 codes from the
-       thresholds, above those of decisions 1, 3 and 5 and below those of 2, 4 and 1, so
-       that under either sign three of them are just inside the shifted threshold and stage
-       2 works at code 59 or 4, and prints the highest and lowest stage-2 codes.
+       first level once more in front. convert_offset converts three levels 11.5 codes from
+       the thresholds on the side that its offset sign moves, above those of decisions 1, 3
+       and 5 with comp1 deciding late and below those of 2, 4 and 1 with comp1 deciding
+       early, so that each lies just inside the shifted threshold and stage 2 works at code
+       59 or 4, and prints the highest and lowest stage-2 codes.
      - convert_offset at tt and ss_cold, rows redundancy, redundancy_exercised,
        redundancy_upper_edge and redundancy_lower_edge
    * - 25

@@ -82,13 +82,14 @@ Both drawn cells have no DRC error in the kit's KLayout deck or in Magic's full 
 match their schematics in LVS (resamp 174 devices and 15 ports, bias 17 devices and 4
 ports). The planted faults are caught: the boost capacitor with a misplaced decimal point by
 sampling_hd3, a feedback unit wired to the other side and Miller capacitors mistyped in the
-schematic by LVS, one unit too many in a stage-1 weight by sndr (the model's SNDR falls to
-about 28 dB), and test registered a period late and pd_analog driven from the pin in place
-of the power-down register by the logic bench. The redundancy row converts six levels 11.5
-codes from the stage-1 thresholds with comp1's input pair skewed for about 20 mV of offset
-either way, so that in each run three decisions are taken against an ideal comparator,
-stage 2 works at code 59 or 4, within 4 codes of the ends of its range, and stage 2
-corrects them; every valid code is exact at tt and ss_cold.
+schematic by LVS, one unit too many in a stage-1 weight by sndr_typical, the SNDR at tt (the
+model's SNDR falls to about 28 dB), and test registered a period late and pd_analog driven
+from the pin in place of the power-down register by the logic bench. Each run of the
+redundancy row converts three levels 11.5 codes from the stage-1 thresholds, with comp1's
+input pair skewed for about 20 mV of offset one way or the other and the levels on the side
+that the offset moves, so that in each run three decisions are taken against an ideal
+comparator, stage 2 works at code 59 or 4, within 4 codes of the ends of its range, and
+stage 2 corrects them; every valid code is exact at tt and ss_cold.
 
 The convert benches run the whole converter on transistors (every analog block, with the
 logic in Icarus through d_cosim, each control passing through a copy of the cell that
