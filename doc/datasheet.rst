@@ -118,7 +118,7 @@ that simulate the residue amplifier and the bias reference from their extracted 
 and the other blocks from their schematics, *schematic* figures from schematics alone and
 *model* figures from the real-number model, parameterised at each corner from block
 simulations of the same run. Every figure of the table comes from the CI run of commit
-78b13e6 (`signoff run` on both configurations in a clean clone). Typical is tt, noise is
+2d5b48f (`signoff run` on both configurations in a clean clone). Typical is tt, noise is
 taken at 125 °C at every corner, and the mismatch rows are at tt.
 
 .. include:: electrical.inc

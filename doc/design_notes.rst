@@ -711,6 +711,20 @@ Step limits of the block benches
    ff_hot in a third of the time but took over 10 minutes at ss_hot, and gminsteps=10 saved
    a quarter at ss_hot, so the deck keeps ngspice's default.
 
+Model bench time-out
+   The CI run of commit 1a8ae81 ended SIGNOFF FAIL: at ff_cold the model bench had not
+   finished after its 15 minutes, so sndr, tester_gain and model_residue had no value
+   there. Its block runs, at nice 5 so that the whole-converter runs go first, had waited
+   for cores while the load stood near 28: the noise deck took 889 s and the residue deck
+   870 s of wall time, against 87 s and 103 s of user time at tt on an idle machine. The
+   bench now has 30 minutes. That run took 35.2 minutes and 247.0 CPU-minutes.
+
+   The CI run of commit 2d5b48f ended SIGNOFF PASS on both configurations in 34.3 minutes
+   and 237.4 CPU-minutes. The power bench started 5 minutes into sign-off and ran 23.5
+   minutes, the model bench took 9.5 to 14.2 minutes a corner, convert_dc 8.6 to 11.3,
+   convert_ramp 16.8 and each convert_offset run about 4, and the faults 145 s in place of
+   429 s.
+
 Length of the power bench
    The power bench ended at 1.45 us to register a second judged code (sample 2, at the
    centre of code 255) and averaged conversion 2. On the machine of 2026-12-21 its first

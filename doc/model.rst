@@ -244,4 +244,5 @@ on the machine.
      - 210 s (12, 85, 83, 19, 12)
 
 With the planted fault (nine half units in each half of weight 8 of stage 1, not eight)
-the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt.
+the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt. Sign-off catches it through
+the project row sndr_typical, the SNDR at tt, so that the fault costs one run of the bench.

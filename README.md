@@ -30,17 +30,19 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 78b13e6 in a clean clone with an
+The figures below come from one run of `.ci/run` on commit 2d5b48f in a clean clone with an
 empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
-the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 33 minutes on 8 cores
-(1,978 s) and 206.7 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI aims at,
-and ended SIGNOFF PASS for signoff/cahow.toml (29 rows, 4 planted faults caught) and for
+the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 34.3 minutes on 8 cores
+(2,059 s) and 237.4 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI aims at,
+on a machine on which a convert_dc conversion took 51 to 68 s of wall time against 36 to 50
+s for the same deck in the CI run of commit 78b13e6 (206.7 CPU-minutes, 33 minutes). It
+ended SIGNOFF PASS for signoff/cahow.toml (30 rows, 4 planted faults caught) and for
 signoff/resamp.toml. The worst corner is given. *Extracted* means that the bench simulates
 resamp and bias from their extracted layouts, the other blocks from their schematics;
-*schematic* means that the bench holds no drawn block; *model* figures come from the
-real-number model, parameterised at each corner by the model bench's own block runs with
-resamp extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on
-commit 98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
+*schematic* means that the bench holds no drawn block; *model* figures come from the real-
+number model, parameterised at each corner by the model bench's own block runs with resamp
+extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on commit
+98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
 crossed corners and the every-code residue sweep are outside CI, and signoff/pending lists
 the cells not drawn yet and the findings of the design review not repaired yet.
 
@@ -48,18 +50,18 @@ the cells not drawn yet and the findings of the design review not repaired yet.
 |---|---|---|---|---|
 | convert_typical (convert_ramp, tt) | at most 2 LSB | 0.50 LSB (quantization of the half-LSB ramp) | 1.5 LSB | extracted |
 | convert_corners (convert_dc) | at most 3 LSB | 1 LSB at ff_cold | 2 LSB | extracted |
-| residue_settling | at most 3 mV | 1.86 mV at ss_cold, with a 3-sigma OTA offset | 1.14 mV | extracted |
+| residue_settling | at most 3 mV | 1.95 mV at ss_cold, with a 3-sigma OTA offset | 1.05 mV | extracted |
 | ota_dc_gain (both configurations) | at least 70 dB | 97.8 dB at ff_hot | 27.8 dB | extracted |
 | ota_dm_phase_margin | at least 60 deg | 92.2 deg at ff_cold | 32.2 deg | extracted |
 | ota_cm_phase_margin | at least 45 deg | 109.0 deg at ss_cold | 64.0 deg | extracted |
 | comp1_offset_sigma, 30 seeds, tt | at most 5 mV | 2.33 mV | 2.67 mV | schematic |
 | comp1_offset_sigma_stretch | at most 3 mV | 2.33 mV | 0.67 mV | schematic, stretch met |
 | input_noise, estimate from kT/C and .noise, 125 C | at most 180 uV | 160.8 uV at ff (158.6 uV with resamp and bias from their schematics, *sim*) | 19.2 uV (21.4 uV) | extracted |
-| power, routed logic on kit cells, tt | at most 4 mW | 1.10 mW | 2.90 mW | extracted |
+| power, routed logic on kit cells, tt, conversion 1 | at most 4 mW | 1.11 mW | 2.89 mW | extracted |
 | bias_startup | at most 2 us | 0.32 us at ss_hot | 1.68 us | extracted |
-| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.885 V at ss_hot | 35 mV | extracted |
-| ota_cm_power_up (project row), after a supply ramp | 0.85 to 0.95 V | 0.861 V at ss_hot | 11 mV | extracted |
-| logic_conversion (project row), power bench, tt | at most 1 LSB | 0 LSB (codes 524 and 255) | 1 LSB | extracted |
+| ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.883 V at ff_hot | 33 mV | extracted |
+| ota_cm_power_up (project row), after a supply ramp | 0.85 to 0.95 V | 0.860 V at ff_cold | 10 mV | extracted |
+| logic_conversion (project row), power bench, tt | at most 1 LSB | 0 LSB (code 524) | 1 LSB | extracted |
 | redundancy (project row), comp1 at about +20 mV and -20 mV, tt and ss_cold | at most 1 LSB | 0.001 LSB at ss_cold | 1.0 LSB | extracted |
 | redundancy_exercised (project row) | at least 3 moved decisions | 3 in every run | none | extracted |
 | redundancy_upper_edge (project row), comp1 deciding late | stage-2 code at least 59 | 59 | none | extracted |
@@ -69,6 +71,7 @@ the cells not drawn yet and the findings of the design review not repaired yet.
 | sampling_hd3 (project row) | at most -62 dBc | -100.8 dBc at ss_hot | 38.8 dB | schematic |
 | slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | 124 kohm | schematic |
 | sndr, 1.2 MHz, -1 dBFS, worst of 10 seeds | at least 57 dB | 59.7 dB at ff_hot | 2.7 dB | model |
+| sndr_typical (project row), the row that catches the planted weight fault | at least 57 dB | 60.0 dB at tt | 3.0 dB | model |
 | sfdr_stretch | at least 72 dB | 74.4 dB at ff_cold | 2.4 dB | model, stretch met |
 | tester_gain | at most 0.5 % | 0.0069 % at ff_cold | 0.49 % | model |
 | model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold, commit bc0a906) | at most 2 mV | 0.51 mV at ss_cold | 1.49 mV | model against extracted |
@@ -92,21 +95,20 @@ comparator, stage 2 works at code 59 or 4, within 4 codes of the ends of its ran
 stage 2 corrects them; every valid code is exact at tt and ss_cold.
 
 The convert benches run the whole converter on transistors (every analog block, with the
-logic in Icarus through d_cosim, each control passing through a copy of the cell that
-drives it in the flow's routed netlist) and judge only the conversions whose valid is high,
-after checking that valid is low exactly for the first sample after the reset. convert_dc
-converts 10 levels, the first as the warm-up, convert_offset 7, and convert_ramp its 10
-levels and a 17-conversion ramp as two runs side by side. The power bench runs the whole
-converter on the routed netlist's cell transistors and judges its codes as well. A
-conversion of the convert benches costs more CPU than before the driver cells: convert_dc
-took 29 to 36 s of user time a conversion at the five corners, run eight benches at a time
-on the 8 cores (commit 908cc60, whose convert benches but convert_offset are those of
-78b13e6), against 23.1 to 23.6 s at tt without the driver cells, two runs side by side on
-commit 57e0367. In CI a corner of convert_dc took 36 to 50 s of wall time a conversion,
-against 32 to 47 s in the CI runs before (design notes, run time of the driver cells and
-profile of a conversion). In the CI run the power bench was the longest, 21 minutes from its start about
-6 minutes into sign-off. The crossed corners and fixed-seed mismatch, too long for CI, are in
-doc/corners.rst.
+logic in Icarus through d_cosim, each control passing through a copy of the cell that drives
+it in the flow's routed netlist) and judge only the conversions whose valid is high, after
+checking that valid is low exactly for the first sample after the reset. convert_dc converts
+10 levels, the first as the warm-up, convert_offset 4 in each of its four runs, and
+convert_ramp its 10 levels and a 17-conversion ramp as two runs side by side. The power
+bench runs the whole converter on the routed netlist's cell transistors and judges the code
+of its first valid sample as well. A conversion of the convert benches costs more CPU than
+before the driver cells, and each simulator option that cut it (xtrtol=4, xmu=0.4, bypass)
+moved a code: in the CI run above a corner of convert_dc took 51 to 68 s of wall time a
+conversion, against 36 to 50 s for the same deck in the CI run of 78b13e6 and 32 to 47 s in
+the CI runs on that machine before the driver cells (design notes, run time of the driver
+cells, profile of a conversion and step limits of the block benches). The power bench sets
+the length of CI: it started about 5 minutes into sign-off and ran 23.5 minutes. The crossed
+corners and fixed-seed mismatch, too long for CI, are in doc/corners.rst.
 
 ## Layout
 
