@@ -39,10 +39,10 @@ s for the same deck in the CI run of commit 78b13e6 (206.7 CPU-minutes, 33 minut
 ended SIGNOFF PASS for signoff/cahow.toml (30 rows, 4 planted faults caught) and for
 signoff/resamp.toml. The worst corner is given. *Extracted* means that the bench simulates
 resamp and bias from their extracted layouts, the other blocks from their schematics;
-*schematic* means that the bench holds no drawn block; *model* figures come from the real-
-number model, parameterised at each corner by the model bench's own block runs with resamp
-extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on commit
-98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
+*schematic* means that the bench holds no drawn block; *model* figures come from the
+real-number model, parameterised at each corner by the model bench's own block runs with
+resamp extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on
+commit 98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
 crossed corners and the every-code residue sweep are outside CI, and signoff/pending lists
 the cells not drawn yet and the findings of the design review not repaired yet.
 
