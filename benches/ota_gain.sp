@@ -51,7 +51,7 @@ xc2n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 save v(avddr) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcore.tail) i(vddr) v(xdut.xota.ctrl)
 * The step limit of 2 ns in place of the 0.2 ns that the print step sets moved the gain by
 * 0.07 dB at tt and cut the run to a quarter. Windows of 0.8 us in place of 2 us moved it by
-* 0.02 dB at tt and 0.15 dB at ss_cold.
+* 0.02 dB at tt and 0.16 dB at ss_cold.
 tran 0.2n 3360n 0 2n
 let vod = v(outp)-v(outn)
 let ves = v(xdut.sump)-v(xdut.sumn)

@@ -688,15 +688,14 @@ Step limits of the block benches
    ota_gain and residue now run at 2 ns, the limit of the model bench's own runs of those
    decks, and startup at the converter decks' 5 ns. The power deck gained 4 % from a 5 ns
    limit (10,291 iterations against 10,775 over its first 0.45 us) and keeps the print
-   step's 1 ns, and comp1_offset took the same time at 1 ns and 2 ns, with the same
-   offsets. ota_gain's two amplify windows were then cut from 2 us to 0.8 us, which moved
+   step's 1 ns. ota_gain's two amplify windows were then cut from 2 us to 0.8 us, which moved
    the gain from 106.97 to 106.95 dB at tt and from 110.21 to 110.37 dB at ss_cold, for 37 s
    in place of 60 s at tt. The summing-node error of about 2 uV that the gain comes from
    lies below the 4 uV that reltol resolves on the output, so its last 0.2 dB is the
    solver's.
 
    In the CI run of commit c2b53cb (43.8 minutes and 302.3 CPU-minutes on the machine of
-   2026-12-21, where a convert_dc conversion took 53 to 70 s of wall time against 36 to 50 s
+   2026-12-21, where a convert_dc conversion took 53 to 71 s of wall time against 36 to 50 s
    in the CI run of 78b13e6) two more items were long. The planted weight fault reran the
    sndr row, and so the whole model bench, at all five corners, though each of them alone
    catches it (28.1 dB against 57), so the fault is now caught through the project row
@@ -707,9 +706,10 @@ Step limits of the block benches
 
    ota_loop took 215 s at ss_hot and 265 s at ff_hot in that run, against 14 s at tt,
    because every operating point of its search failed dynamic gmin stepping there before
-   true gmin stepping found it. gminsteps=0 (source stepping) found the same points at
-   ff_hot in a third of the time but took over 10 minutes at ss_hot, and gminsteps=10 saved
-   a quarter at ss_hot, so the deck keeps ngspice's default.
+   true gmin stepping found it. On the deck cut to a three-step search, gminsteps=0 (source
+   stepping) found the same points at ff_hot in a third of the time and gminsteps=10 saved a
+   quarter at ss_hot, but the whole deck with gminsteps=0 was still running at ss_hot after
+   10 minutes, so the deck keeps ngspice's default.
 
 Model bench time-out
    The CI run of commit 1a8ae81 ended SIGNOFF FAIL: at ff_cold the model bench had not
