@@ -23,6 +23,13 @@ namespace eval model {
     variable residue_points {0.045 -0.045 0.020 0.0 0.100 -0.100}
     variable long_point 0.045
     variable long_amplify 400e-9
+
+    # weight run: slot length, charges into the stage-1 and stage-2 top plates, reference
+    # step and the differential step of the second sampled input
+    variable weight_slot 20e-9
+    variable weight_charge {20e-15 10e-15}
+    variable weight_delta 20e-3
+    variable weight_input 20e-3
 }
 
 # netlist
@@ -48,90 +55,6 @@ proc model::subckt_lines {text name} {
     error "no subcircuit $name in the netlist"
 }
 
-proc model::parameter {line name} {
-    if {![regexp -nocase "(?:^|\\s)$name=\\{?(\[0-9.eE+-\]+)\\}?(?:\\s|$)" $line -> value]} {
-        error "no $name in: $line"
-    }
-    return $value
-}
-
-# the half-unit capacitor of a half subcircuit, as {w l}
-proc model::unit_size {text half} {
-    set found {}
-    foreach line [subckt_lines $text $half] {
-        if {[string match -nocase "*sky130_fd_pr__cap_mim_m3_1*" $line]} {
-            if {$found ne ""} {
-                error "$half holds more than one capacitor"
-            }
-            set found [list [parameter $line w] [parameter $line l]]
-        }
-    }
-    if {$found eq ""} {
-        error "$half holds no capacitor"
-    }
-    return $found
-}
-
-# half units in each weight of an array, from the n of each weight instance, by the set
-# input it takes; and of the halves placed directly in the array (dummy or never switched)
-proc model::array_units {text array weight half} {
-    set weights [dict create]
-    set fixed {}
-    foreach line [subckt_lines $text $array] {
-        set fields [regexp -all -inline {\S+} $line]
-        set cell [lindex [lsearch -all -inline -regexp $fields {^[^=]+$}] end]
-        if {[string equal -nocase $cell $weight]} {
-            set set_node [lsearch -inline -regexp $fields {^set[0-4]$}]
-            if {$set_node eq ""} {
-                error "$weight instance without a set input: $line"
-            }
-            set index [string index $set_node end]
-            if {[dict exists $weights $index]} {
-                error "weight $index of $array placed twice"
-            }
-            dict set weights $index [parameter $line n]
-        } elseif {[string equal -nocase $cell $half]} {
-            lappend fixed [parameter $line n]
-        }
-    }
-    foreach index {0 1 2 3 4} {
-        if {![dict exists $weights $index]} {
-            error "$array has no weight $index"
-        }
-    }
-    return [list [lmap index {0 1 2 3 4} {dict get $weights $index}] $fixed]
-}
-
-# feedback units a side of the residue amplifier, schematic or extracted: capacitors from a
-# summing node to the feedback plate of the other side's output
-proc model::feedback_units {text} {
-    set joined [regsub -all {\n\+} $text " "]
-    set sides [dict create p 0 n 0]
-    set size {}
-    foreach line [split $joined \n] {
-        set fields [regexp -all -inline {\S+} [string trim $line]]
-        if {[llength $fields] < 3 || ![string match -nocase "*cap_mim_m3_1*" $line]} continue
-        lassign $fields name a b
-        foreach {side summing plate} {p sump cfn n sumn cfp} {
-            if {[string equal -nocase $a $summing] && [regexp -nocase "(^|_)$plate\$" $b]} {
-                dict incr sides $side
-                set this [list [parameter $line w] [parameter $line l]]
-                if {$size ne "" && $size ne $this} {
-                    error "feedback units of two sizes: $size and $this"
-                }
-                set size $this
-            }
-        }
-    }
-    if {[dict get $sides p] == 0 || [dict get $sides n] == 0} {
-        error "no feedback capacitors found"
-    }
-    if {[dict get $sides p] != [dict get $sides n]} {
-        error "feedback sides differ: [dict get $sides p] and [dict get $sides n] units"
-    }
-    return [list [dict get $sides p] $size]
-}
-
 # An extracted cell is flat, with its inner nets named by their schematic paths joined by
 # underscores, so probes below the first level of such an instance are renamed to match.
 proc model::flat_probes {body instance} {
@@ -150,47 +73,12 @@ proc model::is_flat {text cell} {
     return 1
 }
 
-# everything the model takes from the netlist
-proc model::structure {text} {
-    lassign [array_units $text sar1_dac sar1_weight sar1_half] c1_weights c1_fixed
-    if {[llength $c1_fixed] != 4 || [llength [lsort -unique $c1_fixed]] != 1} {
-        error "stage-1 dummy halves are not four equal halves: $c1_fixed"
-    }
-    lassign [array_units $text sar2_dac sar2_weight sar2_half] c2_weights c2_fixed
-    if {[llength $c2_fixed] != 2 || [lindex $c2_fixed 0] != [lindex $c2_fixed 1]} {
-        error "stage-2 fixed halves are not two equal halves: $c2_fixed"
-    }
-    lassign [feedback_units $text] cf_units cf_size
-    return [dict create \
-        c1_weights $c1_weights c1_dummy [lindex $c1_fixed 0] c1_size [unit_size $text sar1_half] \
-        c2_weights $c2_weights c2_fixed [lindex $c2_fixed 0] c2_size [unit_size $text sar2_half] \
-        cf_units $cf_units cf_size $cf_size]
-}
-
-# half units a side
-proc model::stage1_units {structure} {
-    set total [expr {2 * [dict get $structure c1_dummy]}]
-    foreach units [dict get $structure c1_weights] {
-        incr total [expr {2 * $units}]
-    }
-    return $total
-}
-
-proc model::stage2_units {structure} {
-    set total [dict get $structure c2_fixed]
-    foreach units [dict get $structure c2_weights] {
-        incr total $units
-    }
-    return $total
-}
-
 # kit
 
-# relative sigma of one capacitor of w x l um at the corner: the kit's coefficient over the
-# square root of its drawn area grown by the corner's edge term
-proc model::mim_sigma {coefficient edge size} {
-    lassign $size w l
-    return [expr {$coefficient / sqrt(($w + $edge) * ($l + $edge))}]
+# mismatch of a kit capacitor of C farads at the corner: sigma(C) = cap_match sqrt(C), from
+# the kit's sw_mm_cmim over the square root of the area, the area being C over sw_cap_mim_ca
+proc model::cap_match {coefficient area_cap} {
+    return [expr {$coefficient * sqrt($area_cap)}]
 }
 
 proc model::kit_value {path pattern what} {
@@ -203,8 +91,8 @@ proc model::kit_value {path pattern what} {
     return [measure::number $value $what]
 }
 
-# sw_mm_cmim of the kit and sw_cap_mim_dw of the corner, in um; the header names the file
-# of the corner's capacitor parameters and its corner_factor
+# sw_mm_cmim of the kit and sw_cap_mim_ca of the corner, in F/um2; the header names the
+# file of the corner's capacitor parameters and its corner_factor
 proc model::kit_mismatch {header} {
     set text [measure::read_text $header]
     if {![regexp {\.include\s+(\S*parameters_cap_\w+\.spice)} $text -> cap_file]} {
@@ -216,11 +104,11 @@ proc model::kit_mismatch {header} {
     set global [file join [file dirname $cap_file] models_global.spice]
     set coefficient [kit_value $global {sw_mm_cmim\s*=\s*([0-9.eE+-]+)} sw_mm_cmim]
     set cap_text [measure::read_text $cap_file]
-    if {![regexp {sw_cap_mim_dw\s*=\s*\{([0-9.eE+-]+)\+corner_factor\*([0-9.eE+-]+)\}} \
+    if {![regexp {sw_cap_mim_ca\s*=\s*\{([0-9.eE+-]+)\+corner_factor\*([0-9.eE+-]+)\}} \
             $cap_text -> base step]} {
-        error "no sw_cap_mim_dw in $cap_file"
+        error "no sw_cap_mim_ca in $cap_file"
     }
-    return [list $coefficient [expr {1e6 * ($base + $factor * $step)}]]
+    return [list $coefficient [expr {$base + $factor * $step}]]
 }
 
 # fits
@@ -307,7 +195,8 @@ proc model::least_squares {columns ys} {
 # residue amplifier from the residue run. run: inputs (volts at the input), ends and starts
 # (differential output at the end and the start of each amplify), long_input, long_end,
 # long_sum (summing node at the end of the long amplify) and zero_sum (at the end of the
-# point with zero input), or ota_gain in their place. caps: c1, cp1, cx in farads a side. Returns the model's terms.
+# point with zero input), or ota_gain in their place. caps: c1, cp1 and csum (the summing node
+# in reset, CF with the rest of the node) in farads a side. Returns the model's terms.
 proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
     dict with run {}
     dict with caps {}
@@ -390,10 +279,13 @@ proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
     }
     set cf [expr {$c1 / $static_gain}]
     for {set pass 0} {$pass < 4} {incr pass} {
-        set beta [expr {$cf / ($cf + $c1 + $cp1 + $cx)}]
+        set beta [expr {$cf / ($csum + $c1 + $cp1)}]
         set cf [expr {$c1 / ($static_gain * (1 + 1 / ($ota_gain * $beta)))}]
     }
-    set beta [expr {$cf / ($cf + $c1 + $cp1 + $cx)}]
+    set beta [expr {$cf / ($csum + $c1 + $cp1)}]
+    if {$csum < $cf} {
+        error "the summing node holds less than the feedback capacitor"
+    }
     set offset [expr {$zero_final * $beta}]
     set range [expr {min([tcl::mathfunc::min {*}$high], -[tcl::mathfunc::max {*}$low])}]
     if {$range <= 0} {
@@ -403,7 +295,8 @@ proc model::amplifier_terms {run caps range_limit {range_gain 8.0}} {
     foreach start $starts {
         set start_sum [expr {$start_sum + $start}]
     }
-    return [dict create ota_gain $ota_gain cf $cf beta $beta amp_settle_frac $settle \
+    return [dict create ota_gain $ota_gain cf $cf cx [expr {$csum - $cf}] beta $beta \
+        amp_settle_frac $settle \
         ota_offset_v $offset amp_k2 $k2 amp_k3 $k3 amp_range_v $range \
         amp_start_v [expr {$start_sum / [llength $starts]}] static_gain $static_gain]
 }
@@ -461,17 +354,14 @@ vlo lo 0 0
 }
 }
 
-# sampling path with a -1 dBFS sine at the test frequency, and the capacitor units by AC
-proc model::sampling_deck {structure} {
+# sampling path with a -1 dBFS sine at the test frequency
+proc model::sampling_deck {} {
     variable rate
     variable samples
     variable cycles
     variable amplitude
     set frequency [expr {$rate * $cycles / $samples}]
     set side [expr {$amplitude / 2}]
-    lassign [dict get $structure c1_size] w1 l1
-    lassign [dict get $structure c2_size] w2 l2
-    lassign [dict get $structure cf_size] wf lf
     return "[references]
 vinp_src inp_ext 0 sin({vcm} $side $frequency 20n)
 vinn_src inn_ext 0 sin({vcm} -$side $frequency 20n)
@@ -483,20 +373,7 @@ xbootn inn vsn vgn trk avdd 0 bootstrap
 xdac vsp vsn vgp vgn topp topn smp trk lo lo lo lo lo lo lo lo lo lo vrefp vrefn avdd 0 sar1_dac
 xcomp topn topp lo decision avdd 0 comp1
 
-* one half unit of each array and of the feedback capacitor
-vu1 u1 0 dc 0 ac 1
-xu1 u1 0 sky130_fd_pr__cap_mim_m3_1 w=$w1 l=$l1
-vu2 u2 0 dc 0 ac 1
-xu2 u2 0 sky130_fd_pr__cap_mim_m3_1 w=$w2 l=$l2
-vuf uf 0 dc 0 ac 1
-xuf uf 0 sky130_fd_pr__cap_mim_m3_1 w=$wf l=$lf
-
 .control
-ac lin 1 1meg 1meg
-let c1_half_f = imag(i(vu1))/(-2*pi*1meg)
-let c2_half_f = imag(i(vu2))/(-2*pi*1meg)
-let cf_half_f = imag(i(vuf))/(-2*pi*1meg)
-print c1_half_f c2_half_f cf_half_f > sampling_values.txt
 save v(xdac.xw4.xpa.bp) v(xdac.xw4.xna.bp)
 tran 0.2n [expr {20e-9 + 1.05 / $frequency}]
 let bottom = v(xdac.xw4.xpa.bp) - v(xdac.xw4.xna.bp)
@@ -509,7 +386,7 @@ let a3 = harmonics\[1\]\[3\]
 let p1 = harmonics\[2\]\[1\]
 let p2 = harmonics\[2\]\[2\]
 let p3 = harmonics\[2\]\[3\]
-print a1 a2 a3 p1 p2 p3 >> sampling_values.txt
+print a1 a2 a3 p1 p2 p3 > sampling_values.txt
 .endc"
 }
 
@@ -638,6 +515,252 @@ cregister decision 0 5f
 .include [file join $root benches comp1_offset.inc]"
 }
 
+# Weight deck: the analog core with both arrays stepped from neutral, every weight in both
+# polarities through its own drivers and rails, then a known charge into each top plate and
+# a step of each reference. Stage 1 then samples a second input, which gives the capacitance
+# that samples the input, and stage 2 samples at the fall of amp before its own steps. The
+# top plates are read at the end of every slot. The pwl sources come from tester.tcl, which
+# main sources first.
+proc model::weight_slots {} {
+    set slots {{base {} 0 0 0 0} {inject {} 0 1 0 0}}
+    foreach weight {4 3 2 1 0} {
+        lappend slots [list up$weight $weight 1 0 0 0] [list upback$weight {} 1 0 0 0] \
+            [list down$weight $weight 0 0 0 0] [list downback$weight {} 0 0 0 0]
+    }
+    lappend slots {refp {} 0 0 1 0} {refpback {} 0 0 0 0} {refn {} 0 0 0 1} {refnback {} 0 0 0 0}
+    return $slots
+}
+
+proc model::weight_deck {} {
+    variable root
+    variable weight_slot
+    variable weight_charge
+    variable weight_delta
+    variable weight_input
+    set slots [weight_slots]
+    set length [expr {[llength $slots] * $weight_slot}]
+
+    # stage 1 after its sampling instant; a second sampling; stage 2 after the fall of amp
+    set resample [expr {130e-9 + $length + 10e-9}]
+    set amp_rise [expr {$resample + 150e-9}]
+    set starts [list 130e-9 [expr {$amp_rise + 170e-9}]]
+    set stop [expr {[lindex $starts 1] + $length}]
+    set sources {}
+    set measures {}
+    set names {}
+    set refp [list 0 "{vrefp}"]
+    set refn [list 0 "{vrefn}"]
+    foreach stage {1 2} start $starts charge $weight_charge {
+        set sets [dict create]
+        set bits [dict create]
+        set inject {}
+        set index 0
+        foreach slot $slots {
+            lassign $slot name weight bit charged high_p high_n
+            set begin [expr {$start + $index * $weight_slot}]
+            foreach level {4 3 2 1 0} {
+                dict lappend sets $level [expr {$level eq $weight}]
+                dict lappend bits $level [expr {$level eq $weight ? $bit : 0}]
+            }
+            if {$charged} {
+                set current [expr {$charge / 10e-9}]
+                lappend inject $begin 0 [expr {$begin + 0.1e-9}] $current \
+                    [expr {$begin + 10e-9}] $current [expr {$begin + 10.1e-9}] 0
+            }
+            foreach reference {p n} high [list $high_p $high_n] {
+                set level [expr {$high ? "{vref$reference+$weight_delta}" : "{vref$reference}"}]
+                set previous [lindex [set ref$reference] end]
+                if {$level ne $previous} {
+                    lappend ref$reference $begin $previous [expr {$begin + 1e-9}] $level
+                }
+            }
+            incr index
+            lappend measures {*}[top_reads $stage $name [expr {$start + $index * $weight_slot}]]
+            lappend names s${stage}_${name}_p s${stage}_${name}_n
+        }
+        foreach level {4 3 2 1 0} {
+            foreach kind {set bit} {
+                append sources "vd${stage}$kind$level d${stage}_$kind$level 0\
+                    [slot_levels [dict get [set ${kind}s] $level] $start]\n"
+            }
+        }
+        foreach side {p n} {
+            append sources "iq$stage$side 0 xadc.top$stage$side [::tester::pwl [concat {0 0} $inject]]\n"
+        }
+    }
+    lappend measures {*}[top_reads 1 resampled [expr {$resample + 140e-9}]]
+    lappend names s1_resampled_p s1_resampled_n
+
+    set smp [list 0 0 10e-9 0 10.1e-9 "{vdd}" 110e-9 "{vdd}" 110.1e-9 0 \
+        $resample 0 [expr {$resample + 0.1e-9}] "{vdd}" \
+        [expr {$resample + 100e-9}] "{vdd}" [expr {$resample + 100.1e-9}] 0]
+    set amp [list 0 0 $amp_rise 0 [expr {$amp_rise + 0.1e-9}] "{vdd}" \
+        [expr {$amp_rise + 150e-9}] "{vdd}" [expr {$amp_rise + 150.1e-9}] 0]
+    set change [expr {$resample - 5e-9}]
+    foreach side {p n} sign {+ -} {
+        set input($side) [::tester::pwl [list 0 "{vcm}" $change "{vcm}" [expr {$change + 1e-9}] \
+            "{vcm$sign[expr {$weight_input / 2}]}"]]
+    }
+
+    return ".include [file join $root cells cahow_analog.spice]
+vavdd avdd 0 {vdd}
+vrefp_src vrefp_ext 0 [::tester::pwl $refp]
+rrefp vrefp_ext vrefp_l 10
+lrefp vrefp_l vrefp 1n
+vrefn_src vrefn_ext 0 [::tester::pwl $refn]
+rrefn vrefn_ext vrefn_l 10
+lrefn vrefn_l vrefn 1n
+vcm_src vcm_ext 0 {vcm}
+rcm vcm_ext vcm_l 10
+lcm vcm_l vcm 1n
+vinp_src vinp_src 0 $input(p)
+vinn_src vinn_src 0 $input(n)
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+vpd pd 0 0
+vc1 c1_clk 0 0
+vc2 c2_clk 0 0
+vsmp smp 0 [::tester::pwl $smp]
+vamp amp 0 [::tester::pwl $amp]
+$sources
+xadc vinp vinn vrefp vrefn vcm smp c1_clk d1_set4 d1_set3 d1_set2 d1_set1 d1_set0
++ d1_bit4 d1_bit3 d1_bit2 d1_bit1 d1_bit0 amp c2_clk d2_set4 d2_set3 d2_set2 d2_set1 d2_set0
++ d2_bit4 d2_bit3 d2_bit2 d2_bit1 d2_bit0 pd c1_out c2_out avdd 0 cahow_analog
+
+* Gear integration: with the trapezoidal rule the floating top plates rang by 0.3 mV from one
+* time point to the next, a hundredth of the smallest step read here.
+.option klu method=gear
+.control
+tran 0.5n [format %.4fn [expr {1e9 * $stop}]] 0 2n
+[join $measures \n]
+print [join $names] > weight_values.txt
+.endc"
+}
+
+# both top plates of a stage half a nanosecond before the given time
+proc model::top_reads {stage name time} {
+    set reads {}
+    foreach side {p n} {
+        lappend reads [format "meas tran s%s_%s_%s find v(xadc.top%s%s) at=%.4fn" \
+            $stage $name $side $stage $side [expr {1e9 * $time - 0.5}]]
+    }
+    return $reads
+}
+
+# logic levels of one net, a value a slot from the given start
+proc model::slot_levels {levels start} {
+    variable weight_slot
+    set pairs [list 0 0]
+    set previous 0
+    set index 0
+    foreach level $levels {
+        if {$level != $previous} {
+            set at [expr {$start + $index * $weight_slot}]
+            lappend pairs $at [expr {$previous ? "{vdd}" : 0}] [expr {$at + 0.1e-9}] \
+                [expr {$level ? "{vdd}" : 0}]
+            set previous $level
+        }
+        incr index
+    }
+    return [::tester::pwl $pairs]
+}
+
+# Capacitances from the top-plate steps, as the model's parameters. values: the top plates
+# at the end of each slot; vref: vrefp - vrefn. Each weight's step is the mean of its
+# step and its return. The injected charge gives each top-plate node, the reference steps
+# the plates held at each reference, and the second sampling the plates that sample the
+# input; what remains of those is the dummy unit, taken as two equal halves because only its
+# sum shows. A stage-2 step lifts one side alone, and part of it reaches the other top
+# plate through comp2's input pair. The reference step, which gives the whole array, reaches
+# both sides in the same way, so each stage-2 half is the sum of what its step moves on both
+# sides, which keeps every ratio to the array.
+proc model::weight_terms {values vref} {
+    variable weight_charge
+    variable weight_delta
+    variable weight_input
+    foreach name [dict keys $values] {
+        measure::number [dict get $values $name] $name
+    }
+    lassign $weight_charge charge1 charge2
+    set terms [dict create]
+    set sampling [dict create]
+    foreach side {p n} sign {1 -1} {
+        set total [expr {$charge1 / [step $values s1 $side inject base]}]
+        set switched 0.0
+        foreach weight {0 1 2 3 4} {
+            set up [expr {$total / $vref * [balanced $values s1 $side up$weight]}]
+            set down [expr {$total / $vref * [balanced $values s1 $side down$weight]}]
+            # p side: up lifts half b, down drops half a; the n side the reverse
+            if {$side eq "p"} {
+                dict set terms c1_p${weight}a_f [expr {-$down}]
+                dict set terms c1_p${weight}b_f $up
+            } else {
+                dict set terms c1_n${weight}a_f [expr {-$up}]
+                dict set terms c1_n${weight}b_f $down
+            }
+            set switched [expr {$switched + [dict get $terms c1_$side${weight}a_f]
+                + [dict get $terms c1_$side${weight}b_f]}]
+        }
+        set sampled [expr {-$sign * $total * [step $values s1 $side resampled base] \
+            / ($weight_input / 2)}]
+        dict set terms c1_${side}da_f [expr {($sampled - $switched) / 2}]
+        dict set terms c1_${side}db_f [expr {($sampled - $switched) / 2}]
+        dict set terms c1_top_${side}_f [expr {$total - $sampled}]
+        dict set sampling c1_$side $sampled
+
+        set total [expr {$charge2 / [step $values s2 $side inject base]}]
+        set other [expr {$side eq "p" ? "n" : "p"}]
+        set slot [expr {$side eq "p" ? "down" : "up"}]
+        set switched 0.0
+        foreach weight {0 1 2 3 4} {
+            set both [expr {[balanced $values s2 $side $slot$weight]
+                + [balanced $values s2 $other $slot$weight]}]
+            dict set terms c2_$side${weight}_f [expr {$total / $vref * $both}]
+            set switched [expr {$switched + [dict get $terms c2_$side${weight}_f]}]
+        }
+        set held [expr {$total / $weight_delta * [balanced $values s2 $side refn]}]
+        dict set terms c2_${side}fixed_f [expr {$held - $switched}]
+        dict set terms c2_top_${side}_f [expr {$total - $held}]
+        dict set sampling c2_$side $held
+    }
+    return [list $terms $sampling]
+}
+
+# change of one top plate from one slot to another
+proc model::step {values stage side to from} {
+    set change [expr {[dict get $values ${stage}_${to}_$side] - [dict get $values ${stage}_${from}_$side]}]
+    if {$change == 0} {
+        error "no step of ${stage} $side from $from to $to"
+    }
+    return $change
+}
+
+# a step from the slot before and its return, averaged
+proc model::balanced {values stage side slot} {
+    set slots [lmap entry [weight_slots] {lindex $entry 0}]
+    set index [lsearch -exact $slots $slot]
+    set before [lindex $slots [expr {$index - 1}]]
+    set after [lindex $slots [expr {$index + 1}]]
+    foreach name [list $before $slot $after] {
+        if {![dict exists $values ${stage}_${name}_$side]} {
+            error "no reading ${stage}_${name}_$side"
+        }
+    }
+    set there [expr {[dict get $values ${stage}_${slot}_$side] - [dict get $values ${stage}_${before}_$side]}]
+    set back [expr {[dict get $values ${stage}_${slot}_$side] - [dict get $values ${stage}_${after}_$side]}]
+    return [expr {($there + $back) / 2}]
+}
+
+proc model::weight_names {} {
+    set names {}
+    foreach stage {1 2} {
+        foreach slot [weight_slots] {
+            lappend names s${stage}_[lindex $slot 0]_p s${stage}_[lindex $slot 0]_n
+        }
+    }
+    return [concat $names s1_resampled_p s1_resampled_n]
+}
+
 # a bench's own deck, title line and .end dropped
 proc model::bench_body {file} {
     variable root
@@ -699,11 +822,9 @@ proc model::main {{every_code 0}} {
     file delete [file join $dir timing.txt]
     set begin [clock milliseconds]
 
-    # netlist and kit
-    set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
-    set structure [structure $netlist]
-    set flat [is_flat $netlist resamp]
-    lassign [kit_mismatch $env(SIGNOFF_HEADER)] coefficient edge
+    # an extracted resamp is probed by its flat names; the kit gives the capacitor mismatch
+    set flat [is_flat [measure::read_text $env(SIGNOFF_NETLIST)] resamp]
+    lassign [kit_mismatch $env(SIGNOFF_HEADER)] coefficient area_cap
 
     # tester procedure, whose transistor deck runs with the block runs
     set tester [file join $root scripts tester.tcl]
@@ -728,7 +849,7 @@ proc model::main {{every_code 0}} {
 
     # block runs, side by side at a lower priority, so that in a full sign-off run they
     # take the cores that the other benches leave and the whole-converter runs go first
-    set decks [dict create sampling [sampling_deck $structure] noise [noise_deck] \
+    set decks [dict create weight [weight_deck] sampling [sampling_deck] noise [noise_deck] \
         residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck]]
     set jobs {}
     dict for {name body} $decks {
@@ -747,23 +868,25 @@ proc model::main {{every_code 0}} {
 
     set folder [check_deck sampling]
     set values [measure::read_values [file join $folder sampling_values.txt] \
-        {c1_half_f c2_half_f cf_half_f a1 a2 a3 p1 p2 p3}]
+        {a1 a2 a3 p1 p2 p3}]
     dict with values {}
     set sampling [sampling_terms $amplitude [list $a1 $a2 $a3] [list $p1 $p2 $p3]]
 
     set folder [check_deck noise]
     set noise_values [measure::read_values [file join $folder noise_values.txt] \
-        {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp2_noise_v}]
+        {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp1_noise_v comp2_noise_v}]
     set terms [noise::terms $noise_values]
 
-    set c1 [expr {[stage1_units $structure] * $c1_half_f}]
-    set c2 [expr {[stage2_units $structure] * $c2_half_f}]
-    set cf_drawn [expr {[dict get $structure cf_units] * $cf_half_f}]
-    set cp1 [expr {[dict get $noise_values ctop1_f] - $c1}]
-    set cp2 [expr {[dict get $noise_values ctop2_f] - $c2}]
-    set cx [expr {[dict get $noise_values csum_f] - $cf_drawn}]
-    if {$cp1 < 0 || $cp2 < 0 || $cx < 0} {
-        error "a parasitic capacitance comes out negative: $cp1 $cp2 $cx"
+    set folder [check_deck weight]
+    set weight_values [measure::read_values [file join $folder weight_values.txt] [weight_names]]
+    lassign [weight_terms $weight_values [expr {$env(SIGNOFF_VREFP) - $env(SIGNOFF_VREFN)}]] \
+        capacitors sampled
+    set c1 [expr {([dict get $sampled c1_p] + [dict get $sampled c1_n]) / 2}]
+    set cp1 [expr {([dict get $capacitors c1_top_p_f] + [dict get $capacitors c1_top_n_f]) / 2}]
+    foreach name {c1_top_p_f c1_top_n_f c2_top_p_f c2_top_n_f} {
+        if {[dict get $capacitors $name] < 0} {
+            error "$name comes out negative: [dict get $capacitors $name]"
+        }
     }
 
     set folder [check_deck residue]
@@ -793,28 +916,19 @@ proc model::main {{every_code 0}} {
     dict with gain_values {
         dict set run ota_gain [expr {10 ** ([ota_gain::gain_db $vo1 $vo2 $ve1 $ve2] / 20.0)}]
     }
-    set amplifier [amplifier_terms $run [dict create c1 $c1 cp1 $cp1 cx $cx] 0.5]
+    set amplifier [amplifier_terms $run \
+        [dict create c1 $c1 cp1 $cp1 csum [dict get $noise_values csum_f]] 0.5]
 
     set comp1_offset [offset_of [check_deck comp1]]
     set comp2_offset [offset_of [check_deck comp2]]
 
     # corner parameters, no mismatch and no noise
-    set c1_weights [dict get $structure c1_weights]
-    set c2_weights [dict get $structure c2_weights]
     set params [dict create seed 1 \
         vrefp $env(SIGNOFF_VREFP) vrefn $env(SIGNOFF_VREFN) vcm $env(SIGNOFF_VCM) \
         samp_gain [dict get $sampling samp_gain] samp_k2 [dict get $sampling samp_k2] \
         samp_k3 [dict get $sampling samp_k3] input_noise_v 0.0 \
-        c1_half_f $c1_half_f c1_sigma 0.0 c1_top_f $cp1 \
-        c1_units_w0 [lindex $c1_weights 0] c1_units_w1 [lindex $c1_weights 1] \
-        c1_units_w2 [lindex $c1_weights 2] c1_units_w3 [lindex $c1_weights 3] \
-        c1_units_w4 [lindex $c1_weights 4] c1_units_dummy [dict get $structure c1_dummy] \
-        cf_half_f [expr {[dict get $amplifier cf] / [dict get $structure cf_units]}] \
-        cf_units [dict get $structure cf_units] cf_sigma 0.0 sum_parasitic_f $cx \
-        c2_half_f $c2_half_f c2_sigma 0.0 c2_top_f $cp2 \
-        c2_units_w0 [lindex $c2_weights 0] c2_units_w1 [lindex $c2_weights 1] \
-        c2_units_w2 [lindex $c2_weights 2] c2_units_w3 [lindex $c2_weights 3] \
-        c2_units_w4 [lindex $c2_weights 4] c2_units_fixed [dict get $structure c2_fixed] \
+        {*}$capacitors cf_f [dict get $amplifier cf] sum_parasitic_f [dict get $amplifier cx] \
+        cap_match 0.0 \
         comp1_offset_v $comp1_offset comp1_noise_v 0.0 \
         comp2_offset_v $comp2_offset comp2_noise_v 0.0 \
         ota_gain [dict get $amplifier ota_gain] ota_offset_v [dict get $amplifier ota_offset_v] \
@@ -835,6 +949,7 @@ proc model::main {{every_code 0}} {
     measure::figure comp1_offset_mv [expr {1e3 * $comp1_offset}]
     measure::figure comp2_offset_mv [expr {1e3 * $comp2_offset}]
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
+    measure::figure comp1_noise_uv [expr {1e6 * [noise::comp1 $noise_values]}]
 
     # spectra over the seeds, with mismatch and noise, side by side with the tester
     # procedure on the corner's parameters
@@ -848,11 +963,9 @@ proc model::main {{every_code 0}} {
     foreach name {s1 ota reset s2} {
         set stage1_noise [expr {$stage1_noise + [dict get $terms $name] ** 2}]
     }
-    set statistics [dict create \
-        c1_sigma [mim_sigma $coefficient $edge [dict get $structure c1_size]] \
-        cf_sigma [mim_sigma $coefficient $edge [dict get $structure cf_size]] \
-        c2_sigma [mim_sigma $coefficient $edge [dict get $structure c2_size]] \
+    set statistics [dict create cap_match [cap_match $coefficient $area_cap] \
         input_noise_v [expr {sqrt($stage1_noise)}] \
+        comp1_noise_v [noise::comp1 $noise_values] \
         comp2_noise_v [expr {[dict get $terms comp2] * $noise::array_halves / $noise::feedback_halves}]]
     set runs {}
     foreach seed $seeds {

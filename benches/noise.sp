@@ -8,6 +8,10 @@ noise: input-referred noise estimate at 125 C from kT/C and .noise of the residu
 *                over G = C1/CF
 *   reset        kT(CF + Cx)/CF^2 a side, Cx the rest of the summing node in reset, over G
 *   stage 2      2kT(C2 + Cp2)/C2^2 over G, likewise on the stage-2 array
+*   comp1        .noise likewise at the stage-1 top-plate level, its integration nodes and its
+*                latch held, scaled up by the top-plate attenuation (C1 + Cp1)/C1; it is printed
+*                and given to the model but stays out of the sum, because stage 2 corrects
+*                every stage-1 decision within the redundancy
 *   comp2        .noise at its evaluation tail current, its integration and latch nodes held
 *                through 1 GH, band-limited to 1/(2 Tint), Tint from a transient, scaled up by
 *                the stage-2 top-plate attenuation (C2 + Cp2)/C2, over G
@@ -110,6 +114,22 @@ lfd2 fd xc2n.dn 1g
 lco1 avdd xc2n.outp 1g
 lco2 avdd xc2n.outm 1g
 
+* comp1 held in evaluation for .noise
+vc1cm c1cm 0 {vrefp}
+vc1ac c1in c1cm dc 0 ac 0
+xc1n c1in c1cm avdd c1nout avdd 0 comp1
+lf1a fd xc1n.fn 1g
+lf1b fd xc1n.fp 1g
+vlo1 lo1 0 0
+lcl1a lo1 xc1n.outa 1g
+lcl1b lo1 xc1n.outb 1g
+
+* comp1 in a transient for its integration time
+vc1clk c1clk 0 pwl(0 0 1n 0 1.1n {vdd})
+vc1p c1p 0 {vrefp+0.5m}
+vc1n c1n 0 {vrefp-0.5m}
+xc1t c1p c1n c1clk c1tout avdd 0 comp1
+
 * comp2 in a transient for its integration time
 vc2clk c2clk 0 pwl(0 0 1n 0 1.1n {vdd})
 vc2p c2p 0 0.9405
@@ -127,7 +147,7 @@ xc2t c2p c2n c2clk c2tout avdd 0 comp2
 * integration badly conditioned. The clock rises at 1.05 ns and the integration ends by
 * 1.25 ns at every corner, so the run stops at 2 ns; the whole converter is in the deck, and
 * the 2 ns after that took a third of the deck's run time.
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2 lf1a lf1b lcl1a lcl1b
   alter $ind = 1n
 end
 tran 2p 2n
@@ -142,7 +162,15 @@ let fstop = 1/(2*tint)
 set fstop = $&fstop
 let tint_ps = 1e12*tint
 echo "tint_ps = $&tint_ps"
-foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2
+let c1mean = (v(xc1t.fn)+v(xc1t.fp))/2
+meas tran tclk1 when v(c1clk)=0.9 rise=1
+meas tran tint1_end when c1mean=$&dlev fall=1
+let tint1 = tint1_end-tclk1
+let fstop1 = 1/(2*tint1)
+set fstop1 = $&fstop1
+let tint1_ps = 1e12*tint1
+echo "comp1_tint_ps = $&tint1_ps"
+foreach ind lfsp lfsn lfct lfg1 lfg2 lfg3 lfg4 lfg5 lfg6 lfg7 lfg8 lft1p lft1n lft2p lft2n lfo1 lfd1 lfd2 lco1 lco2 lf1a lf1b lcl1a lcl1b
   alter $ind = 1g
 end
 
@@ -200,6 +228,13 @@ ac lin 1 1meg 1meg
 let ctop2_f = imag(1/v(top2p))/(2*pi*1meg)
 print ctop2_f >> noise_values.txt
 alter @ict2[acmag] = 0
+
+* comp1 at its evaluation current
+alter @vc1ac[acmag] = 1
+noise v(xc1n.fn,xc1n.fp) vc1ac dec 20 1k $fstop1
+let comp1_noise_v = inoise_total
+print comp1_noise_v >> noise_values.txt
+alter @vc1ac[acmag] = 0
 
 * comp2 at its evaluation current
 alter @vc2ac[acmag] = 1

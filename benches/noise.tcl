@@ -35,6 +35,15 @@ proc noise::terms {values} {
     }
 }
 
+# comp1 referred to the converter input; stage 2 corrects its decisions, so it stays out of
+# the sum
+proc noise::comp1 {values} {
+    variable array_halves
+    dict with values {
+        return [expr {$comp1_noise_v * $ctop1_f / ($array_halves * $chalf1_f)}]
+    }
+}
+
 proc noise::total {terms} {
     set power 0.0
     dict for {name value} $terms {
@@ -47,7 +56,7 @@ proc noise::main {folder} {
     variable feedback_halves
     variable array_halves
     set values [measure::read_values [file join $folder noise_values.txt] \
-        {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp2_noise_v}]
+        {kt_j chalf1_f chalf2_f csum_f ctop1_f ctop2_f ota_noise_v comp1_noise_v comp2_noise_v}]
     set terms [noise::terms $values]
     foreach name {s1 ota reset} {
         measure::figure ${name}_uv [expr {1e6 * [dict get $terms $name]}]
@@ -61,6 +70,7 @@ proc noise::main {folder} {
         measure::figure ${name}_uv [expr {1e6 * [dict get $terms $name]}]
     }
     measure::figure input_noise_uv [expr {1e6 * [total $terms]}]
+    measure::figure comp1_uv [expr {1e6 * [comp1 $values]}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {

@@ -250,7 +250,7 @@ proc tester::read_points {path count} {
         }
         set value [lindex $fields 2]
         if {![string is double -strict $value] || [string match -nocase *n* $value]
-                || abs($value) > 1.0} {
+                || abs($value) > 1.8} {
             error "garbled point line: $line"
         }
         lappend residues $value

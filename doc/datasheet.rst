@@ -132,7 +132,10 @@ Noise is an estimate. ngspice's devices are silent in transient, so the input-re
 adds kT/C of both sampling arrays with their measured parasitics, the .noise of the OTA in
 amplify and of comp2 in its integration window, and the reset noise of the feedback plate,
 each referred to the input through the measured gains. The model draws the same terms as
-random numbers in every conversion.
+random numbers in every conversion. comp1's noise is estimated in the same way (294 uV
+referred to the input at tt and 27 C, from a schematic run of the model bench) and drawn by the model at every stage-1 decision, but it is not
+part of the input noise, because stage 2 corrects every stage-1 decision within the
+redundancy.
 
 Test mode
 ---------

@@ -604,6 +604,35 @@ String case in Icarus
    accepted and ignored. The reader now compares names in an if chain, and an unknown name
    stops the run.
 
+Ringing of the floating top plates
+   The first weight run used the trapezoidal rule, and each floating top plate alternated by
+   up to 0.3 mV from one time point to the next after every step, as much as 2.5 % of the
+   smallest stage-1 step. The same run with Gear integration settled flat within 1 uV, and
+   each step and its return then agreed to 1 uV. The weight run uses Gear integration.
+
+Top-plate coupling to vrefp
+   With the dummy taken as what the reference steps leave of the array, the stage-1 dummy
+   came out at 27.9 fF on the p side instead of 23.4 fF (tt, resamp extracted). The vrefp
+   step also moves the top plate through about 4 fF of coupling from nets held at vrefp,
+   which never sample the input. Taken as array capacitance it would have set the DAC steps
+   0.26 % off the input's gain, up to 0.7 LSB at the input. The weight run now samples a
+   second input 20 mV apart, and the dummy is what that sampling gives less the switched
+   halves (23.47 and 23.38 fF).
+
+Stage-2 steps seen on both sides
+   A stage-2 step lifts one side, and 0.18 % of it (0.33 mV of 186 mV for weight 16) reaches
+   the other top plate through comp2's input pair. Taken from the difference of the two
+   sides while the array came from the common vrefn step, every stage-2 weight stood 0.36 %
+   low against the array, and the tester's gain on the model came out 0.38 % from the
+   model's own DC transfer at tt. Each half is now the sum of its step on both sides, in
+   the same way as the array, and the gain error fell to 0.025 %.
+
+Icarus and formatted names
+   The first parameter reader built each capacitor name with $sformatf from string slices,
+   which compiled in Icarus 13 but crashed the simulator with a segmentation fault when a
+   name matched inside the nested loops. The reader now takes the side, weight and half
+   from single characters of the name.
+
 Production test
 ---------------
 

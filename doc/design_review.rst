@@ -189,8 +189,15 @@ repair in the project yet and are listed in signoff/pending.
        count from the netlist text, so a swapped pair of bit nets left every model
        parameter and the SNDR unchanged.
      - high
-     - open
-     - open
+     - A weight run at each corner steps every set and bit of both arrays from neutral in
+       both polarities through their own drivers and rails, injects a known charge into
+       every top plate, steps both references and samples a second input, and reads every
+       capacitor and top-plate parasitic from the top plates. The model takes these, and
+       nothing of its arithmetic reads the netlist; the kit gives the mismatch of a
+       capacitor from its capacitance.
+     - model bench, weight run, at every corner; planted faults stage1_weight_unit (one unit
+       too many in weight 8) and stage1_bits_swapped (bit nets of weights 8 and 4
+       swapped), caught through sndr_typical
    * - 23
      - residue_settling subtracts two runs with the same offset current, so the 3-sigma
        stand-in cancels, and the only mismatch sweep predates the current extracted
@@ -235,8 +242,11 @@ repair in the project yet and are listed in signoff/pending.
    * - 27
      - comp1's noise was neither estimated nor modelled.
      - low
-     - open
-     - open
+     - The noise deck holds comp1 in evaluation at the stage-1 top-plate level and takes
+       its .noise over the band of its integration time, as for comp2. The figure, referred
+       to the input, is printed and drawn by the model at every decision; it stays out of
+       the input-noise sum because stage 2 corrects it.
+     - noise (comp1_uv) and model bench (comp1_noise_uv) at every corner
    * - 28
      - tester_gain compared the tester with the chord of the same noiseless model, and no
        run measured the stage-2 transition spacing on transistors.

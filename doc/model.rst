@@ -39,8 +39,9 @@ Sampling path. The sampled input is
 vs = samp_gain·vin + samp_k2·vin² + samp_k3·vin³ + n, where n is a normal draw of
 input_noise_v rms for every conversion.
 
-Stage-1 array. Every half of every weight, on both sides, is a sum of its half units, and
-each half unit is drawn on its own as c1_half_f·(1 + c1_sigma·ξ). Each side holds the
+Stage-1 array. Every half of every weight and of the dummy unit, on both sides, is its
+measured capacitance C drawn as C + cap_match·√C·ξ, which is the kit's mismatch of a
+capacitor of that area. Each side holds the
 charge Q = Σ C·(v_side − V) against its sampled input v_side = vcm ± vs/2, where V is the
 bottom-plate level of that half (vrefp or vrefn as d1_set and d1_bit select, and the dummy
 unit held neutral). comp1 sees the top plates referred back to the input,
@@ -50,7 +51,7 @@ unit held neutral). comp1 sees the top plates referred back to the input,
 with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0.
 
 Residue amplifier. The charge transferred at the end of the search gives
-r = Q_p/CF_p − Q_n/CF_n, with the feedback capacitors drawn unit by unit like the array.
+r = Q_p/CF_p − Q_n/CF_n, with each feedback capacitor drawn from cf_f like the array.
 The settled output is r/(1 + 1/(A·β)) + ota_offset_v/β, with A = ota_gain and
 β = CF/(CF + C1 + Cp1 + Cx). What is left of the step at the end of amplify is
 amp_settle_frac, so v = v_settled + (amp_start_v − v_settled)·amp_settle_frac, and the
@@ -93,31 +94,27 @@ model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain 
      - 0
      - input-referred noise, rms
      - noise deck: stage-1 kT/C, amplifier, reset and stage-2 kT/C terms
-   * - c1_half_f, cf_half_f, c2_half_f
-     - 23.4, 23.4, 5.4 fF
-     - half units of stage 1, CF and stage 2
-     - AC of one kit capacitor of the netlist's size; CF from the settled residue gain
-   * - c1_units_w0 to w4, c1_units_dummy
-     - 1, 2, 4, 8, 16, 1
-     - half units in each half of a stage-1 weight
-     - instances of sar1_weight and sar1_half in sar1_dac
-   * - cf_units
-     - 8
-     - feedback half units a side
-     - capacitors from sump to the cfn plate and from sumn to cfp in resamp
-   * - c2_units_w0 to w4, c2_units_fixed
-     - 1, 2, 4, 8, 16, 33
-     - half units of each switched half and of the fixed halves of stage 2
-     - instances of sar2_weight and sar2_half in sar2_dac
-   * - c1_sigma, cf_sigma, c2_sigma
+   * - c1_<side><weight><half>_f
+     - 23.4 fF times 1, 2, 4, 8, 16 and 1
+     - stage-1 halves a and b of weights 0 to 4 and of the dummy (d), p and n side
+     - weight run: each step over its side's top-plate node, the dummy from the second
+       sampled input
+   * - c2_<side><weight>_f, c2_<side>fixed_f
+     - 5.4 fF times 1, 2, 4, 8, 16 and 33
+     - stage-2 switched halves of weights 0 to 4 and the halves never switched
+     - weight run: each step on both top plates, the fixed half from the vrefn step
+   * - c1_top_<side>_f, c2_top_<side>_f
      - 0
-     - relative sigma of one half unit
-     - the kit's sw_mm_cmim over the square root of the unit's area grown by the corner's
-       sw_cap_mim_dw
-   * - c1_top_f, c2_top_f, sum_parasitic_f
+     - the rest of each top-plate node (Cp1, Cp2)
+     - weight run: injected charge over the step, less the sampling capacitors
+   * - cf_f, sum_parasitic_f
+     - 187.2 fF, 0
+     - feedback capacitor and the rest of the summing node a side (Cx)
+     - CF from the settled residue gain, Cx the summing node of the noise deck less CF
+   * - cap_match
      - 0
-     - top-plate parasitics a side and the rest of the summing node (Cp1, Cp2, Cx)
-     - noise deck: top-plate and summing-node capacitance less the drawn units
+     - sigma of a capacitor C is cap_match·√C
+     - the kit's sw_mm_cmim times the square root of the corner's sw_cap_mim_ca
    * - comp1_offset_v, comp2_offset_v
      - 0
      - comparator offsets referred to the input and to the residue; positive moves every
@@ -127,7 +124,7 @@ model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain 
    * - comp1_noise_v, comp2_noise_v
      - 0
      - comparator noise, rms a decision
-     - comp2: noise deck's term referred to the residue; comp1 is left at zero
+     - noise deck: comp1 referred to the input, comp2 to the residue
    * - ota_gain, ota_offset_v
      - 1e9, 0
      - OTA DC gain and input offset
@@ -154,9 +151,8 @@ with valid high, and runs one more after the last. O holds one line a listed con
 Model bench
 -----------
 
-The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It reads
-the array and feedback structure from $SIGNOFF_NETLIST, so that a changed weight reaches
-the model, runs its block decks and the tester's transistor deck, in two parts, through
+The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It runs
+its block decks and the tester's transistor deck, in two parts, through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, and writes the
 corner's parameters (cahow.params, without mismatch or noise). It then passes them to the
 tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz sine at
@@ -170,10 +166,16 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
    * - Run
      - Circuit
      - Gives
+   * - weight
+     - cahow_analog with its clocks held: both arrays sampled at vcm, then every weight set
+       in both polarities from neutral and back through the array's own drivers and rails,
+       20 fC and 10 fC into the stage-1 and stage-2 top plates, 20 mV steps of vrefp and
+       vrefn, and a second stage-1 sampling at 20 mV; 20 ns slots, top plates read at the
+       end of each
+     - every capacitor of both arrays, top-plate parasitics
    * - sampling
-     - bootstraps, sar1_dac and comp1, 1.05 periods of the sine; AC of one unit of each
-       array and of CF
-     - sampling path, half units
+     - bootstraps, sar1_dac and comp1, 1.05 periods of the sine
+     - sampling path
    * - noise
      - benches/noise.sp as the noise bench runs it
      - noise terms, top-plate and summing-node capacitance
@@ -191,8 +193,22 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
 
 The residue run holds the stage-1 weights neutral, so that its residue is the sampled input
 whatever the weights hold, and the weights act only through the model's charge equations.
-comp1's noise is not estimated, because the project has no .noise arrangement of comp1, and
-its decisions are corrected by the redundancy.
+Nothing of the model's arithmetic reads the netlist. The weight run finds each capacitor
+from what its step moves on the top plates, so a wrong unit count, two bit nets swapped or
+an inverted drive reaches the model as a wrong or negative capacitance. The injected
+charge gives each top-plate node. The reference steps give the plates held at each
+reference, which include the coupling of other nets at that reference to the top plate
+(about 4 fF to vrefp on stage 1), so the plates that sample the input come from the second
+sampling instead. The dummy unit is the rest of those, split into two equal halves because
+only their sum shows, and an unequal split would only move both top plates together. A
+stage-2 step lifts one side alone, and about 0.2 % of it reaches the other top plate
+through comp2's input pair. The vrefn step reaches both sides in the same way, so each
+stage-2 half is taken as the sum of its step on both sides, which keeps its ratio to the
+array.
+
+comp1's noise comes from the noise deck, referred to the stage-1 input by the top-plate
+attenuation, and the model draws it for every decision. Stage 2 corrects every stage-1
+decision within the redundancy, so it stays out of the input-noise sum.
 
 Results
 -------

@@ -23,18 +23,16 @@ module cahow_model (
   real samp_k3 = 0.0;
   real input_noise_v = 0.0;
 
-  real c1_half_f = 23.4e-15;
-  real c1_sigma = 0.0;
-  real c1_top_f = 0.0;
-  integer c1_units[0:5] = '{1, 2, 4, 8, 16, 1};
-  real cf_half_f = 23.4e-15;
-  real cf_sigma = 0.0;
-  integer cf_units = 8;
+  // capacitors in farads, side 0 the p side: stage-1 halves a and b of weights 0 to 4 and
+  // of the dummy (index 5), stage-2 switched halves and fixed half, and the top-plate
+  // parasitics; the sigma of a capacitor C is cap_match * sqrt(C)
+  real c1_nominal[0:1][0:5][0:1];
+  real c1_top[0:1] = '{0.0, 0.0};
+  real cf_f = 187.2e-15;
   real sum_parasitic_f = 0.0;
-  real c2_half_f = 5.4e-15;
-  real c2_sigma = 0.0;
-  real c2_top_f = 0.0;
-  integer c2_units[0:5] = '{1, 2, 4, 8, 16, 33};
+  real c2_nominal[0:1][0:5];
+  real c2_top[0:1] = '{0.0, 0.0};
+  real cap_match = 0.0;
 
   real comp1_offset_v = 0.0;
   real comp1_noise_v = 0.0;
@@ -104,19 +102,51 @@ module cahow_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // n half units, each drawn on its own
-  function automatic real draw_units(input integer count, input real unit, input real sigma);
-    real sum;
-    sum = 0.0;
-    for (int i = 0; i < count; i++) sum += unit * (1.0 + sigma * gauss());
-    return sum;
+  // a capacitor with its mismatch
+  function automatic real draw(input real nominal);
+    return nominal + cap_match * $sqrt(nominal < 0.0 ? -nominal : nominal) * gauss();
   endfunction
 
-  function automatic integer units(input real value, input string path, input integer line_number);
-    if (value != $rtoi(value) || value < 0)
-      $fatal(1, "model parameters: %s line %0d unit count not a whole number", path, line_number);
-    return $rtoi(value);
+  // capacitor names: c1_<side><weight><half>_f with weight 0 to 4 or d for the dummy,
+  // c2_<side><weight>_f with weight 0 to 4 or fixed, c1_top_<side>_f and c2_top_<side>_f
+  function automatic bit capacitor(input string name, input real value);
+    int side, weight, half;
+    if (name.len() < 7 || name.substr(0, 2) != "c1_" && name.substr(0, 2) != "c2_") return 0;
+    side = name.substr(0, 6) == "c1_top_" || name.substr(0, 6) == "c2_top_" ? 7 : 3;
+    if (name[side] == "p") side = 0;
+    else if (name[side] == "n") side = 1;
+    else return 0;
+    if (name == "c1_top_p_f" || name == "c1_top_n_f") c1_top[side] = value;
+    else if (name == "c2_top_p_f" || name == "c2_top_n_f") c2_top[side] = value;
+    else if (name.len() == 11 && name.substr(0, 1) == "c2" && name.substr(4, 10) == "fixed_f")
+      c2_nominal[side][5] = value;
+    else begin
+      if (name[4] == "d") weight = 5;
+      else if (name[4] >= "0" && name[4] <= "4") weight = name[4] - "0";
+      else return 0;
+      if (name.len() == 8 && name.substr(0, 1) == "c1" && name.substr(6, 7) == "_f" && weight < 6) begin
+        if (name[5] == "a") half = 0;
+        else if (name[5] == "b") half = 1;
+        else return 0;
+        c1_nominal[side][weight][half] = value;
+      end
+      else if (name.len() == 7 && name.substr(0, 1) == "c2" && name.substr(5, 6) == "_f" && weight < 5)
+        c2_nominal[side][weight] = value;
+      else return 0;
+    end
+    return 1;
   endfunction
+
+  // ideal arrays of 23.4 fF and 5.4 fF half units
+  task automatic nominal_arrays();
+    int stage1_units[0:5] = '{1, 2, 4, 8, 16, 1};
+    int stage2_units[0:5] = '{1, 2, 4, 8, 16, 33};
+    for (int side = 0; side < 2; side++)
+      for (int weight = 0; weight < 6; weight++) begin
+        for (int half = 0; half < 2; half++) c1_nominal[side][weight][half] = stage1_units[weight] * 23.4e-15;
+        c2_nominal[side][weight] = stage2_units[weight] * 5.4e-15;
+      end
+  endtask
 
   task automatic read_params(input string path);
     integer file, count, line_number;
@@ -151,28 +181,9 @@ module cahow_model (
       else if (name == "samp_k2") samp_k2 = value;
       else if (name == "samp_k3") samp_k3 = value;
       else if (name == "input_noise_v") input_noise_v = value;
-      else if (name == "c1_half_f") c1_half_f = value;
-      else if (name == "c1_sigma") c1_sigma = value;
-      else if (name == "c1_top_f") c1_top_f = value;
-      else if (name == "c1_units_w0") c1_units[0] = units(value, path, line_number);
-      else if (name == "c1_units_w1") c1_units[1] = units(value, path, line_number);
-      else if (name == "c1_units_w2") c1_units[2] = units(value, path, line_number);
-      else if (name == "c1_units_w3") c1_units[3] = units(value, path, line_number);
-      else if (name == "c1_units_w4") c1_units[4] = units(value, path, line_number);
-      else if (name == "c1_units_dummy") c1_units[5] = units(value, path, line_number);
-      else if (name == "cf_units") cf_units = units(value, path, line_number);
-      else if (name == "cf_half_f") cf_half_f = value;
-      else if (name == "cf_sigma") cf_sigma = value;
+      else if (name == "cf_f") cf_f = value;
       else if (name == "sum_parasitic_f") sum_parasitic_f = value;
-      else if (name == "c2_half_f") c2_half_f = value;
-      else if (name == "c2_sigma") c2_sigma = value;
-      else if (name == "c2_top_f") c2_top_f = value;
-      else if (name == "c2_units_w0") c2_units[0] = units(value, path, line_number);
-      else if (name == "c2_units_w1") c2_units[1] = units(value, path, line_number);
-      else if (name == "c2_units_w2") c2_units[2] = units(value, path, line_number);
-      else if (name == "c2_units_w3") c2_units[3] = units(value, path, line_number);
-      else if (name == "c2_units_w4") c2_units[4] = units(value, path, line_number);
-      else if (name == "c2_units_fixed") c2_units[5] = units(value, path, line_number);
+      else if (name == "cap_match") cap_match = value;
       else if (name == "comp1_offset_v") comp1_offset_v = value;
       else if (name == "comp1_noise_v") comp1_noise_v = value;
       else if (name == "comp2_offset_v") comp2_offset_v = value;
@@ -184,7 +195,8 @@ module cahow_model (
       else if (name == "amp_k2") amp_k2 = value;
       else if (name == "amp_k3") amp_k3 = value;
       else if (name == "amp_range_v") amp_range_v = value;
-      else $fatal(1, "model parameters: %s line %0d unknown name %s", path, line_number, name);
+      else if (!capacitor(name, value))
+        $fatal(1, "model parameters: %s line %0d unknown name %s", path, line_number, name);
     end
     $fclose(file);
   endtask
@@ -192,24 +204,25 @@ module cahow_model (
   // parameters, then the capacitor draws in a fixed order
   initial begin : setup
     string path;
+    nominal_arrays();
     if ($value$plusargs("model_params=%s", path)) read_params(path);
     state = seed;
     for (int side = 0; side < 2; side++) begin
       c1_total[side] = 0.0;
       for (int weight = 0; weight < 6; weight++)
         for (int half = 0; half < 2; half++) begin
-          c1_cap[side][weight][half] = draw_units(c1_units[weight], c1_half_f, c1_sigma);
+          c1_cap[side][weight][half] = draw(c1_nominal[side][weight][half]);
           c1_total[side] += c1_cap[side][weight][half];
         end
     end
-    for (int side = 0; side < 2; side++) cf_cap[side] = draw_units(cf_units, cf_half_f, cf_sigma);
+    for (int side = 0; side < 2; side++) cf_cap[side] = draw(cf_f);
     for (int side = 0; side < 2; side++) begin
       c2_total[side] = 0.0;
       for (int weight = 0; weight < 5; weight++) begin
-        c2_switched[side][weight] = draw_units(c2_units[weight], c2_half_f, c2_sigma);
+        c2_switched[side][weight] = draw(c2_nominal[side][weight]);
         c2_total[side] += c2_switched[side][weight];
       end
-      c2_fixed[side] = draw_units(c2_units[5], c2_half_f, c2_sigma);
+      c2_fixed[side] = draw(c2_nominal[side][5]);
       c2_total[side] += c2_fixed[side];
     end
   end
@@ -238,9 +251,9 @@ module cahow_model (
   // stage-1 top plates referred to the input: vin less the DAC level
   function automatic real stage1_difference();
     real top_p, top_n, attenuation;
-    top_p = -charge1(0) / (c1_total[0] + c1_top_f);
-    top_n = -charge1(1) / (c1_total[1] + c1_top_f);
-    attenuation = (c1_total[0] + c1_total[1]) / (c1_total[0] + c1_total[1] + 2.0 * c1_top_f);
+    top_p = -charge1(0) / (c1_total[0] + c1_top[0]);
+    top_n = -charge1(1) / (c1_total[1] + c1_top[1]);
+    attenuation = (c1_total[0] + c1_total[1]) / (c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1]);
     return (top_n - top_p) / attenuation;
   endfunction
 
@@ -266,7 +279,7 @@ module cahow_model (
     real ideal, beta, final_value, ending;
     ideal = charge1(0) / cf_cap[0] - charge1(1) / cf_cap[1];
     beta = (cf_cap[0] + cf_cap[1]) /
-        (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + 2.0 * (c1_top_f + sum_parasitic_f));
+        (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1] + 2.0 * sum_parasitic_f);
     final_value = ideal / (1.0 + 1.0 / (ota_gain * beta)) + ota_offset_v / beta;
     ending = final_value + (amp_start_v - final_value) * amp_settle_frac;
     ending += amp_k2 * ending * ending + amp_k3 * ending * ending * ending;
@@ -292,9 +305,9 @@ module cahow_model (
       top[side] = c2_fixed[side] * (vrefn - sampled);
       for (int weight = 0; weight < 5; weight++)
         top[side] += c2_switched[side][weight] * (level2(side, weight) - sampled);
-      top[side] /= c2_total[side] + c2_top_f;
+      top[side] /= c2_total[side] + c2_top[side];
     end
-    attenuation = (c2_total[0] + c2_total[1]) / (c2_total[0] + c2_total[1] + 2.0 * c2_top_f);
+    attenuation = (c2_total[0] + c2_total[1]) / (c2_total[0] + c2_total[1] + c2_top[0] + c2_top[1]);
     return (top[0] - top[1]) / attenuation;
   endfunction
 

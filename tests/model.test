@@ -9,35 +9,15 @@ proc case_text {name} {
     return [measure::read_text [file join $::cases $name]]
 }
 
-test model-structure-1 {weights by their set input, dummy and fixed halves, feedback units} -body {
-    model::structure [case_text model_netlist.spice]
-} -result {c1_weights {1 2 4 9 16} c1_dummy 1 c1_size {3.27 3.27} c2_weights {1 2 4 8 16} c2_fixed 33 c2_size {1.5 1.5} cf_units 2 cf_size {3.27 3.27}}
-
-test model-structure-2 {half units a side: one unit too many in weight 3 gives 66 and 64} -body {
-    set structure [model::structure [case_text model_netlist.spice]]
-    list [model::stage1_units $structure] [model::stage2_units $structure]
-} -result {66 64}
-
-test model-structure-3 {a missing weight fails} -body {
-    model::structure [case_text model_netlist_no_weight.spice]
-} -returnCodes error -result {sar1_dac has no weight 2}
-
-test model-structure-4 {feedback sides that differ fail} -body {
-    model::structure [case_text model_netlist_feedback.spice]
-} -returnCodes error -result {feedback sides differ: 2 and 1 units}
-
-test model-structure-5 {a netlist without the arrays fails} -body {
-    model::structure ".subckt other a b\n.ends\n"
-} -returnCodes error -result {no subcircuit sar1_dac in the netlist}
-
-test model-sigma-1 {kit coefficient over the grown side: 0.47 % um on 3.42 um} -body {
-    format %.5e [model::mim_sigma 4.7e-3 0.15 {3.27 3.27}]
+test model-sigma-1 {kit coefficient over the square root of the area: 0.47 % um on a 3.42 um square} -body {
+    set capacitance [expr {2e-15 * 3.42 * 3.42}]
+    format %.5e [expr {[model::cap_match 4.7e-3 2e-15] * sqrt($capacitance) / $capacitance}]
 } -result 1.37427e-03
 
-test model-kit-1 {coefficient and edge term of a high-capacitance corner} -body {
+test model-kit-1 {coefficient and area capacitance of a high-capacitance corner} -body {
     set header [makeFile ".param corner_factor=1\n.include $env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice\n" model_header.spice]
     lmap value [model::kit_mismatch $header] {format %.4g $value}
-} -result {0.0047 0.245}
+} -result {0.0047 2.23e-15}
 
 test model-kit-2 {a kit that is not there fails} -body {
     set header [makeFile ".param corner_factor=1\n.include /opt/nokit/libs.tech/combined/continuous/parameters_cap_high.spice\n" model_header.spice]
@@ -86,14 +66,100 @@ proc known_run {k2 k3} {
         long_end $long_end zero_sum 1e-6 long_sum [expr {1e-6 - ($long_end - $zero_final) / 1e4}]]
 }
 
-set known_caps {c1 1.5e-12 cp1 50e-15 cx 180e-15}
+set known_caps {c1 1.5e-12 cp1 50e-15 csum 367.5e-15}
+
+# weight run made from known arrays: stage-1 halves of 23.4 fF units with weight 2's half a
+# on the p side at 95 fF, dummy 23.4 fF, 4 fF from each top plate to vrefp, top-plate node
+# 1.55 pF; stage-2 halves of 5.4 fF units, fixed 178.2 fF, node 0.375 pF, and 0.2 % of what
+# moves one stage-2 top plate reaching the other, which scales every stage-2 capacitor alike.
+# flip names a half whose drive is inverted.
+proc known_weights {{flip {}}} {
+    set values [dict create]
+    set units {0 1 1 2 2 4 3 8 4 16}
+    foreach side {p n} sign {1 -1} {
+        set total 1.55e-12
+        set charge 0.0
+        foreach slot [model::weight_slots] {
+            lassign $slot name weight bit injected refp refn
+            set level 0.0
+            if {$injected} {
+                set charge [expr {$charge + 20e-15}]
+            }
+            if {$weight ne ""} {
+                set half [expr {($side eq "p") == $bit ? "b" : "a"}]
+                set size [expr {[dict get $units $weight] * 23.4e-15}]
+                if {"$side$weight$half" eq "p2a"} {
+                    set size 95e-15
+                }
+                set move [expr {$half eq "b" ? 0.8 : -0.8}]
+                if {"$side$weight$half" eq $flip} {
+                    set move [expr {-$move}]
+                }
+                set level [expr {$size * $move}]
+            }
+            set held [expr {$refp * 0.02 * (31 * 23.4e-15 + 1.4e-15 + 23.4e-15 + 4e-15)
+                + $refn * 0.02 * (32 * 23.4e-15)}]
+            dict set values s1_${name}_$side [expr {1.3 + ($charge + $level + $held) / $total}]
+        }
+        set sampled [expr {62 * 23.4e-15 + 1.4e-15 + 2 * 23.4e-15}]
+        dict set values s1_resampled_$side [expr {1.3 - $sign * 0.01 * $sampled / $total}]
+
+        set total 0.375e-12
+        set charge 0.0
+        foreach slot [model::weight_slots] {
+            lassign $slot name weight bit injected refp refn
+            if {$injected} {
+                set charge [expr {$charge + 10e-15}]
+            }
+            set level 0.0
+            if {$weight ne ""} {
+                set size [expr {[dict get $units $weight] * 5.4e-15 * 0.8}]
+                set own [expr {($side eq "n") == $bit}]
+                set level [expr {$own ? $size : 0.002 * $size}]
+            }
+            set held [expr {$refn * 0.02 * 1.002 * (31 * 5.4e-15 + 178.2e-15)}]
+            dict set values s2_${name}_$side [expr {1.55 + ($charge + $level + $held) / $total}]
+        }
+    }
+    return $values
+}
+
+proc weight_figures {values} {
+    lassign [model::weight_terms $values 0.8] terms sampled
+    lmap name {c1_p2a_f c1_p2b_f c1_n4a_f c1_p0b_f c1_pda_f c1_top_p_f c2_p4_f c2_n0_f c2_pfixed_f c2_top_n_f} {
+        format %.2f [expr {1e15 * [dict get $terms $name]}]
+    }
+}
+
+test model-weights-1 {halves, dummy and top-plate parasitics of known arrays} -body {
+    weight_figures [known_weights]
+} -result {95.00 93.60 374.40 23.40 23.40 51.00 86.57 5.41 178.56 28.71}
+
+test model-weights-2 {a half whose drive is inverted comes out negative} -body {
+    lindex [weight_figures [known_weights n4a]] 2
+} -result -374.40
+
+test model-weights-3 {a missing reading fails} -body {
+    weight_figures [dict remove [known_weights] s1_down3_p]
+} -returnCodes error -result {no reading s1_down3_p}
+
+test model-weights-4 {a garbled reading fails} -body {
+    set values [known_weights]
+    dict set values s2_up1_n 1.2x
+    weight_figures $values
+} -returnCodes error -result {garbled value of s2_up1_n: '1.2x'}
 
 test model-amplifier-1 {linear terms of a known run} -body {
     set terms [model::amplifier_terms [known_run 0 0] $known_caps 0.5]
     list [format %.1f [dict get $terms ota_gain]] [format %.3f [expr {1e15 * [dict get $terms cf]}]] \
+        [format %.3f [expr {1e15 * [dict get $terms cx]}]] \
         [format %.5f [dict get $terms amp_settle_frac]] [format %.4f [dict get $terms amp_range_v]] \
         [expr {abs([dict get $terms amp_k3]) < 1e-9}]
-} -result {10000.0 187.500 0.00200 0.6000 1}
+} -result {10000.0 187.500 180.000 0.00200 0.6000 1}
+
+test model-amplifier-10 {a summing node smaller than the feedback capacitor fails} -body {
+    model::amplifier_terms [known_run 0 0] {c1 1.5e-12 cp1 50e-15 csum 100e-15} 0.5
+} -returnCodes error -result {the summing node holds less than the feedback capacitor}
 
 test model-amplifier-2 {output nonlinearity and offset of a known run} -body {
     set terms [model::amplifier_terms [known_run 0.01 -0.05] $known_caps 0.5]
@@ -203,6 +269,29 @@ test model-runner-3 {an unknown parameter stops the run} -body {
     run_model +stimulus=[file join $cases model_levels.stim] \
         +model_params=[file join $cases model_unknown.params]
 } -returnCodes error -match glob -result {*line 3 unknown name ota_gain_db*}
+
+test model-runner-6 {capacitor names outside the arrays stop the run} -body {
+    set failed {}
+    foreach name {c1_p5a_f c1_q0a_f c1_p0c_f c2_pd_f c2_p0a_f c1_top_q_f} {
+        set file [makeFile "$name 1e-15\n" capacitor.params]
+        if {[catch {run_model +stimulus=[file join $cases model_levels.stim] +model_params=$file} message]
+                && [string match "*unknown name $name*" $message]} {
+            lappend failed $name
+        }
+    }
+    set failed
+} -result {c1_p5a_f c1_q0a_f c1_p0c_f c2_pd_f c2_p0a_f c1_top_q_f}
+
+test model-runner-7 {each array capacitor reaches the codes under its own name} -body {
+    set nominal [run_model +stimulus=[file join $cases model_levels.stim]]
+    set moved {}
+    foreach {name value} {c1_n4a_f 23.4e-14 c1_p0b_f 23.4e-15 c2_pfixed_f 1e-12 c2_n1_f 10.8e-15} {
+        set file [makeFile "$name $value\n" capacitor.params]
+        lappend moved [expr {[run_model +stimulus=[file join $cases model_levels.stim] \
+            +model_params=$file] ne $nominal}]
+    }
+    set moved
+} -result {1 0 1 0}
 
 test model-runner-4 {a garbled stimulus stops the run} -body {
     run_model +stimulus=[file join $cases model_garbled.stim]

@@ -56,7 +56,7 @@ the cells not drawn yet and the findings of the design review not repaired yet.
 | ota_cm_phase_margin | at least 45 deg | 109.0 deg at ss_cold | 64.0 deg | extracted |
 | comp1_offset_sigma, 30 seeds, tt | at most 5 mV | 2.33 mV | 2.67 mV | schematic |
 | comp1_offset_sigma_stretch | at most 3 mV | 2.33 mV | 0.67 mV | schematic, stretch met |
-| input_noise, estimate from kT/C and .noise, 125 C | at most 180 uV | 160.8 uV at ff (158.6 uV with resamp and bias from their schematics, *sim*) | 19.2 uV (21.4 uV) | extracted |
+| input_noise, estimate from kT/C and .noise, 125 C, comp1 left out because stage 2 corrects it | at most 180 uV | 160.8 uV at ff (158.6 uV with resamp and bias from their schematics, *sim*) | 19.2 uV (21.4 uV) | extracted |
 | power, routed logic on kit cells, tt, conversion 1 | at most 4 mW | 1.11 mW | 2.89 mW | extracted |
 | bias_startup | at most 2 us | 0.32 us at ss_hot | 1.68 us | extracted |
 | ota_cm_first_valid (project row) | 0.85 to 0.95 V | 0.883 V at ff_hot | 33 mV | extracted |
