@@ -837,7 +837,7 @@ proc model::main {{every_code 0}} {
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
 
     # spectra over the seeds, with mismatch and noise, side by side with the tester
-    # procedure on the corner's parameters
+    # procedure on the same parts
     variable runner
     if {![file exists $runner]} {
         error "$runner is not built (make model)"
@@ -855,15 +855,17 @@ proc model::main {{every_code 0}} {
         input_noise_v [expr {sqrt($stage1_noise)}] \
         comp2_noise_v [expr {[dict get $terms comp2] * $noise::array_halves / $noise::feedback_halves}]]
     set runs {}
+    set parts {}
     foreach seed $seeds {
         set file [file join $dir seed$seed.params]
         write_params $file [dict merge $params $statistics [dict create seed $seed]]
         lappend runs [list $dir [list vvp -n $runner +model_params=$file +stimulus=$stimulus \
             +out=[file join $dir seed$seed.out]] seed$seed.log 5]
+        lappend parts $seed $file
     }
     set start [clock milliseconds]
     set spectra [measure::start_parallel $runs]
-    if {[catch {::tester::bench_figures $params_file $transistor} tested options]} {
+    if {[catch {::tester::bench_figures $params_file $parts $transistor} tested options]} {
         catch {measure::finish_parallel $spectra $runs}
         return -options $options $tested
     }
@@ -881,7 +883,11 @@ proc model::main {{every_code 0}} {
 
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]
-    foreach name {gain_error_pct residue_error_mv} {
+    set names {gain_error_pct residue_error_mv}
+    foreach seed $seeds {
+        lappend names gain_error_seed${seed}_pct
+    }
+    foreach name $names {
         if {![dict exists $tested $name]} {
             error "the tester procedure gives no $name"
         }

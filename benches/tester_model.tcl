@@ -9,6 +9,7 @@ namespace eval tester {
     variable residue_repeats 64
     variable residue_warmup 1
     variable period 400e-9
+    variable model_calls 0
 }
 
 # callback on the model's batch runner
@@ -16,12 +17,18 @@ proc tester::model_callback {command params folder} {
     return [list tester::model_convert $command $params $folder]
 }
 
+# The runner starts its noise draws afresh in every run, so each call converts its list in
+# an order of its own and puts the results back. In the order given, a level would meet
+# the same draws in every round of a search.
 proc tester::model_convert {command params folder inputs} {
     variable model_rows
+    variable model_calls
+    set order [shuffled [llength $inputs] [incr model_calls]]
+    set ordered [lmap index $order {lindex $inputs $index}]
     set stimulus [file join $folder tester_stimulus.txt]
     set output [file join $folder tester_model_out.txt]
     set channel [open $stimulus w]
-    foreach input $inputs {
+    foreach input $ordered {
         lassign $input vin test force
         puts $channel [format "%.9g %d %d" $vin $test $force]
     }
@@ -32,11 +39,28 @@ proc tester::model_convert {command params folder inputs} {
             2>@1} log]} {
         error "model run failed: [string range $log 0 2000]"
     }
-    set rows [read_model_output $output $inputs]
+    set rows [lrepeat [llength $inputs] {}]
+    foreach row [read_model_output $output $ordered] index $order {
+        lset rows $index $row
+    }
     foreach row $rows input $inputs {
         lappend model_rows [concat [lrange $input 1 2] $row]
     }
     return [lmap row $rows {lrange $row 2 5}]
+}
+
+# the same permutation of 0 to count - 1 for the same seed
+proc tester::shuffled {count seed} {
+    set order [lseq_indices $count]
+    set state [expr {(2654435761 * $seed) % 4294967296}]
+    for {set index [expr {$count - 1}]} {$index > 0} {incr index -1} {
+        set state [expr {(1664525 * $state + 1013904223) % 4294967296}]
+        set other [expr {($state >> 8) % ($index + 1)}]
+        set swap [lindex $order $index]
+        lset order $index [lindex $order $other]
+        lset order $other $swap
+    }
+    return $order
 }
 
 # runner output, {index vin code stage1 stage2 valid residue} a conversion
@@ -338,22 +362,60 @@ proc tester::model_residues {callback points} {
     return $residues
 }
 
+# gain step on one part, against that part's own DC-transfer gain
+proc tester::seed_gain {command params folder} {
+    variable model_rows
+    variable model_calls
+    variable conversions
+    variable levels
+    set model_rows {}
+    set model_calls 0
+    set conversions 0
+    set levels 0
+    set start [clock milliseconds]
+    set gain [dict get [gain_test [model_callback $command [file normalize $params] $folder]] gain]
+    set dc [dc_gain $model_rows]
+    return [dict create gain $gain dc_gain $dc error_pct [expr {100.0 * abs($gain - $dc) / $dc}] \
+        levels $levels conversions $conversions \
+        seconds [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc tester::worst_seed {parts} {
+    set worst ""
+    dict for {seed part} $parts {
+        if {$worst eq "" || [dict get $part error_pct] > [dict get $parts $worst error_pct]} {
+            set worst $seed
+        }
+    }
+    if {$worst eq ""} {
+        error "no seeds"
+    }
+    return $worst
+}
+
+# seeds: {seed params} of each part with mismatch and noise
 # transistor: the residues of the test-mode points when the caller has run their decks
-proc tester::bench_figures {params {transistor {}}} {
+proc tester::bench_figures {params seeds {transistor {}}} {
     global env
     variable root
-    variable model_rows
+    if {[llength $seeds] == 0 || [llength $seeds] % 2} {
+        error "no seeds to run the tester on: '$seeds'"
+    }
     measure::signoff_env
     set folder $env(SIGNOFF_DIR)
-    set callback [model_callback [list vvp [file join $root build model cahow_run.vvp]] \
-        [file normalize $params] $folder]
+    set command [list vvp -n [file join $root build model cahow_run.vvp]]
 
+    # gain step on every seed
+    set parts [dict create]
+    foreach {seed file} $seeds {
+        dict set parts $seed [seed_gain $command $file $folder]
+    }
+    set worst [worst_seed $parts]
+
+    # residues of the corner's part
     set start [clock milliseconds]
-    set model_rows {}
-    set gain [dict get [gain_test $callback] gain]
-    set dc [dc_gain $model_rows]
     set points [residue_points]
-    set model [model_residues $callback $points]
+    set model [model_residues [model_callback $command [file normalize $params] $folder] $points]
     set model_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set start [clock milliseconds]
@@ -364,21 +426,31 @@ proc tester::bench_figures {params {transistor {}}} {
     }
     set transistor_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    # residue table
+    # tables
+    set channel [open [file join $folder tester_seeds.txt] w]
+    puts $channel "# seed recovered_gain dc_gain error_pct levels conversions seconds"
+    dict for {seed part} $parts {
+        dict with part {
+            puts $channel [format "%2d %.5f %.5f %.4f %d %d %.1f" $seed $gain $dc_gain \
+                $error_pct $levels $conversions $seconds]
+        }
+    }
+    close $channel
     set channel [open [file join $folder tester_residues.txt] w]
     puts $channel "# code vin_v model_v transistor_v"
     foreach point $points a $model b $transistor {
         lassign $point vin code
         puts $channel [format "%2d %+.6f %+.6f %+.6f" $code $vin $a $b]
     }
-    puts $channel [format "# recovered gain %.5f, DC-transfer gain %.5f" $gain $dc]
     puts $channel [format "# model %.1f s, transistor deck %.1f s" $model_seconds $transistor_seconds]
     close $channel
 
-    # the single recovered gain against the DC-transfer gain, both means over the codes
-    return [dict create \
-        gain_error_pct [expr {100.0 * abs($gain - $dc) / $dc}] \
+    set figures [dict create \
+        gain_error_pct [dict get $parts $worst error_pct] \
         residue_error_mv [expr {1e3 * [residue_error $model $transistor]}] \
-        recovered_gain $gain \
-        dc_gain $dc]
+        gain_error_worst_seed $worst]
+    dict for {seed part} $parts {
+        dict set figures gain_error_seed${seed}_pct [dict get $part error_pct]
+    }
+    return $figures
 }

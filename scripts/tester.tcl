@@ -10,24 +10,26 @@ namespace eval tester {
     variable stage2_codes 64
     variable top_stage1 31
 
-    # test mode: stage-2 transitions 8 and 56 lie 48 codes (75 mV) apart. Steps of 25 uV
-    # place each transition within 12.5 uV, so the two together leave at most 25 uV of
-    # 75 mV, 0.033 % of gain and a fifteenth of the 0.5 % that the gain must be known to.
-    # The count also averages the input noise, 150 uV rms, to about 50 uV a transition.
+    # test mode: stage-2 transitions 8 and 56, 75 mV apart at the input
+    # A coarse level reads the stage-2 code to come within a code of the transition, and
+    # seven halvings from one code either side leave 12 uV without noise. A clipped code
+    # moves the level by 7.5 codes at most, and the planted weight fault takes five
+    # coarse levels, so eight are allowed.
     variable gain_edges {8 56}
-    variable gain_step 25e-6
-    variable gain_half_width 2e-3
+    variable gain_conversions 4
+    variable gain_rounds 7
+    variable gain_tries 8
 
     # thresholds, with test low
-    # The window reaches 6 mV either side, so that beyond the 1 mV rms of comp1 noise
-    # each side keeps more than one stage-2 step of conversions clear of the threshold.
-    variable search_half_width 40e-3
-    variable search_rounds 6
-    variable margin_step 50e-6
-    variable margin_half_width 6e-3
+    # The first window is the redundancy. A threshold beyond it is searched in the window
+    # next to it, so that it gives a negative margin, and it is not found past 50 mV.
+    variable threshold_conversions 16
+    variable threshold_rounds 10
+    variable threshold_half_width 25e-3
+    variable threshold_limit 50e-3
 
-    variable retries 6
     variable conversions 0
+    variable levels 0
 }
 
 proc tester::level {code} {
@@ -80,113 +82,140 @@ proc tester::convert {callback inputs} {
     return $results
 }
 
-proc tester::ramp {centre half_width step} {
-    set count [expr {int(round(2.0 * $half_width / $step))}]
-    set start [expr {$centre - 0.5 * $count * $step}]
-    set inputs {}
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend inputs [expr {$start + $index * $step}]
-    }
-    return $inputs
-}
-
-# transition on a ramp of equal steps, from the count of values below the boundary
-proc tester::edge {inputs values boundary} {
-    if {[llength $inputs] < 2 || [llength $inputs] != [llength $values]} {
-        error "no ramp to find transition $boundary on"
-    }
-    if {[lindex $values 0] >= $boundary || [lindex $values end] < $boundary} {
-        error "ramp from [lindex $inputs 0] to [lindex $inputs end] does not cross $boundary"
-    }
-    set step [expr {([lindex $inputs end] - [lindex $inputs 0]) / ([llength $inputs] - 1)}]
-    set below 0
-    foreach value $values {
-        if {$value < $boundary} {
-            incr below
-        }
-    }
-    return [expr {[lindex $inputs 0] + ($below - 0.5) * $step}]
-}
-
-# boundary nearest the middle of the values
-proc tester::balanced_boundary {values} {
-    set best ""
-    set best_split 0
-    set lowest [tcl::mathfunc::min {*}$values]
-    set highest [tcl::mathfunc::max {*}$values]
-    for {set boundary [expr {$lowest + 1}]} {$boundary <= $highest} {incr boundary} {
-        set below 0
-        foreach value $values {
-            if {$value < $boundary} {
-                incr below
-            }
-        }
-        set split [expr {min($below, [llength $values] - $below)}]
-        if {$split > $best_split} {
-            set best $boundary
-            set best_split $split
-        }
-    }
-    if {$best_split < 4} {
-        error "no stage-2 transition inside the ramp"
-    }
-    return $best
-}
-
-# input still to go past a ramp that missed, from the stage-2 codes between its end and
-# the transition; a stage-1 ramp moves by its own width alone
-proc tester::shortfall {field upper lower} {
+proc tester::code_step {} {
     variable residue_step
     variable nominal_gain
-    if {$field ne "stage2"} {
-        return 0.0
-    }
-    return [expr {max(0, $upper - $lower - 0.5) * $residue_step / $nominal_gain}]
+    return [expr {$residue_step / $nominal_gain}]
 }
 
-# one ramp a task {key centre test force field boundary}, moved where it missed
-proc tester::locate {callback tasks half_width step} {
-    variable retries
-    set found [dict create]
-    for {set round 0} {[llength $tasks] > 0} {incr round} {
-        if {$round > $retries} {
-            error "no transition found for [lmap task $tasks {lindex $task 0}]"
-        }
-        set batch {}
-        set ramps [dict create]
-        foreach task $tasks {
-            lassign $task key centre test force
-            set inputs [ramp $centre $half_width $step]
-            dict set ramps $key $inputs
-            foreach vin $inputs {
-                lappend batch [list $vin $test $force]
-            }
-        }
-        set results [convert $callback $batch]
+proc tester::millivolts {volts} {
+    return [format %.1f [expr {1e3 * $volts}]]
+}
 
-        set missed {}
-        set offset 0
-        foreach task $tasks {
-            lassign $task key centre test force field boundary
-            set inputs [dict get $ramps $key]
-            set count [llength $inputs]
-            set own [lrange $results $offset [expr {$offset + $count - 1}]]
-            incr offset $count
-            set column [expr {$field eq "stage1" ? 1 : 2}]
-            set values [lmap result $own {lindex $result $column}]
-            if {[lindex $values 0] >= $boundary} {
-                lappend missed [lreplace $task 1 1 [expr {$centre - $half_width
-                    - [shortfall $field [lindex $values 0] $boundary]}]]
-            } elseif {[lindex $values end] < $boundary} {
-                lappend missed [lreplace $task 1 1 [expr {$centre + $half_width
-                    + [shortfall $field $boundary [lindex $values end]]}]]
-            } else {
-                dict set found $key [list [edge $inputs $values $boundary] $inputs $own]
-            }
+proc tester::fraction_above {values boundary} {
+    if {[llength $values] == 0} {
+        error "no conversions at a level"
+    }
+    set above 0
+    foreach value $values {
+        if {$value >= $boundary} {
+            incr above
         }
-        set tasks $missed
+    }
+    return [expr {double($above) / [llength $values]}]
+}
+
+# Every task is searched by successive halving, all of them side by side in one batch a
+# round. A task is a dict of key, name, test, force, field (stage1 or stage2), boundary,
+# centre and half_width of its first window, limit (the farthest the transition may lie
+# from that centre) and check (empty, or a command given the task, the level and the
+# field's values there).
+# Each level moves the next by the step times one less twice the fraction of conversions
+# at or above the boundary. Where all of them agree this is plain halving; inside the noise
+# the move is in proportion to the fraction, and the last move gives the transition.
+proc tester::search {callback tasks rounds count} {
+    variable levels
+    set found [dict create]
+    set active {}
+    foreach task $tasks {
+        dict set task window [dict get $task centre]
+        dict set task at [dict get $task centre]
+        lappend active $task
+    }
+
+    while {[llength $active] > 0} {
+        for {set round 1} {$round <= $rounds} {incr round} {
+            set batch {}
+            foreach task $active {
+                set input [list [dict get $task at] [dict get $task test] [dict get $task force]]
+                lappend batch {*}[lrepeat $count $input]
+            }
+            set results [convert $callback $batch]
+            incr levels [llength $active]
+
+            set moved {}
+            set offset 0
+            foreach task $active {
+                set own [lrange $results $offset [expr {$offset + $count - 1}]]
+                incr offset $count
+                set column [expr {[dict get $task field] eq "stage1" ? 1 : 2}]
+                set values [lmap result $own {lindex $result $column}]
+                if {[dict get $task check] ne ""} {
+                    {*}[dict get $task check] $task [dict get $task at] $values
+                }
+                set above [fraction_above $values [dict get $task boundary]]
+                set step [expr {[dict get $task half_width] / 2.0 ** $round}]
+                dict set task at [expr {[dict get $task at] + $step * (1 - 2 * $above)}]
+                lappend moved $task
+            }
+            set active $moved
+        }
+
+        # a walk that ends at its window's end goes on in the window beyond
+        set again {}
+        foreach task $active {
+            set window [dict get $task window]
+            set half_width [dict get $task half_width]
+            set distance [expr {[dict get $task at] - $window}]
+            if {abs($distance) < $half_width * (1 - 2.0 ** (1 - $rounds))} {
+                dict set found [dict get $task key] [dict get $task at]
+                continue
+            }
+            set window [expr {$window + ($distance > 0 ? $half_width : -$half_width)}]
+            if {abs($window - [dict get $task centre]) + $half_width
+                    > [dict get $task limit] * (1 + 1e-9)} {
+                error "[dict get $task name] not found within\
+                    [millivolts [dict get $task limit]] mV of its expected place"
+            }
+            dict set task window $window
+            dict set task at $window
+            lappend again $task
+        }
+        set active $again
     }
     return $found
+}
+
+# Coarse levels of the gain step: the mean stage-2 code read at a level moves the level
+# onto the transition, until a level reads within one code of it. guesses holds the first
+# level of each {code boundary}.
+proc tester::coarse {callback guesses count tries} {
+    variable levels
+    set pending [dict keys $guesses]
+    set means [dict create]
+    for {set try 0} {[llength $pending] > 0} {incr try} {
+        if {$try == $tries} {
+            lassign [lindex $pending 0] code boundary
+            error "stage-2 transition $boundary of forced code $code not found: stage-2 code\
+                [format %.2f [dict get $means [lindex $pending 0]]] after $tries levels"
+        }
+        set batch {}
+        foreach key $pending {
+            set input [list [dict get $guesses $key] 1 [lindex $key 0]]
+            lappend batch {*}[lrepeat $count $input]
+        }
+        set results [convert $callback $batch]
+        incr levels [llength $pending]
+
+        set still {}
+        set offset 0
+        foreach key $pending {
+            set sum 0.0
+            foreach result [lrange $results $offset [expr {$offset + $count - 1}]] {
+                set sum [expr {$sum + [lindex $result 2]}]
+            }
+            incr offset $count
+            set mean [expr {$sum / $count}]
+            dict set means $key $mean
+            set away [expr {[lindex $key 1] - 0.5 - $mean}]
+            dict set guesses $key [expr {[dict get $guesses $key] + $away * [code_step]}]
+            if {abs($away) > 1} {
+                lappend still $key
+            }
+        }
+        set pending $still
+    }
+    return $guesses
 }
 
 # gain of each forced code from stage-2 transitions 8 and 56
@@ -194,163 +223,91 @@ proc tester::locate {callback tasks half_width step} {
 proc tester::gain_test {callback} {
     variable top_stage1
     variable gain_edges
-    variable gain_step
-    variable gain_half_width
+    variable gain_conversions
+    variable gain_rounds
+    variable gain_tries
     variable residue_step
-    variable nominal_gain
 
-    # coarse: two corrections from the stage-2 code at the guess
     set guesses [dict create]
     for {set code 0} {$code <= $top_stage1} {incr code} {
         foreach boundary $gain_edges {
             dict set guesses [list $code $boundary] [transition_input $code $boundary]
         }
     }
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set batch {}
-        dict for {key vin} $guesses {
-            lappend batch [list $vin 1 [lindex $key 0]]
-        }
-        set results [convert $callback $batch]
-        foreach {key vin} $guesses result $results {
-            set stage2 [lindex $result 2]
-            set boundary [lindex $key 1]
-            dict set guesses $key [expr {$vin
-                + ($boundary - $stage2 - 0.5) * $residue_step / $nominal_gain}]
-        }
-    }
+    set guesses [coarse $callback $guesses $gain_conversions $gain_tries]
 
-    # fine ramps
     set tasks {}
     dict for {key vin} $guesses {
-        lappend tasks [list $key $vin 1 [lindex $key 0] stage2 [lindex $key 1]]
+        lassign $key code boundary
+        lappend tasks [dict create key $key name "stage-2 transition $boundary of forced code $code" \
+            test 1 force $code field stage2 boundary $boundary centre $vin \
+            half_width [code_step] limit [expr {2 * [code_step]}] check {}]
     }
-    set found [locate $callback $tasks $gain_half_width $gain_step]
+    set found [search $callback $tasks $gain_rounds $gain_conversions]
 
     lassign $gain_edges low high
     set codes [dict create]
     set sum 0.0
     for {set code 0} {$code <= $top_stage1} {incr code} {
-        set low_input [lindex [dict get $found [list $code $low]] 0]
-        set high_input [lindex [dict get $found [list $code $high]] 0]
+        set low_input [dict get $found [list $code $low]]
+        set high_input [dict get $found [list $code $high]]
         set gain [expr {($high - $low) * $residue_step / ($high_input - $low_input)}]
         dict set codes $code [dict create gain $gain low $low_input high $high_input]
         set sum [expr {$sum + $gain}]
     }
-    return [dict create gain [expr {$sum / ($top_stage1 + 1)}] codes $codes found $found]
+    return [dict create gain [expr {$sum / ($top_stage1 + 1)}] codes $codes]
 }
 
-# margins below and above one threshold, volts at the input
-# Each side takes a stage-2 transition from the conversions clear of comparator noise and
-# carries the stage-2 code from there to the threshold along the recovered gain.
-proc tester::threshold_margins {code position inputs results gain} {
-    variable residue_step
+# inputs at which a forced code's stage-2 code would leave its range (0 and 64), carried
+# out from its transitions 8 and 56
+proc tester::range_ends {figures} {
+    variable gain_edges
     variable stage2_codes
-    set codes_per_volt [expr {$gain / $residue_step}]
-
-    set first_high -1
-    set last_low -1
-    for {set index 0} {$index < [llength $results]} {incr index} {
-        set stage1 [lindex $results $index 1]
-        if {$stage1 != $code - 1 && $stage1 != $code} {
-            error "stage-1 code $stage1 on the ramp across threshold $code"
-        }
-        if {$stage1 == $code && $first_high < 0} {
-            set first_high $index
-        }
-        if {$stage1 == $code - 1} {
-            set last_low $index
-        }
-    }
-
-    set low_inputs [lrange $inputs 0 [expr {$first_high - 1}]]
-    set low_values [lmap result [lrange $results 0 [expr {$first_high - 1}]] {lindex $result 2}]
-    set high_inputs [lrange $inputs [expr {$last_low + 1}] end]
-    set high_values [lmap result [lrange $results [expr {$last_low + 1}] end] {lindex $result 2}]
-    foreach side {low high} {
-        if {[llength [set ${side}_values]] < 8} {
-            error "too few conversions clear of threshold $code on its $side side"
-        }
-    }
-
-    set boundary [balanced_boundary $low_values]
-    set at [expr {$boundary + ($position - [edge $low_inputs $low_values $boundary]) * $codes_per_volt}]
-    set low [expr {($stage2_codes - $at) / $codes_per_volt}]
-
-    set boundary [balanced_boundary $high_values]
-    set at [expr {$boundary + ($position - [edge $high_inputs $high_values $boundary]) * $codes_per_volt}]
-    set high [expr {$at / $codes_per_volt}]
-    return [list $low $high]
+    lassign $gain_edges first last
+    set low [dict get $figures low]
+    set per_code [expr {([dict get $figures high] - $low) / ($last - $first)}]
+    return [list [expr {$low - $first * $per_code}] \
+        [expr {$low + ($stage2_codes - $first) * $per_code}]]
 }
 
-# stage-1 thresholds and their margins, with test low
-proc tester::margin_test {callback gain} {
+# only the codes either side of a threshold may come up in its search
+proc tester::neighbours {task vin values} {
+    set code [dict get $task boundary]
+    foreach value $values {
+        if {$value != $code - 1 && $value != $code} {
+            error "stage-1 code $value at [format %+.6f $vin] V in the search of stage-1\
+                threshold $code"
+        }
+    }
+}
+
+# stage-1 thresholds, with test low, and the margin each leaves either side
+# Below a threshold the part converts as forced code - 1 does, above it as the code itself,
+# so each side's margin is the distance to where that forced code leaves the stage-2 range.
+proc tester::margin_test {callback codes} {
     variable top_stage1
-    variable search_half_width
-    variable search_rounds
-    variable margin_step
-    variable margin_half_width
+    variable threshold_conversions
+    variable threshold_rounds
+    variable threshold_half_width
+    variable threshold_limit
 
-    # bisection
-    set low [dict create]
-    set high [dict create]
-    for {set code 1} {$code <= $top_stage1} {incr code} {
-        dict set low $code [expr {[threshold $code] - $search_half_width}]
-        dict set high $code [expr {[threshold $code] + $search_half_width}]
-    }
-    set batch {}
-    for {set code 1} {$code <= $top_stage1} {incr code} {
-        lappend batch [list [dict get $low $code] 0 0] [list [dict get $high $code] 0 0]
-    }
-    set results [convert $callback $batch]
-    for {set code 1} {$code <= $top_stage1} {incr code} {
-        set below [lindex $results [expr {2 * ($code - 1)}] 1]
-        set above [lindex $results [expr {2 * ($code - 1) + 1}] 1]
-        if {$below >= $code || $above < $code} {
-            error "threshold $code lies beyond [format %.0f [expr {1e3 * $search_half_width}]] mV of its place"
-        }
-    }
-    for {set round 0} {$round < $search_rounds} {incr round} {
-        set batch {}
-        for {set code 1} {$code <= $top_stage1} {incr code} {
-            lappend batch [list [expr {0.5 * ([dict get $low $code] + [dict get $high $code])}] 0 0]
-        }
-        set results [convert $callback $batch]
-        for {set code 1} {$code <= $top_stage1} {incr code} {
-            set vin [lindex $batch [expr {$code - 1}] 0]
-            if {[lindex $results [expr {$code - 1}] 1] >= $code} {
-                dict set high $code $vin
-            } else {
-                dict set low $code $vin
-            }
-        }
-    }
-
-    # fine ramps, centred again once on the threshold if a side came out short
     set tasks {}
     for {set code 1} {$code <= $top_stage1} {incr code} {
-        set centre [expr {0.5 * ([dict get $low $code] + [dict get $high $code])}]
-        lappend tasks [list $code $centre 0 0 stage1 $code]
+        lappend tasks [dict create key $code name "stage-1 threshold $code" test 0 force 0 \
+            field stage1 boundary $code centre [threshold $code] \
+            half_width $threshold_half_width limit $threshold_limit check tester::neighbours]
     }
+    set found [search $callback $tasks $threshold_rounds $threshold_conversions]
+
     set thresholds [dict create]
-    for {set pass 0} {[llength $tasks] > 0} {incr pass} {
-        set found [locate $callback $tasks $margin_half_width $margin_step]
-        set again {}
-        foreach task $tasks {
-            set code [lindex $task 0]
-            lassign [dict get $found $code] position inputs results
-            if {[catch {threshold_margins $code $position $inputs $results $gain} margins]} {
-                if {$pass > 0} {
-                    error "threshold $code: $margins"
-                }
-                lappend again [lreplace $task 1 1 $position]
-                continue
-            }
-            lassign $margins low_margin high_margin
-            dict set thresholds $code [dict create position $position \
-                low $low_margin high $high_margin margin [expr {min($low_margin, $high_margin)}]]
-        }
-        set tasks $again
+    for {set code 1} {$code <= $top_stage1} {incr code} {
+        set position [dict get $found $code]
+        set top [lindex [range_ends [dict get $codes [expr {$code - 1}]]] 1]
+        set bottom [lindex [range_ends [dict get $codes $code]] 0]
+        set low [expr {$top - $position}]
+        set high [expr {$position - $bottom}]
+        dict set thresholds $code [dict create position $position low $low high $high \
+            margin [expr {min($low, $high)}]]
     }
 
     set worst [worst_threshold $thresholds]
@@ -374,12 +331,14 @@ proc tester::worst_threshold {thresholds} {
 
 proc tester::run {callback} {
     variable conversions
+    variable levels
     set conversions 0
+    set levels 0
     set gain [gain_test $callback]
-    set margins [margin_test $callback [dict get $gain gain]]
+    set margins [margin_test $callback [dict get $gain codes]]
     return [dict create gain [dict get $gain gain] codes [dict get $gain codes] \
         thresholds [dict get $margins thresholds] worst [dict get $margins worst] \
-        margin [dict get $margins margin] conversions $conversions]
+        margin [dict get $margins margin] levels $levels conversions $conversions]
 }
 
 # runs on the model and against the transistors, for the model bench

@@ -14,21 +14,64 @@ proc part_run {gain offsets {stage2_offset 0.0}} {
     return [tester::run part::convert]
 }
 
-proc mv {volts} {
-    format %.2f [expr {1e3 * $volts}]
+# one transition, stage-1 code 1 above x, with the input blurred by sigma
+proc step_part {x sigma inputs} {
+    lmap input $inputs {
+        set vin [expr {[lindex $input 0] + $sigma * [part::gauss]}]
+        list 0 [expr {$vin >= $x}] 0 1
+    }
 }
 
-test tester-edge-1 {a transition is placed halfway between the steps that straddle it} -body {
-    tester::edge {0.0 1.0 2.0 3.0 4.0 5.0} {3 3 3 4 4 4} 4
-} -result 2.5
+proc step_task {centre half_width limit} {
+    dict create key edge name "the edge" test 0 force 0 field stage1 boundary 1 \
+        centre $centre half_width $half_width limit $limit check {}
+}
 
-test tester-edge-2 {noise that spreads a transition is averaged} -body {
-    tester::edge {0.0 1.0 2.0 3.0 4.0 5.0 6.0} {3 3 4 3 4 4 4} 4
-} -result 2.5
+proc step_search {x sigma centre {half_width 1e-3} {limit 2e-3}} {
+    dict get [tester::search [list step_part $x $sigma] \
+        [list [step_task $centre $half_width $limit]] 7 4] edge
+}
 
-test tester-edge-3 {a ramp that does not cross the boundary fails} -body {
-    tester::edge {0.0 1.0 2.0} {4 4 5} 4
-} -returnCodes error -result {ramp from 0.0 to 2.0 does not cross 4}
+test tester-search-1 {a sharp transition is placed within the last step of the halving} -body {
+    part::reset
+    set found [step_search 0.0123456 0.0 0.0120]
+    list [expr {abs($found - 0.0123456) <= 1e-3 / 128}] [expr {abs($found - 0.0120) > 1e-4}]
+} -result {1 1}
+
+test tester-search-2 {a transition blurred by 160 uV rms is placed to about 50 uV rms, without bias} -body {
+    part::reset
+    set sum 0.0
+    set squares 0.0
+    for {set trial 0} {$trial < 200} {incr trial} {
+        set error [expr {[step_search 0.0 160e-6 [expr {0.5e-3 * (2 * rand() - 1)}]]}]
+        set sum [expr {$sum + $error}]
+        set squares [expr {$squares + $error ** 2}]
+    }
+    set rms [expr {sqrt($squares / 200)}]
+    list [expr {$rms > 30e-6 && $rms < 70e-6}] [expr {abs($sum / 200) < 10e-6}]
+} -result {1 1}
+
+test tester-search-3 {a transition beyond the first window is found in the next} -body {
+    part::reset
+    expr {abs([step_search 1.6e-3 0.0 0.0] - 1.6e-3) <= 1e-3 / 128}
+} -result 1
+
+test tester-search-4 {a transition beyond the limit fails} -body {
+    part::reset
+    step_search -2.5e-3 0.0 0.0
+} -returnCodes error -result {the edge not found within 2.0 mV of its expected place}
+
+test tester-fraction-1 {the fraction counts the values at or above the boundary} -body {
+    list [tester::fraction_above {3 4 5 4} 4] [tester::fraction_above {5 4 3 3} 5]
+} -result {0.75 0.25}
+
+test tester-fraction-2 {a level without conversions fails} -body {
+    tester::fraction_above {} 4
+} -returnCodes error -result {no conversions at a level}
+
+test tester-ends-1 {the stage-2 range ends are carried out from transitions 8 and 56} -body {
+    lmap end [tester::range_ends {low -0.0375 high 0.0375}] {format %.4f $end}
+} -result {-0.0500 0.0500}
 
 test tester-gain-1 {a known gain of 7.9 is recovered within 0.05 %} -body {
     set gain [dict get [part_run 7.9 {}] gain]
@@ -43,8 +86,28 @@ test tester-gain-2 {a gain above 8 with a stage-2 offset} -body {
 test tester-gain-3 {every forced code gives the same gain, from transitions 8 and 56} -body {
     set codes [dict get [part_run 7.9 {}] codes]
     list [format %.2f [dict get $codes 0 gain]] [format %.2f [dict get $codes 31 gain]] \
-        [mv [dict get $codes 16 low]] [mv [dict get $codes 16 high]]
-} -result {7.90 7.90 -12.96 62.96}
+        [expr {abs([dict get $codes 16 low] - (0.025 - 0.3 / 7.9)) < 8e-6}] \
+        [expr {abs([dict get $codes 16 high] - (0.025 + 0.3 / 7.9)) < 8e-6}]
+} -result {7.90 7.90 1 1}
+
+test tester-gain-4 {input noise of 150 uV rms costs under 0.05 % of gain} -body {
+    part::reset
+    set part::gain 8.06
+    set part::input_noise 150e-6
+    set gain [dict get [tester::gain_test part::convert] gain]
+    list [format %.2f $gain] [expr {abs($gain / 8.06 - 1) < 5e-4}]
+} -result {8.06 1}
+
+test tester-gain-5 {a residue clipped short of transition 8 fails} -body {
+    part::reset
+    set part::range 0.25
+    tester::gain_test part::convert
+} -returnCodes error -result {stage-2 transition 8 of forced code 0 not found: stage-2 code 12.00 after 8 levels}
+
+test tester-gain-6 {a part takes one coarse level and seven halvings a transition} -body {
+    set result [part_run 8.0 {}]
+    list [dict get $result levels] [dict get $result conversions]
+} -result {822 7008}
 
 # margins to 0.05 mV, against steps of 50 uV
 proc near {values expected} {
@@ -84,6 +147,25 @@ test tester-margin-5 {a threshold beyond the redundancy gives a negative margin}
     set result [part_run 8.0 {7 -0.0265}]
     list [dict get $result worst] [near [dict get $result margin] -1.5]
 } -result {7 1}
+
+test tester-margin-6 {a threshold beyond the search limit fails} -body {
+    part_run 8.0 {31 0.06}
+} -returnCodes error -result {stage-1 threshold 31 not found within 50.0 mV of its expected place}
+
+test tester-margin-7 {a threshold moved past its neighbour fails} -body {
+    part_run 8.0 {7 0.06}
+} -returnCodes error -result {stage-1 code 6 at -0.412500 V in the search of stage-1 threshold 8}
+
+test tester-margin-8 {comp1 noise of 1 mV rms costs under 0.3 mV of margin} -body {
+    part::reset
+    set part::offsets {5 0.020 20 -0.022}
+    set part::input_noise 150e-6
+    set part::comp1_noise 1e-3
+    set thresholds [dict get [tester::run part::convert] thresholds]
+    set errors [lmap {code side expected} {5 low 5.0 20 high 3.0 10 low 25.0} {
+        expr {abs(1e3 * [dict get $thresholds $code $side] - $expected) < 0.3}
+    }]
+} -result {1 1 1}
 
 test tester-worst-1 {the least margin is picked in either order} -body {
     list [tester::worst_threshold {3 {margin 0.004} 9 {margin 0.002}}] \
@@ -241,7 +323,45 @@ test tester-bench-1 {the bench side needs the run folder of signoff} -setup {
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
 } -body {
-    tester::bench_figures [file join $root model nominal.params]
+    tester::bench_figures [file join $root model nominal.params] \
+        [list 1 [file join $root model nominal.params]]
 } -cleanup {
     array set env $saved
 } -returnCodes error -result {SIGNOFF_DIR is not set}
+
+test tester-bench-2 {the bench side needs parts to run on} -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_DIR) [set env(SIGNOFF_HEADER) [set env(SIGNOFF_NETLIST) none]]
+} -body {
+    tester::bench_figures [file join $root model nominal.params] {}
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -result {no seeds to run the tester on: ''}
+
+test tester-seed-1 {a part's recovered gain is held against its own DC-transfer gain} -setup {
+    part::reset
+    set folder [makeDirectory tester_seed_1]
+} -body {
+    set part [tester::seed_gain [list tclsh [file join $cases tester_fake_runner.tcl] ideal] \
+        none.params $folder]
+    list [format %.3f [dict get $part gain]] [format %.3f [dict get $part dc_gain]] \
+        [expr {[dict get $part error_pct] < 0.01}] [dict get $part levels] [dict get $part conversions]
+} -cleanup {
+    removeDirectory tester_seed_1
+} -result {8.000 8.000 1 512 2048}
+
+test tester-seed-2 {the worst seed is picked in either order} -body {
+    list [tester::worst_seed {3 {error_pct 0.01} 7 {error_pct 0.05}}] \
+        [tester::worst_seed {7 {error_pct 0.05} 3 {error_pct 0.01}}]
+} -result {7 7}
+
+test tester-seed-3 {no seeds, no worst} -body {
+    tester::worst_seed {}
+} -returnCodes error -result {no seeds}
+
+test tester-order-1 {each call converts in an order of its own, the same for the same call} -body {
+    set first [tester::shuffled 8 1]
+    list [lsort -integer $first] [expr {$first eq [tester::shuffled 8 1]}] \
+        [expr {$first ne [tester::shuffled 8 2]}]
+} -result {{0 1 2 3 4 5 6 7} 1 1}
