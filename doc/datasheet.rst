@@ -143,15 +143,22 @@ force_code are registered once a conversion, at P4, so a change takes effect fro
 sampling. The production test uses this to measure the inter-stage gain, and, with test
 low, the margin that each stage-1 threshold leaves in the redundancy.
 
-With test high, each of the 32 codes is forced in turn and a DC input is stepped across
-stage-2 transitions 8 and 56 in steps of 25 uV. The gain of a code is 48 stage-2 steps over
-the spacing of its two transitions, and the recovered gain is the mean over the codes. With
-test low, every stage1_code transition is located, and stage2_code on either side of it
-gives the threshold's position inside the ±25 mV of redundancy. The whole procedure takes
-18,151 conversions in 11 batches (model, tt parameters of the CI run of commit bc0a906),
-7.3 ms at 2.5 MS/s, plus the settling of the tester's DC
-source at each batch. The procedure and its checks are described in the Production test
-manual.
+With test high, each of the 32 codes is forced in turn and stage-2 transitions 8 and 56 are
+searched with a DC input. The gain of a code is 48 stage-2 steps over the spacing of its two
+transitions, and the recovered gain is the mean over the codes. With test low, every
+stage1_code transition is searched, and transitions 8 and 56 of the forced codes either side
+give the margin that it leaves inside the ±25 mV of redundancy. Each transition is found by
+successive halving, with 4 conversions a level for the gain and 16 for the thresholds, and
+the fraction of conversions above the transition at the last levels averages comparator and
+input noise. A part takes 822 levels and 7,008 conversions. Each level waits for the DC
+source to settle, so the test takes L·(t_s + t_c) + N·t_c for L levels, N conversions, a
+settling time t_s and 0.4 us a conversion. For a precision DAC source behind a low-noise
+filter that settles within 10 uV in t_s = 100 us, this is 85 ms. Without noise the gain is
+known to within 0.033 %. With 160 uV rms of noise at the input, a code's gain is known to
+0.095 % rms and the mean to 0.017 % rms, against 0.5 % in the specification. On the ten
+mismatch seeds of the model bench at tt, with their noise, the recovered gain came within
+0.056 % of each seed's DC-transfer gain (model, commit 81c57d9). The procedure and its
+checks are described in the Production test manual.
 
 Logic
 -----

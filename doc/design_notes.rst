@@ -642,6 +642,15 @@ No transition on a faulty part
    the faulty part's parameters at tt the procedure then recovered a gain of 8.307 and a
    worst threshold margin of -0.49 mV, in 20,727 conversions.
 
+Coarse levels of the tester's search on a faulty part
+   The first cut of the transition search allowed three coarse levels in the gain step.
+   On the tt parameters of the model bench with the planted weight fault (c1_units_w3 set
+   to 9) it stopped with "stage-2 transition 8 of forced code 8 not found: stage-2 code
+   0.00 after 3 levels", which would again have ended the model bench with an error on the
+   faulty part. A clipped stage-2 code moves a coarse level by 7.5 codes at most, and forced
+   codes 8 to 23 need four levels there, codes 8 and 23 five. Eight are now allowed, and the
+   procedure recovers 8.306 and a worst margin of -0.50 mV on that part, as the ramps did.
+
 Length of CI with the model
    The first CI run with the model bench took 37 minutes (commit aac479e). Every bench had
    ended after 25.5 minutes, but sign-off reruns a fault's row at each corner two at a

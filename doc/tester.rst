@@ -25,33 +25,152 @@ one result a conversion, in order.
 A missing result, a field that is not an integer, a stage code out of range or a result
 with valid low stops the procedure with an error.
 
+Search of a transition
+----------------------
+
+Every transition is found by successive halving, with all transitions of a step searched
+side by side, one batch of conversions a round. A level is held for a few conversions,
+and the next level lies one step away from it, the step halving every round. The move is
+the step times (1 − 2p), where p is the fraction of the level's conversions at or above
+the boundary. Where all conversions agree this is plain halving. Within the noise the
+move is in proportion to the fraction, which pulls the level onto the transition when the
+step is about the width of the noise, and the last move gives the transition's input.
+Without noise the transition is then known to within the last step.
+
+A search starts in a window centred on the transition's expected place. A walk that ends
+within two last steps of its window's end has found no transition there and searches the
+next window, half a window further on, up to the step's limit. Beyond the limit the
+procedure stops with the transition's name and the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Field, boundary
+     - Window
+     - Limit
+     - Rounds
+     - Conversions a level
+   * - gain
+     - stage2 at or above 8, and 56
+     - ±1 stage-2 code (±1.5625 mV) around the coarse level
+     - 3.125 mV
+     - 7
+     - 4
+   * - thresholds
+     - stage1 at or above the threshold's code
+     - ±25 mV (the redundancy) around the nominal threshold
+     - 50 mV
+     - 10
+     - 16
+
 Inter-stage gain
 ----------------
 
-With test high, every stage-1 code from 0 to 31 is forced in turn and the input is stepped
-across stage-2 transitions 8 and 56, which lie 37.5 mV below and above the code's DAC
-level at the nominal gain of 8. Two single conversions correct the first guess of each
-transition from the stage-2 code read there. A ramp of 161 steps of 25 uV (2 mV either
-side) then places the transition at its first input plus one step for each conversion
-below the transition. This is exact to half a step without noise and averages the noise
-that spreads a transition over several steps. The gain of a code is 48 stage-2 steps
-(600 mV at the residue) over the spacing of its two transitions, and the recovered gain is
-the mean over the 32 codes, because one amplifier serves them all. Half a step at each end
-of 75 mV bounds the error to 0.033 % without noise.
+With test high, every stage-1 code from 0 to 31 is forced in turn, and stage-2 transitions
+8 and 56 are searched, which lie 37.5 mV below and above the code's DAC level at the
+nominal gain of 8. A coarse level at the nominal place first reads the mean stage-2 code
+and moves by the codes still to go at the nominal code step, until a level reads within one
+code of the transition. A clipped code (0 or 63) moves the level by 7.5 codes at most,
+and eight coarse levels are allowed before the procedure stops. Seven halvings then start
+from ±1 code around the last coarse level and leave 12.2 uV without noise.
+
+The gain of a code is 48 stage-2 steps (600 mV at the residue) over the spacing of its two
+transitions. The recovered gain is the mean over the 32 codes, because one amplifier serves
+them all.
 
 Threshold margins
 -----------------
 
-With test low, the 31 stage-1 thresholds (nominally every 50 mV from -0.75 V) are first
-bisected together in six rounds from 40 mV either side of their nominal place. Each is
-then placed on a ramp of 241 steps of 50 uV (6 mV either side) in the same way as a
-stage-2 transition. The conversions below the first one that took the upper stage-1 code,
-and those above the last one that took the lower code, are clear of comparator noise. On
-each side a stage-2 transition found among them gives the stage-2 code at the threshold,
-carried there along the recovered gain. The margin of a side is the distance of that code
-from the end of the stage-2 range (code 64 below the threshold, code 0 above), in mV at the
-input. A nominal threshold leaves 25 mV on each side, a comparator offset moves margin from
-one side to the other, and a negative margin means missing codes.
+With test low, the 31 stage-1 thresholds (nominally every 50 mV from −0.75 V) are searched
+from their nominal places. A threshold's position is the input at which half the
+conversions take the upper code. A level's conversions may hold only the two codes either side
+of the threshold. Any other code means that the threshold has moved past its neighbour,
+and the procedure stops with that code and its input.
+
+Below a threshold the converter resolves its input as forced code − 1 does, and above it as
+the threshold's own code. Transitions 8 and 56 of each forced code, carried out along the
+code's own gain, give the inputs at which its stage-2 code would leave the range (code 64
+at the top, code 0 at the bottom). The margin below a threshold is its distance from the
+top of forced code − 1, and the margin above it the distance from the bottom of the
+threshold's code, both in volts at the input. A nominal threshold leaves 25 mV on each side,
+a comparator offset moves margin from one side to the other, and a threshold found beyond
+the redundancy gives a negative margin, which means missing codes.
+
+Accuracy
+--------
+
+Without noise every gain transition is found to within 12.2 uV, so a code's gain is
+known to within 24.4 uV of 75 mV (0.033 %) and the mean at least as well. Each threshold
+is found to within 24.4 uV, and each margin to within 41 uV.
+
+The noise of a level enters through the fraction. The search settles at the round whose
+step is about the width of the noise, where one level moves onto the transition with the
+error of its own fraction, about 1.25σ/√n for n conversions, and later rounds move it
+less. The table gives 1,000 searches of a transition blurred by Gaussian noise, each from a
+random start inside the first window (``tester::search`` on a step part in Tcl, commit
+81c57d9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition
+     - Noise, rms at the input
+     - Error, rms
+     - Largest error
+   * - gain, 4 conversions a level
+     - 0
+     - 7.1 uV
+     - 12.2 uV
+   * - gain, 4 conversions a level
+     - 160 uV (input 150 uV and comp2)
+     - 50.5 uV
+     - 171.5 uV
+   * - threshold, 16 conversions a level
+     - 1.01 mV (comp1 1 mV and input 150 uV)
+     - 148 uV
+     - 519 uV
+
+With 160 uV of noise a code's gain is then known to 0.095 % rms and the mean over 32 codes
+to 0.017 % rms, both well within the 0.5 % that the specification asks for, without a bias
+that the averaging would keep. The recovered gain holds what the converter's codes see, so
+it includes stage 2's own mismatch, which moves transitions 8 and 56 against 48 codes of
+12.5 mV. The model bench compares it with each part's DC-transfer gain, which does not.
+
+Test time
+---------
+
+A part that needs one coarse level a transition and one window a search takes 822 levels
+and 7,008 conversions in 18 batches, as the nominal parts of the tests and the model with
+comp1 moved 24 mV either way did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Levels
+     - Conversions
+   * - gain, coarse
+     - 64
+     - 256
+   * - gain, halving
+     - 448
+     - 1,792
+   * - thresholds, halving
+     - 310
+     - 4,960
+
+A level costs the settling of the DC source, one conversion of latency and its own
+conversions, so the test takes
+
+   T = L·(t_s + t_c) + N·t_c
+
+for L levels, N conversions, a settling time t_s and a conversion time t_c of 0.4 us. The
+source is taken to be a precision DAC behind a low-noise output filter with a time
+constant of about 8 us, which settles after any step of the 1.6 V input range to within
+10 uV (under a tenth of the input noise) in 12 time constants, so t_s = 100 us. The test
+then takes 822 × 100.4 us + 7,008 × 0.4 us = 85 ms. A part that needs more coarse levels
+or windows adds 100.4 us a level.
 
 Results
 -------
@@ -71,49 +190,34 @@ Results
      - for each stage-1 code from 1 to 31: the threshold's input (position), the margin below and above it (low, high) and the smaller of the two (margin), all in volts
    * - worst, margin
      - the threshold with the least margin, and that margin
-   * - conversions
-     - conversions used
-
-The procedure takes 18,151 conversions in 11 batches (on the model with the tt parameters of
-the CI run of commit bc0a906). At 2.5 MS/s they take 7.3 ms. Each
-batch adds the latency of 18.5 clock periods, and a tester whose input source does not
-settle within one conversion needs more time than this.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Batches
-     - Conversions
-   * - gain, first guesses
-     - 2
-     - 128
-   * - gain, ramps
-     - 1
-     - 10,304
-   * - thresholds, end check and bisection
-     - 7
-     - 248
-   * - thresholds, ramps
-     - 1
-     - 7,471
+   * - levels, conversions
+     - levels and conversions used
 
 Model bench
 -----------
 
 The model bench calls ``tester::bench_figures`` (benches/tester_model.tcl) with the
-parameter file of its corner. It runs the procedure's gain step on the model through its
-batch runner and prints two figures.
+parameter file of its corner and those of its ten mismatch seeds (seedN.params, with the
+capacitor draws and the noise of the SNDR runs). It runs the gain step on each seed
+through the model's batch runner, against that seed's own DC-transfer gain, and compares
+the model's residue with the transistors on the corner's parameters.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
+   * - gain_error_seedN_pct
+     - recovered gain of seed N against its DC-transfer gain, the magnitude of the least-squares slope of the model's own residue against the input over the conversions of that seed's gain step at each forced code, averaged over the 32 codes
    * - gain_error_pct
-     - recovered gain against the model's DC-transfer gain, the slope of the model's own residue against the input by least squares over the conversions of the gain ramps, as a magnitude averaged over the 32 codes
+     - the largest over the seeds
    * - residue_error_mv
      - largest difference between the model's residue (the mean of 64 conversions) and the transistors' at ten test-mode points
+
+The runner starts its noise draws again from the seed in every run, so the callback
+converts each batch in an order of its own and puts the results back in order. In the
+order given, a level would meet the same draws in every round. The figures of each seed go
+to tester_seeds.txt in the run folder, and the residues to tester_residues.txt.
 
 The transistor deck simulates stage 1 with its bootstrapped switches, sar1_dac and comp1,
 resamp from its extracted layout and stage 2 as its load, in the real sequence with the
@@ -122,31 +226,68 @@ it starts after the sampling instant. The points are the nominal transitions 8 a
 forced codes 0, 8, 15, 16 and 31, after one warm-up conversion. The residue is read as
 outn - outp just before stage 2 samples.
 
+The figures below come from ``signoff sim signoff/cahow.toml model --corner tt -j 3`` on
+commit 81c57d9 (model, with resamp and bias extracted on the transistor side). The gain
+step took 512 levels and 2,048 conversions on every seed, and the tester's part of the
+bench 41.5 s on one thread, beside the ten spectra.
+
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Seed
      - Recovered gain
      - DC-transfer gain
-     - gain_error_pct
-     - residue_error_mv
-     - Transistor deck
-   * - model bench, tt, commit 481dabd
-     - 8.0546
-     - 8.0544
-     - 0.0023
-     - 0.257
-     - 100 s
-   * - model bench, ss_hot, commit 481dabd
-     - 8.0178
-     - 8.0178
-     - 0.00006
-     - 0.246
-     - 110 s
+     - gain_error_seedN_pct
+   * - 1
+     - 8.05437
+     - 8.05515
+     - 0.0098
+   * - 2
+     - 8.05128
+     - 8.05386
+     - 0.0320
+   * - 3
+     - 8.05084
+     - 8.05095
+     - 0.0013
+   * - 4
+     - 8.04753
+     - 8.05207
+     - 0.0564
+   * - 5
+     - 8.05449
+     - 8.05229
+     - 0.0273
+   * - 6
+     - 8.05010
+     - 8.04845
+     - 0.0206
+   * - 7
+     - 8.05666
+     - 8.05339
+     - 0.0405
+   * - 8
+     - 8.05123
+     - 8.05109
+     - 0.0018
+   * - 9
+     - 8.05616
+     - 8.05520
+     - 0.0119
+   * - 10
+     - 8.05763
+     - 8.05770
+     - 0.0009
 
-Both runs are from the model, with resamp and bias extracted on the transistor side. The
-deck took 93 s at ss_cold in a separate run with the model's nominal parameters.
+gain_error_pct was 0.056 (seed 4) and residue_error_mv 0.239. With input_noise_v and
+comp2_noise_v set to zero in the same parameter files, seeds 2, 4 and 7 gave 0.023, 0.029
+and 0.038 % (Tcl on the model, same commit), so most of the difference is stage 2's own
+mismatch and not the noise.
 
 On the model with comp1 moved 24 mV up or down (tests/tester.test, nominal model
-otherwise), every threshold leaves 1.03 mV, on its low side for the upward offset and on
-its high side for the downward one.
+otherwise), every threshold leaves 1.02 mV, on its low side for the upward offset and on
+its high side for the downward one (1 mV of redundancy and 0.016 mV from the model's gain
+of 7.997). With the planted weight fault (c1_units_w3 set to 9 in the corner's parameters
+of the run above), the procedure recovered a gain of 8.306 and a worst margin of −0.50 mV
+(threshold 24) in 1,056 levels and 9,624 conversions. Forced codes 8 to 23 took four
+coarse levels, and codes 8 and 23 five.
