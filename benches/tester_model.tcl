@@ -150,10 +150,10 @@ proc tester::slope {points} {
 }
 
 # The transistor deck runs the nominal stage-2 transitions 8 and 56 of five forced codes,
-# where the tester's fine ramps are centred: both ends of the array (all bits low and all
+# where the tester's gain step starts: both ends of the array (all bits low and all
 # high), both sides of the MSB carry (15 and 16) and code 8, whose weight 8 moves alone.
-# All 64 points of the tester's ramps would take about 15 minutes of one thread at tt,
-# against under 3 minutes for these 10, so every code is run by make model-residue instead.
+# All 64 such points would take about 15 minutes of one thread at tt, against under 3
+# minutes for these 10, so every code is run by make model-residue instead.
 proc tester::residue_points {} {
     variable residue_codes
     set points {}
