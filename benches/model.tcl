@@ -996,9 +996,15 @@ proc model::main {{every_code 0}} {
 
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]
-    set names {gain_error_pct residue_error_mv}
-    foreach seed $seeds {
-        lappend names gain_error_seed${seed}_pct
+    set names {residue_error_mv}
+    if {[dict exists $tested failed]} {
+        puts stderr "model: the tester procedure found no gain, so gain_error_pct is left out:\
+            [join [dict get $tested failed] {; }]"
+    } else {
+        lappend names gain_error_pct
+        foreach seed $seeds {
+            lappend names gain_error_seed${seed}_pct
+        }
     }
     foreach name $names {
         if {![dict exists $tested $name]} {

@@ -405,12 +405,17 @@ proc tester::bench_figures {params seeds {transistor {}}} {
     set folder $env(SIGNOFF_DIR)
     set command [list vvp -n [file join $root build model cahow_run.vvp]]
 
-    # gain step on every seed
+    # gain step on every seed; a part whose transitions the search cannot find leaves the
+    # gain figures out, which fails their row, and the residues are still compared
     set parts [dict create]
+    set failed {}
     foreach {seed file} $seeds {
-        dict set parts $seed [seed_gain $command $file $folder]
+        if {[catch {seed_gain $command $file $folder} part]} {
+            lappend failed "seed $seed: $part"
+            continue
+        }
+        dict set parts $seed $part
     }
-    set worst [worst_seed $parts]
 
     # residues of the corner's part
     set start [clock milliseconds]
@@ -429,6 +434,9 @@ proc tester::bench_figures {params seeds {transistor {}}} {
     # tables
     set channel [open [file join $folder tester_seeds.txt] w]
     puts $channel "# seed recovered_gain dc_gain error_pct levels conversions seconds"
+    foreach message $failed {
+        puts $channel "# $message"
+    }
     dict for {seed part} $parts {
         dict with part {
             puts $channel [format "%2d %.5f %.5f %.4f %d %d %.1f" $seed $gain $dc_gain \
@@ -445,10 +453,14 @@ proc tester::bench_figures {params seeds {transistor {}}} {
     puts $channel [format "# model %.1f s, transistor deck %.1f s" $model_seconds $transistor_seconds]
     close $channel
 
-    set figures [dict create \
-        gain_error_pct [dict get $parts $worst error_pct] \
-        residue_error_mv [expr {1e3 * [residue_error $model $transistor]}] \
-        gain_error_worst_seed $worst]
+    set figures [dict create residue_error_mv [expr {1e3 * [residue_error $model $transistor]}]]
+    if {[llength $failed]} {
+        dict set figures failed $failed
+        return $figures
+    }
+    set worst [worst_seed $parts]
+    dict set figures gain_error_pct [dict get $parts $worst error_pct]
+    dict set figures gain_error_worst_seed $worst
     dict for {seed part} $parts {
         dict set figures gain_error_seed${seed}_pct [dict get $part error_pct]
     }

@@ -339,6 +339,23 @@ test tester-bench-2 {the bench side needs parts to run on} -setup {
     array set env $saved
 } -returnCodes error -result {no seeds to run the tester on: ''}
 
+test tester-bench-3 {a part whose transitions cannot be found leaves the gain out and keeps the residues} -setup {
+    set saved [array get env SIGNOFF_*]
+    set folder [makeDirectory tester_bench_3]
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) [set env(SIGNOFF_NETLIST) none]
+} -body {
+    set bad [makeFile "samp_gain 0.01\n" tester_bad.params]
+    set figures [tester::bench_figures [file join $root model nominal.params] [list 3 $bad] \
+        [lrepeat [llength [tester::residue_points]] 0.0]]
+    list [dict exists $figures gain_error_pct] [dict exists $figures residue_error_mv] \
+        [string match "seed 3: *" [lindex [dict get $figures failed] 0]]
+} -cleanup {
+    removeDirectory tester_bench_3
+    array unset env SIGNOFF_*
+    array set env $saved
+} -result {0 1 1}
+
 test tester-seed-1 {a part's recovered gain is held against its own DC-transfer gain} -setup {
     part::reset
     set folder [makeDirectory tester_seed_1]
