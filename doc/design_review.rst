@@ -251,14 +251,21 @@ repair in the project yet and are listed in signoff/pending.
      - tester_gain compared the tester with the chord of the same noiseless model, and no
        run measured the stage-2 transition spacing on transistors.
      - medium
-     - open
-     - open
+     - The gain step runs on each of the ten parts of the SNDR runs, with their capacitor
+       mismatch, input noise and comparator noise, against the least-squares slope of that
+       part's own residue over the input; tester_gain is the worst part. The spacing on
+       transistors is open.
+     - model bench at every corner (gain_error_seed1_pct to gain_error_seed10_pct)
    * - 29
      - The production test applied 18,151 DC levels, which a precision source cannot settle
        in the 7.3 ms stated.
      - medium
-     - open
-     - open
+     - Each transition is found by successive halving with a few conversions a level, 822
+       levels and 7,008 conversions on a nominal part. The test time is stated for a source
+       that settles in 100 us, and a threshold beyond the redundancy gives a negative
+       margin, past 50 mV a clear error.
+     - tests/tester.test (search, next window, limit, noise); the production-test section
+       of the datasheet
    * - 30
      - The flow's slow view was ss, 1.60 V, 100 C, while ss at -40 C is slower in the cell
        tables.
