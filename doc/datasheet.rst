@@ -134,6 +134,54 @@ amplify and of comp2 in its integration window, and the reset noise of the feedb
 each referred to the input through the measured gains. The model draws the same terms as
 random numbers in every conversion.
 
+Static accuracy
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the corners
+     - From
+     - Run
+   * - DNL, worst of 10 mismatch seeds
+     - −0.23 to +0.49 LSB (+0.49 LSB at ff_cold), no missing code
+     - model, code density
+     - ``make linearity`` on commit 51c5e23 with the model parameters of the CI run of
+       commit 2d5b48f
+   * - INL, endpoint, worst of 10 mismatch seeds
+     - −0.40 to +0.38 LSB (−0.40 LSB at ff_hot)
+     - model, code density
+     - the same
+   * - Offset error
+     - 0 LSB at every corner
+     - extracted, convert_dc
+     - ``make offset-gain`` on commit 0477d2b from the convert_dc runs of the CI run of
+       commit 2d5b48f
+   * - Gain error
+     - +0.20 % at ff_cold, 0 % at the other corners
+     - extracted, convert_dc
+     - the same
+
+DNL and INL are measured on the model by a slow ramp of 64 conversions a code, with the
+capacitor mismatch and noise of each seed (Real-number model, section Linearity). The wide
+codes fall at every 32nd code, where stage 1 decides, and grow with the excess of the
+settled residue gain over 8.
+
+Offset error and gain error come from the whole converter on transistors (residue amplifier
+and bias reference extracted, the other blocks from their schematics), from the codes of
+the nine judged levels of convert_dc, which lie at code centres. The line through the codes
+of the lowest and highest levels (codes 3 and 1020) defines both: the gain error is its
+slope over the ideal slope less one, and the offset error its distance from code 511.5 at
+zero differential input, positive when the codes lie high. A code at a code centre is
+right to within half an LSB, so the offset error is resolved to 0.5 LSB and the gain error
+to 0.098 % (one LSB over 1,017 codes). At ff_cold the lowest level gave code 2 and the
+highest code 1021, so the gain error lies between +0.10 % and +0.29 %. The batch runner
+with the ff_cold parameters of the same run without mismatch or noise (cahow.params) gave
+the ideal code at all nine levels, and the model's endpoint gain error from the ramp is at
+most +0.04 % at that corner, so the model does not account for the transistors' gain error
+at ff_cold.
+
 Test mode
 ---------
 
@@ -248,8 +296,15 @@ same run:
 
 .. image:: residue.png
 
+The model's DNL and endpoint INL at the seed and corner of the worst INL (ff_hot, seed 10),
+with the parameters of the CI run of commit 2d5b48f, drawn by scripts/linearity.tcl
+(``make linearity`` on commit 51c5e23):
+
+.. image:: linearity.png
+
 The layout of the residue amplifier:
 
 .. image:: ../layout/resamp.png
 
-Both plots are drawn by scripts/plots.tcl from the model bench's run folder.
+The spectrum and the residue are drawn by scripts/plots.tcl from the model bench's run
+folder.

@@ -246,3 +246,37 @@ on the machine.
 With the planted fault (nine half units in each half of weight 8 of stage 1, not eight)
 the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt. Sign-off catches it through
 the project row sndr_typical, the SNDR at tt, so that the fault costs one run of the bench.
+
+Linearity
+---------
+
+The model's DNL and INL come from a code-density test (scripts/linearity.tcl). At each
+corner, every parameter file of seeds 1 to 10 that the model bench wrote is passed to the
+batch runner unchanged, with a slow ramp from 2 LSB below to 2 LSB above full scale in
+steps of 1/64 LSB, each input at the middle of its step (65,792 conversions a seed). A ramp
+is used in place of a sine histogram because the model carries nothing from one conversion
+to the next but its noise draws, so a sine would exercise the same static transfer. The
+ramp puts 64 conversions into every code with no arcsine correction and no fit of the
+sine's amplitude and offset, and a sine with 64 hits at mid-scale would need about 103,000
+conversions.
+
+The transition into code k lies where the ramp has passed the counts of codes 0 to k − 1,
+to within 1/64 LSB. The DNL of codes 1 to 1022 is each width over their mean width less
+one, and a code without hits is counted as missing. The INL is endpoint INL: the distance
+of each of the transitions 1 to 1023 from the straight line through the first and the
+last, in mean widths. The end codes, which the ramp overdrives, are not judged. The seed's
+noise stays in, so that the input and comp2 noise (about 0.08 LSB rms) smooth each
+transition a little as they would in a measurement.
+
+``make linearity RUN=FOLDER`` runs the test at the five corners from a sign-off output
+folder that holds spec/model/CORNER/seedN.params, three runs side by side, prints the
+figures of every seed, the worst at each corner and over all, and draws the seed and
+corner of the worst INL into doc/linearity.png. Without RUN it first runs the model bench
+at the five corners into build/linearity-model. The printed output is kept in
+sweeps/linearity.log. With the parameters of the CI run of commit 2d5b48f it took 38
+minutes on 3 cores of a loaded machine (105 CPU-minutes, about 2 minutes a seed), and gave
+a worst DNL of +0.49 LSB (ff_cold, seed 10), a worst INL of 0.40 LSB (ff_hot, seed 10) and
+no missing code. The wide codes, up to +0.49 LSB, fall at every 32nd code, at the stage-1
+decisions: the settled residue gain is above 8 at every corner but ss_cold (8.06 at tt and
+8.08 at ff_cold), so each 32-code segment is a little short and the code at its end makes
+up the difference. ss_cold, at a residue gain of 7.995, has the smallest DNL (0.23 LSB).
