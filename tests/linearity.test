@@ -115,5 +115,3 @@ test linearity-bad-5 {a missing parameter file fails} -body {
 test linearity-bad-6 {a run without a folder fails} -body {
     linearity::main {-corners tt}
 } -returnCodes error -result {no -run folder}
-
-cleanupTests

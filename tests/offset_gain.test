@@ -76,5 +76,3 @@ test offset_gain-bad-6 {a missing corner fails} -body {
 test offset_gain-bad-7 {a log without conversion lines fails} -body {
     offset_gain::read_run [file join $cases tester_residue_known.log]
 } -returnCodes error -result {no conversion lines}
-
-cleanupTests
