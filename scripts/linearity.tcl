@@ -214,9 +214,8 @@ proc linearity::plot {record title path} {
         lappend panels [regsub {^viewbox[^\n]*\n} $mvg "stroke none\n"]
     }
 
-    # convert finds no default font for MVG text here, so one is named
     lassign $plots::geometry width height
-    set text "viewbox 0 0 $width [expr {2 * $height}]\nfont DejaVu-Sans\n"
+    set text "viewbox 0 0 $width [expr {2 * $height}]\n"
     append text [lindex $panels 0]
     append text "push graphic-context\ntranslate 0,$height\n[lindex $panels 1]pop graphic-context\n"
     set source [file rootname $path].mvg

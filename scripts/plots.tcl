@@ -20,7 +20,8 @@ proc plots::frame {title xlabel ylabel xrange yrange xticks yticks} {
     lassign $xrange x0 x1
     lassign $yrange y0 y1
     set map [list $x0 $x1 $y0 $y1]
-    set mvg "viewbox 0 0 $width $height\nfill white rectangle 0 0 $width $height\n"
+    # convert finds no default font for MVG text here, so one is named
+    set mvg "viewbox 0 0 $width $height\nfont DejaVu-Sans\nfill white rectangle 0 0 $width $height\n"
     append mvg "font-size 12\nstroke none fill black text $left,16 '$title'\n"
     set x_right [expr {$width - $right}]
     set y_low [expr {$height - $bottom}]
