@@ -163,14 +163,16 @@ sampling instant (the fall of smp at the falling edge of P4).
 | scripts/logic_spice.tcl | the flow's routed netlist in SPICE for the power bench, and the cells that drive the analog core in it, with their fingers merged, for the converter benches |
 | scripts/spectrum.tcl | coherent spectrum of a code record: SNDR, SFDR and folded harmonics |
 | scripts/tester.tcl | the production test of the inter-stage gain and the stage-1 threshold margins, on a conversion callback |
+| scripts/linearity.tcl | the model's code-density test (a slow ramp of 64 conversions a code) at each corner and mismatch seed, with DNL, endpoint INL and the plot of the worst part |
+| scripts/offset_gain.tcl | offset and gain error from the codes of convert_dc at each corner |
 | scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet's plots (ImageMagick's convert) and electrical table, from a whole sign-off run |
 | scripts/flow.tcl, flow/ | the logic through the stock OpenROAD flow (flow/config.mk, constraints in flow/cahow_ctrl.sdc), timed again at the slow, cold slow and fast corners one at a time (flow/timing.tcl) |
 | benches/ | logic.sv, the self-checking logic bench around the model, and logic_reset.sv, the reset test of the logic, both in Icarus; ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; converter.spice is the whole-converter harness of the convert decks, conversions.inc the reading of each conversion's code and control_wires.inc the wire loads of the control nets, both shared with the power bench, comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; model.tcl is the model bench, which runs its own block decks and then the model; tester_model.tcl runs the production test on the model for the model bench and writes the transistor deck of its test-mode points around tester_residue.inc |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| sweeps/ | crossed.toml, mismatch.toml and model_residue.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log, model_residue.log) |
-| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes), corners.rst (the crossed-corner and mismatch sweeps), model.rst (the real-number model, its parameters and its bench), tester.rst (the production test) and datasheet.rst, with its generated electrical table (electrical.inc) and plots (spectrum.png, residue.png) |
+| sweeps/ | crossed.toml, mismatch.toml and model_residue.toml, the configurations of the sweeps too long for CI, and the committed output of each (crossed.log, crossed_noise.log, mismatch.log, comp2_offset.log, model_residue.log), and the logs of make linearity and make offset-gain (linearity.log, offset_gain.log) |
+| doc/ | design_review.rst (the findings on the plan and what covers them), design_notes.rst (failures met and their fixes), corners.rst (the crossed-corner and mismatch sweeps), model.rst (the real-number model, its parameters and its bench), tester.rst (the production test) and datasheet.rst, with its generated electrical table (electrical.inc) and plots (spectrum.png, residue.png, linearity.png) |
 
 ## Using it
 
@@ -213,5 +215,9 @@ redraws the committed pictures, which needs pnmtopng from Debian's netpbm. The s
 outside CI are `make crossed` (about 45 minutes on 3 cores), `make mismatch` (about 50
 minutes on 3 cores) and `make model-residue`, the model bench with its residue compared at
 all 64 test-mode points (about 35 minutes on 3 cores); each writes its output under sweeps/.
+`make linearity RUN=build/signoff/cahow` runs the code-density test on the parameter files
+of a sign-off run's model bench (about 40 minutes on 3 cores; without RUN it first runs the
+model bench at every corner), and `make offset-gain RUN=build/signoff/cahow` reads the
+offset and gain error from its convert_dc runs.
 After a whole sign-off run, `make plots datasheet-table` redraws the datasheet's plots and
 table from build/signoff/cahow (WORST names the corner of the plots).
