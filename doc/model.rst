@@ -259,9 +259,43 @@ on the machine.
      - 208 s (14, 93, 68, 21, 13)
      - 210 s (12, 85, 83, 19, 12)
 
-With the planted fault (nine half units in each half of weight 8 of stage 1, not eight)
+With the planted fault of nine half units in each half of weight 8 of stage 1, not eight,
 the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt. Sign-off catches it through
 the project row sndr_typical, the SNDR at tt, so that the fault costs one run of the bench.
+
+Since the weight run replaced the netlist count, the faults reach the model only through
+the top plates. ``signoff sim`` of the bench at tt (resamp and bias extracted, the other
+cells from their schematics) on copies of the work tree with each patch applied gave the
+figures below. The first two runs were made on the tree of commit f866271 before its deck
+sources were written through the tester's pwl procedure, with the tester's former ramps;
+the last one on commit a03061f with the tester's search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted fault
+     - sndr_db
+     - sfdr_db
+     - residue_error_mv
+     - gain_error_pct
+   * - none
+     - 60.03
+     - 76.00
+     - 0.45
+     - 0.025
+   * - stage1_weight_unit, nine half units in weight 8
+     - 28.09
+     - 31.65
+     - 0.32
+     - 0.023
+   * - stage1_bits_swapped, bit nets of weights 8 and 4 swapped
+     - 12.75
+     - 16.04
+     - 1,108
+     - not found
+
+With the bit nets swapped the tester finds no stage-2 transition at several forced codes,
+so the bench leaves the gain out and tester_gain fails as well.
 
 Linearity
 ---------
