@@ -133,9 +133,9 @@ adds kT/C of both sampling arrays with their measured parasitics, the .noise of 
 amplify and of comp2 in its integration window, and the reset noise of the feedback plate,
 each referred to the input through the measured gains. The model draws the same terms as
 random numbers in every conversion. comp1's noise is estimated in the same way (294 uV
-referred to the input at tt and 27 C, from a schematic run of the model bench) and drawn by the model at every stage-1 decision, but it is not
-part of the input noise, because stage 2 corrects every stage-1 decision within the
-redundancy.
+referred to the input at tt and 27 C, in a run of the model bench with resamp and bias
+extracted) and drawn by the model at every stage-1 decision, but it is not part of the
+input noise, because stage 2 corrects every stage-1 decision within the redundancy.
 
 Static accuracy
 ---------------
