@@ -13,8 +13,8 @@ namespace eval tester {
     # test mode: stage-2 transitions 8 and 56, 75 mV apart at the input
     # A coarse level reads the stage-2 code to come within a code of the transition, and
     # seven halvings from one code either side leave 12 uV without noise. A clipped code
-    # moves the level by 7.5 codes at most, and the planted weight fault takes five
-    # coarse levels, so eight are allowed.
+    # moves the level by 7.5 codes at most, and a part with one stage-1 weight a unit off
+    # takes five coarse levels, so eight are allowed.
     variable gain_edges {8 56}
     variable gain_conversions 4
     variable gain_rounds 7
