@@ -6,6 +6,7 @@ source [file join $model_root benches lib measure.tcl]
 source [file join $model_root benches noise.tcl]
 source [file join $model_root scripts spectrum.tcl]
 source [file join $model_root benches ota_gain.tcl]
+source [file join $model_root benches model_transfer.tcl]
 
 namespace eval model {
     variable root $::model_root
@@ -687,6 +688,42 @@ proc model::write_stimulus {path} {
     measure::write_text $path $text
 }
 
+# The tester's residue points. The transfer deck converts those of its forced code and gives
+# their residues, unless every code is asked for, which the tester's own decks then run.
+proc model::residue_points {every_code} {
+    if {$every_code} {
+        set ::tester::residue_codes {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend ::tester::residue_codes $code
+        }
+        return [::tester::residue_points]
+    }
+    set ::tester::residue_codes [list $::transfer::forced_code]
+    set points [::tester::residue_points]
+    set expected [transfer::test_points]
+    if {[llength $points] != [llength $expected]} {
+        error "the tester lists [llength $points] residue points at code $::transfer::forced_code, the transfer deck [llength $expected]"
+    }
+    foreach point $points other $expected {
+        if {[lindex $point 1] != [lindex $other 1] || abs([lindex $point 0] - [lindex $other 0]) > 1e-9} {
+            error "the tester's residue point $point is not the transfer deck's $other"
+        }
+    }
+    return $points
+}
+
+# decisions of the transfer deck against the model's on the corner's parameters
+proc model::transfer_figures {params folder} {
+    variable runner
+    set start [clock milliseconds]
+    set figures [transfer::figures $runner $params [transfer::points] $folder]
+    timing "transfer deck" [transfer::analysis_seconds $folder]
+    timing "transfer model" [expr {([clock milliseconds] - $start) / 1000.0}]
+    measure::figure model_code_error_lsb [dict get $figures code_error_lsb]
+    measure::figure spacing_lsb [dict get $figures spacing_transistor_lsb]
+    measure::figure spacing_error_lsb [dict get $figures spacing_error_lsb]
+}
+
 proc model::main {{every_code 0}} {
     global env
     variable root
@@ -705,7 +742,7 @@ proc model::main {{every_code 0}} {
     set flat [is_flat $netlist resamp]
     lassign [kit_mismatch $env(SIGNOFF_HEADER)] coefficient edge
 
-    # tester procedure, whose transistor deck runs with the block runs
+    # tester procedure, whose transistor residues come from the transfer deck
     set tester [file join $root scripts tester.tcl]
     if {![file exists $tester]} {
         error "the tester procedure $tester is missing"
@@ -714,17 +751,16 @@ proc model::main {{every_code 0}} {
     if {[info commands ::tester::bench_figures] eq ""} {
         error "$tester has no tester::bench_figures"
     }
-    if {$every_code} {
-        set ::tester::residue_codes {}
-        for {set code 0} {$code < 32} {incr code} {
-            lappend ::tester::residue_codes $code
-        }
-    }
     measure::spiceinit $dir
-    set points [::tester::residue_points]
-    set parts [expr {min(4, int(ceil([llength $points] / 5.0)))}]
-    set tester_decks [::tester::transistor_decks $points $dir $env(SIGNOFF_HEADER) \
-        $env(SIGNOFF_NETLIST) $parts]
+    set points [residue_points $every_code]
+    set transfer_folder [transfer::prepare [file join $dir transfer] [transfer::points] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set tester_decks {}
+    if {$every_code} {
+        set parts [expr {min(4, int(ceil([llength $points] / 5.0)))}]
+        set tester_decks [::tester::transistor_decks $points $dir $env(SIGNOFF_HEADER) \
+            $env(SIGNOFF_NETLIST) $parts]
+    }
 
     # block runs, side by side at a lower priority, so that in a full sign-off run they
     # take the cores that the other benches leave and the whole-converter runs go first
@@ -740,10 +776,16 @@ proc model::main {{every_code 0}} {
     foreach deck $tester_decks {
         lappend jobs [list $dir [lindex $deck 0] [lindex $deck 1] 5]
     }
+    lappend jobs [list $transfer_folder run.sp run.log 5]
     set start [clock milliseconds]
     measure::run_parallel $jobs
     timing "block runs" [expr {([clock milliseconds] - $start) / 1000.0}]
-    set transistor [::tester::transistor_read $dir $tester_decks]
+    if {$every_code} {
+        set transistor [::tester::transistor_read $dir $tester_decks]
+    } else {
+        set transistor [lrange [transfer::residues $transfer_folder [llength [transfer::points]]] \
+            0 [expr {[llength $points] - 1}]]
+    }
 
     set folder [check_deck sampling]
     set values [measure::read_values [file join $folder sampling_values.txt] \
@@ -879,6 +921,7 @@ proc model::main {{every_code 0}} {
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]
     }
 
+    transfer_figures $params_file $transfer_folder
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]
     foreach name {gain_error_pct residue_error_mv} {

@@ -604,6 +604,26 @@ String case in Icarus
    accepted and ignored. The reader now compares names in an if chain, and an unknown name
    stops the run.
 
+Codes of the transfer deck
+   The first transfer deck included benches/conversions.inc, which the harness
+   benches/converter.spice already includes, so every conversion was printed twice. It also
+   stopped 2,210 ns into the run, before the code of its last conversion was registered at
+   2,240 ns, and ngspice kept the failed measures' previous values, so that conversion read
+   code 511 where its decisions made 512. The deck now leaves the reading to the harness and
+   runs 200 ns past the start of its last conversion's successor, and the reader fails on a
+   conversion or residue printed twice.
+
+Stage-2 inputs far from the threshold
+   In the first transfer run at tt (deck run alone on the parameters of the model bench at
+   commit c684d9e) every stage-2 input of the transistors lay closer to the threshold than
+   the model's by 1.2 to 2.5 % of its distance, more at each step of the search (0.10 LSB
+   at 8 LSB, 0.064 LSB at 3.8 LSB, 0.020 LSB at 0.8 LSB), while the four decisions nearest
+   their thresholds agreed within 0.006 LSB. The model holds the top-plate parasitic as a
+   fixed capacitance from the noise deck, while comp2's input capacitance grows with the
+   common mode that the monotonic search raises, so the input is scaled and no transition
+   moves. model_code_error_lsb counts the inputs by value only within 1 LSB of the
+   threshold, where the scale changes them by less than 0.03 LSB.
+
 Production test
 ---------------
 

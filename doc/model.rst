@@ -151,14 +151,38 @@ conversions with the first line's input, so that the first listed conversion com
 with valid high, and runs one more after the last. O holds one line a listed conversion,
 ``index vin code stage1 stage2 valid residue``. A missing or garbled S stops with $fatal.
 
+``+trace=T`` writes a line for each sample and each comparator decision to T. Samples are
+numbered from the reset, and the first is the start of smp, so the listed conversions are
+the last samples but one. A decision line gives its comparator's input as the difference of
+the top plates, which the model does not otherwise form, and leaves the model's arithmetic
+as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Fields
+   * - ``sample``
+     - sample number, vin
+   * - ``c1``, ``c2``
+     - sample whose decision it is, step (0 for the first), top-plate difference (V), the
+       comparator's offset as a top-plate difference (V), top-plate difference a volt at the
+       converter's input, output
+   * - ``residue``
+     - sample, the residue that stage 2 samples (V)
+
+Stage 1 is referred to the input through samp_gain and its attenuation C1/(C1 + Cp1),
+stage 2 through samp_gain, the amplifier's small-signal gain (C1/CF)/(1 + 1/(A·β))·(1 −
+amp_settle_frac) and C2/(C2 + Cp2).
+
 Model bench
 -----------
 
 The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It reads
 the array and feedback structure from $SIGNOFF_NETLIST, so that a changed weight reaches
-the model, runs its block decks and the tester's transistor deck, in two parts, through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, and writes the
-corner's parameters (cahow.params, without mismatch or noise). It then passes them to the
+the model, runs its block decks and the transfer deck through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST side by side at a lower priority, and writes the corner's parameters
+(cahow.params, without mismatch or noise). It then passes them to the
 tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz sine at
 -1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and the noise of seeds
 1 to 10, one run a seed, side by side. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
@@ -188,11 +212,73 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
    * - comp1, comp2
      - each comparator on its array, eight bisection steps of benches/comp1_offset.inc
      - comparator offsets
+   * - transfer
+     - the whole converter as the convert benches hold it (benches/converter.spice), one
+       warm-up conversion and four conversions, each read before every decision of both
+       stages
+     - model_code_error_lsb, spacing_lsb, spacing_error_lsb, the transistor residues of
+       residue_error_mv
 
 The residue run holds the stage-1 weights neutral, so that its residue is the sampled input
 whatever the weights hold, and the weights act only through the model's charge equations.
 comp1's noise is not estimated, because the project has no .noise arrangement of comp1, and
 its decisions are corrected by the redundancy.
+
+Transfer run
+------------
+
+The transfer run (benches/model_transfer.tcl and model_transfer.inc) is the only run in
+which the model's stage 2 meets the transistors: its weights, comp2's offset, the charge of
+the stage-2 sampling switches and comp1's kickback on the stage-1 top plates. The logic is
+co-simulated through d_cosim and reaches the analog core through the kit's driver cells,
+with test and each force_code bit on a source of its own. After one warm-up conversion it
+converts four inputs, each changed 37.5 ns after the sampling instant before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Mode
+     - Decisions near their threshold
+   * - -12.5 mV, 62.5 mV
+     - test, forced code 16
+     - stage-2 transitions 8 and 56 (the tester's gain points)
+   * - -0.78 mV, +0.78 mV
+     - normal
+     - comp1's first decision, stage-2 transitions 48 (stage-1 code 15) and 16 (code 16),
+       the centres of codes 511 and 512
+
+The deck reads the top-plate difference of each comparator at its clock's rising edge in
+the logic, before the driver cell passes it on, and the comparator's output 10 ns later.
+The model converts the same inputs with ``+trace``. Both inputs are referred to the
+converter's input through the model's scales and taken from the threshold that the
+comparator's offset sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - model_code_error_lsb
+     - largest difference of a decision's input, model against transistors, in LSB at the
+       input (1.5625 mV). Decisions within 1 LSB of their threshold count by value. A
+       decision taken the other way counts the sum of both distances from the threshold,
+       so that a clear decision taken the other way is an error and one on the threshold
+       is not, and the rest of that stage is left out; a stage-1 decision taken the other
+       way leaves out stage 2 as well.
+   * - spacing_lsb, spacing_error_lsb
+     - spacing of stage-2 transitions 8 and 56 at forced code 16 on the transistors, each
+       placed as the conversion's input less its deciding comparator's distance from the
+       threshold, and its difference from the model's spacing (transistors less model)
+
+Farther than 1 LSB from the threshold the stage-2 inputs differ by 1.2 to 2.5 % of their
+distance (at tt), growing with each step of the search. The model's top-plate parasitic
+is a fixed capacitance, while comp2's input capacitance grows with the top-plate common
+mode that the monotonic search raises. This scales comp2's input and moves no transition.
+
+residue_error_mv compares the tester's model residues with the residues of the two
+test-mode conversions, read as outn - outp just before stage 2 samples. ``make
+model-residue`` runs the tester's own deck at both points of all 32 forced codes instead.
 
 Results
 -------

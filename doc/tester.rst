@@ -115,12 +115,15 @@ batch runner and prints two figures.
    * - residue_error_mv
      - largest difference between the model's residue (the mean of 64 conversions) and the transistors' at ten test-mode points
 
-The transistor deck simulates stage 1 with its bootstrapped switches, sar1_dac and comp1,
-resamp from its extracted layout and stage 2 as its load, in the real sequence with the
-stage-1 code forced through the array's own drivers. Stage 2's search is left idle because
-it starts after the sampling instant. The points are the nominal transitions 8 and 56 of
-forced codes 0, 8, 15, 16 and 31, after one warm-up conversion. The residue is read as
-outn - outp just before stage 2 samples.
+In the model bench the transistor residues come from the model bench's transfer run, the
+whole converter in test mode at forced code 16 on the nominal transitions 8 and 56, read as
+outn - outp just before stage 2 samples. ``make model-residue`` runs the tester's own
+transistor deck at both points of all 32 forced codes. That deck simulates stage 1 with its
+bootstrapped switches, sar1_dac and comp1, resamp from its extracted layout and stage 2 as
+its load, in the real sequence with the stage-1 code forced through the array's own
+drivers, after one warm-up conversion. Stage 2's search is left idle because it starts
+after the sampling instant. The runs below took the ten points of forced codes 0, 8, 15,
+16 and 31 from that deck.
 
 .. list-table::
    :header-rows: 1

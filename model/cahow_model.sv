@@ -252,12 +252,67 @@ module cahow_model (
     if (input_noise_v != 0.0) vsampled += input_noise_v * gauss();
   end
 
+  // decision trace when +trace names a file: each decision's top-plate difference, its
+  // threshold there, the top-plate difference a volt at the converter's input, and the output
+  integer trace = 0;
+  integer samples = 0;
+  integer residue_sample = -1;
+  integer step1 = 0;
+  integer step2 = 0;
+
+  initial begin : trace_file
+    string path;
+    if ($value$plusargs("trace=%s", path)) begin
+      trace = $fopen(path, "w");
+      if (trace == 0) $fatal(1, "cannot write the trace %s", path);
+    end
+  end
+
+  // top-plate difference per volt at the converter's input
+  function automatic real stage1_attenuation();
+    return (c1_total[0] + c1_total[1]) / (c1_total[0] + c1_total[1] + 2.0 * c1_top_f);
+  endfunction
+
+  function automatic real stage2_attenuation();
+    return (c2_total[0] + c2_total[1]) / (c2_total[0] + c2_total[1] + 2.0 * c2_top_f);
+  endfunction
+
+  function automatic real stage1_scale();
+    return samp_gain * stage1_attenuation();
+  endfunction
+
+  // through the residue amplifier's small-signal gain
+  function automatic real stage2_scale();
+    real beta, gain;
+    beta = (cf_cap[0] + cf_cap[1]) /
+        (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + 2.0 * (c1_top_f + sum_parasitic_f));
+    gain = (c1_total[0] + c1_total[1]) / (cf_cap[0] + cf_cap[1]) / (1.0 + 1.0 / (ota_gain * beta))
+        * (1.0 - amp_settle_frac);
+    return samp_gain * gain * stage2_attenuation();
+  endfunction
+
+  always @(negedge smp) begin : trace_sample
+    if (trace != 0) $fdisplay(trace, "sample %0d %.9e", samples, vin);
+    samples++;
+    step1 = 0;
+  end
+
+  always @(negedge amp) begin : trace_residue
+    residue_sample = samples - 1;
+    step2 = 0;
+  end
+
   // comp1: c1_out high when the input lies above the DAC level
   always @(posedge c1_clk) begin : comp1
     real x;
     x = stage1_difference() - comp1_offset_v;
     if (comp1_noise_v != 0.0) x -= comp1_noise_v * gauss();
     c1_out <= !pd_analog && x > 0.0;
+    if (trace != 0)
+      $fdisplay(trace, "c1 %0d %0d %.9e %.9e %.9e %0d", samples - 1, step1,
+                stage1_difference() * stage1_attenuation(), comp1_offset_v * stage1_attenuation(),
+                stage1_scale(), !pd_analog && x > 0.0);
+    step1++;
   end
 
   // residue amplifier at the end of amplify; residue is outn - outp, positive when the input
@@ -304,6 +359,13 @@ module cahow_model (
     x = stage2_difference() - comp2_offset_v;
     if (comp2_noise_v != 0.0) x -= comp2_noise_v * gauss();
     c2_out <= !pd_analog && x > 0.0;
+    if (trace != 0) begin
+      $fdisplay(trace, "c2 %0d %0d %.9e %.9e %.9e %0d", residue_sample, step2,
+                stage2_difference() * stage2_attenuation(), comp2_offset_v * stage2_attenuation(),
+                stage2_scale(), !pd_analog && x > 0.0);
+      if (step2 == 0) $fdisplay(trace, "residue %0d %.9e", residue_sample, residue_held);
+    end
+    step2++;
   end
 
 endmodule

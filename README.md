@@ -165,7 +165,7 @@ sampling instant (the fall of smp at the falling edge of P4).
 | scripts/tester.tcl | the production test of the inter-stage gain and the stage-1 threshold margins, on a conversion callback |
 | scripts/plots.tcl, scripts/datasheet_table.tcl | the datasheet's plots (ImageMagick's convert) and electrical table, from a whole sign-off run |
 | scripts/flow.tcl, flow/ | the logic through the stock OpenROAD flow (flow/config.mk, constraints in flow/cahow_ctrl.sdc), timed again at the slow, cold slow and fast corners one at a time (flow/timing.tcl) |
-| benches/ | logic.sv, the self-checking logic bench around the model, and logic_reset.sv, the reset test of the logic, both in Icarus; ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; converter.spice is the whole-converter harness of the convert decks, conversions.inc the reading of each conversion's code and control_wires.inc the wire loads of the control nets, both shared with the power bench, comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; model.tcl is the model bench, which runs its own block decks and then the model; tester_model.tcl runs the production test on the model for the model bench and writes the transistor deck of its test-mode points around tester_residue.inc |
+| benches/ | logic.sv, the self-checking logic bench around the model, and logic_reset.sv, the reset test of the logic, both in Icarus; ngspice decks, one a figure of the specification; the Tcl scripts beside them (code_error.tcl, ota_loop.tcl and the others, with lib/measure.tcl) turn each deck's raw values into its figure; converter.spice is the whole-converter harness of the convert decks, conversions.inc the reading of each conversion's code and control_wires.inc the wire loads of the control nets, both shared with the power bench, comp1_offset.inc holds the switching-point search of both comparators, and residue.inc the body of both residue decks; model.tcl is the model bench, which runs its own block decks and then the model; model_transfer.tcl writes its whole-converter transfer deck around converter.spice and model_transfer.inc and compares every comparator decision with the model's; tester_model.tcl runs the production test on the model for the model bench and writes the tester's transistor deck of its test-mode points around tester_residue.inc |
 | layout/ | Magic scripts that draw the residue amplifier (ota.tcl for the ota cell and resamp.tcl for the top cell around it) and the bias reference (bias.tcl), draw.tcl with the procedures that ota.tcl and bias.tcl share, plot.tcl for the pictures, and the generated pictures ota.png, resamp.png and bias.png |
 | signoff/ | cahow.toml, the sign-off configuration; resamp.toml, the drawn residue amplifier's own, with the drawn bias reference of its bench; cahow.limits.toml and resamp.limits.toml, the locked limits; pending, the open items |
 | tests/ | tests of the project's own measurements, with their inputs in tests/cases/ and planted faults in tests/faults/ |
