@@ -617,6 +617,39 @@ cregister decision 0 5f
 .include [file join $root benches comp1_offset.inc]"
 }
 
+# comp1's switching point at the second decision, once weight 16 is decided low (bit 0) or
+# high (bit 1), about the DAC level of -0.4 V or +0.4 V. resamp in reset loads the top plates
+# as in the converter, which moves the point by 0.2 mV at tt.
+proc model::comp1_step_deck {bit} {
+    set level [expr {$bit ? 0.4 : -0.4}]
+    set body [comp1_deck]
+    foreach {old new} [list \
+            "{vcm + vd/2}" "{vcm + ($level + vd)/2}" \
+            "{vcm - vd/2}" "{vcm - ($level + vd)/2}" \
+            "smp trk lo lo lo lo lo lo lo lo lo lo vrefp" "smp trk set4 lo lo lo lo bit4 lo lo lo lo vrefp" \
+            "135n {vdd} 135.1n 0)" "135n {vdd} 135.1n 0 147.5n 0 147.6n {vdd} 160n {vdd} 160.1n 0)" \
+            "search_range = 24e-3" "search_range = 12e-3" \
+            "decide_at = 132e-9" "decide_at = 157e-9"] {
+        if {[string first $old $body] < 0} {
+            error "the comp1 deck holds no '$old'"
+        }
+        set body [string map [list $old $new] $body]
+    }
+    set high [expr {$bit ? "{vdd}" : 0}]
+    return "$body
+vset4 set4 0 pwl(0 0 135n 0 135.1n {vdd})
+vbit4 bit4 0 pwl(0 0 135n 0 135.1n $high)
+vpd pd 0 0
+xbias ibias pd avdd 0 bias
+xdut topp topn outp outn outp outn lo s2top s2bot ibias vcm vrefp pd avdd 0 resamp"
+}
+
+# the move of comp1's threshold with weight 16 decided low, from the switching points of both
+# decisions, so that the offset of the first decision cancels
+proc model::comp1_kickback {low high} {
+    return [expr {($low - $high) / 2.0}]
+}
+
 proc model::comp2_deck {} {
     variable root
     return "[references]
@@ -765,7 +798,8 @@ proc model::main {{every_code 0}} {
     # block runs, side by side at a lower priority, so that in a full sign-off run they
     # take the cores that the other benches leave and the whole-converter runs go first
     set decks [dict create sampling [sampling_deck $structure] noise [noise_deck] \
-        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck]]
+        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck] \
+        comp1_low [comp1_step_deck 0] comp1_high [comp1_step_deck 1]]
     set jobs {}
     dict for {name body} $decks {
         if {$flat} {
@@ -838,6 +872,8 @@ proc model::main {{every_code 0}} {
     set amplifier [amplifier_terms $run [dict create c1 $c1 cp1 $cp1 cx $cx] 0.5]
 
     set comp1_offset [offset_of [check_deck comp1]]
+    set comp1_kickback [comp1_kickback [offset_of [check_deck comp1_low]] \
+        [offset_of [check_deck comp1_high]]]
     set comp2_offset [offset_of [check_deck comp2]]
 
     # corner parameters, no mismatch and no noise
@@ -857,7 +893,7 @@ proc model::main {{every_code 0}} {
         c2_units_w0 [lindex $c2_weights 0] c2_units_w1 [lindex $c2_weights 1] \
         c2_units_w2 [lindex $c2_weights 2] c2_units_w3 [lindex $c2_weights 3] \
         c2_units_w4 [lindex $c2_weights 4] c2_units_fixed [dict get $structure c2_fixed] \
-        comp1_offset_v $comp1_offset comp1_noise_v 0.0 \
+        comp1_offset_v $comp1_offset comp1_kickback_v $comp1_kickback comp1_noise_v 0.0 \
         comp2_offset_v $comp2_offset comp2_noise_v 0.0 \
         ota_gain [dict get $amplifier ota_gain] ota_offset_v [dict get $amplifier ota_offset_v] \
         amp_start_v [dict get $amplifier amp_start_v] \
@@ -875,6 +911,7 @@ proc model::main {{every_code 0}} {
     measure::figure settle_ppm [expr {1e6 * [dict get $amplifier amp_settle_frac]}]
     measure::figure range_mv [expr {1e3 * [dict get $amplifier amp_range_v]}]
     measure::figure comp1_offset_mv [expr {1e3 * $comp1_offset}]
+    measure::figure comp1_kickback_mv [expr {1e3 * $comp1_kickback}]
     measure::figure comp2_offset_mv [expr {1e3 * $comp2_offset}]
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
 

@@ -11,11 +11,13 @@ namespace eval transfer {
     variable first_start 50e-9
 
     # Test mode at stage-1 code 16 on stage-2 transitions 8 and 56 (the tester's gain
-    # points), and normal mode half an LSB either side of the stage-1 threshold at code 512,
-    # where stage 2 works near its transitions 48 and 16.
+    # points), and normal mode at the centres of codes 256 and 257, above the stage-1
+    # threshold at code 256. comp1 takes that decision second, after weight 16 decided low,
+    # and its kickback has moved its threshold by 1 to 2 LSB by then.
     variable forced_code 16
     variable gain_edges {8 56}
-    variable threshold_code 512
+    variable threshold_code 256
+    variable threshold_sides {0.5 1.5}
 
     # Decisions within 1 LSB of their threshold are compared by value, the others by their
     # output alone. Farther off the inputs differ by a share of the distance (1.5 % in stage 2
@@ -42,9 +44,10 @@ proc transfer::test_points {} {
 # {vin test force_code} a judged conversion
 proc transfer::points {} {
     variable threshold_code
+    variable threshold_sides
     variable lsb
     set points [lmap point [test_points] {list [lindex $point 0] 1 [lindex $point 1]}]
-    foreach side {-0.5 0.5} {
+    foreach side $threshold_sides {
         lappend points [list [expr {($threshold_code + $side) * $lsb - 0.8}] 0 0]
     }
     return $points
@@ -53,9 +56,7 @@ proc transfer::points {} {
 # the residues of the transistor run, one a judged conversion, for the tester's comparison
 proc transfer::residues {folder count} {
     set log [measure::spice_log transfer [file join $folder run.log]]
-    set thresholds [dict create c1 0.0 c2 0.0]
-    set scales [dict create c1 1.0 c2 1.0]
-    set records [lrange [read_run $log [expr {$count + 1}] $thresholds $scales] 1 end]
+    set records [lrange [read_run $log [expr {$count + 1}]] 1 end]
     return [lmap record $records {dict get $record residue}]
 }
 
@@ -207,9 +208,9 @@ proc transfer::add_decision {records index stage step value line} {
     return $records
 }
 
-# transistors: the conversion lines of conversions.inc and the lines of model_transfer.inc;
-# the model's thresholds and scales go with each decision
-proc transfer::read_run {text count thresholds scales} {
+# transistors: the conversion lines of conversions.inc and the lines of model_transfer.inc,
+# each decision with a threshold of zero and a scale of one until it takes the model's
+proc transfer::read_run {text count} {
     set records [dict create]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
@@ -263,7 +264,7 @@ proc transfer::read_run {text count thresholds scales} {
                     error "garbled line: $line"
                 }
                 set records [add_decision $records $index c$stage $step \
-                    [list $top [dict get $thresholds c$stage] [dict get $scales c$stage] $bit] $line]
+                    [list $top 0.0 1.0 $bit] $line]
             }
         }
     }
@@ -368,10 +369,11 @@ proc transfer::distance {decision} {
 }
 
 # The decisions of a stage are compared in order. Where both lie within the window of their
-# threshold the difference of their inputs counts; where the decisions differ, the two
-# distances from the threshold add, so that a clear decision taken the other way is an
-# error and a decision on the threshold is not, and the rest of the stage follows other
-# levels and is left out. A stage-1 decision taken the other way leaves out stage 2 as well.
+# threshold the difference of their inputs counts. Where the decisions differ, each distance
+# is first taken to the side of its own decision (an input on the other side counts as on
+# the threshold), so that a clear decision taken the other way is an error and a decision
+# on the threshold is not, and the rest of the stage follows other levels and is left out.
+# A stage-1 decision taken the other way leaves out stage 2 as well.
 # Returns {error decisions}: the largest error in volts at the input and the number compared.
 proc transfer::compare_stage {model transistor window} {
     set worst 0.0
@@ -381,7 +383,7 @@ proc transfer::compare_stage {model transistor window} {
         set da [distance $a]
         set db [distance $b]
         if {[lindex $a 3] != [lindex $b 3]} {
-            set worst [expr {max($worst, abs($da) + abs($db))}]
+            set worst [expr {max($worst, abs([sided $da [lindex $a 3]] - [sided $db [lindex $b 3]]))}]
             incr compared
             set split 1
             break
@@ -392,6 +394,10 @@ proc transfer::compare_stage {model transistor window} {
         }
     }
     return [list $worst $compared $split]
+}
+
+proc transfer::sided {distance bit} {
+    return [expr {$bit ? max($distance, 0.0) : min($distance, 0.0)}]
 }
 
 # largest error over the decisions of every conversion, in LSB at the input
@@ -499,22 +505,23 @@ proc transfer::model_records {runner params points folder} {
     return $merged
 }
 
-# the thresholds and scales of the model's first judged conversion
-proc transfer::model_terms {records} {
-    set thresholds [dict create]
-    set scales [dict create]
-    foreach stage {c1 c2} {
-        lassign [lindex [dict get [lindex $records 0] $stage] 0] top threshold scale
-        dict set thresholds $stage $threshold
-        dict set scales $stage $scale
-    }
-    return [list $thresholds $scales]
-}
-
-# transistor records without the warm-up conversion
-proc transfer::transistor_records {folder count thresholds scales} {
+# transistor records without the warm-up conversion, each decision with the threshold and
+# scale of the model's decision of the same conversion and step. comp1's threshold moves with
+# the weights decided before, so it holds only as long as both have decided alike.
+proc transfer::transistor_records {folder model} {
     set log [measure::spice_log transfer [file join $folder run.log]]
-    return [lrange [read_run $log [expr {$count + 1}] $thresholds $scales] 1 end]
+    set records [lrange [read_run $log [expr {[llength $model] + 1}]] 1 end]
+    set adopted {}
+    foreach record $records reference $model {
+        foreach stage {c1 c2} {
+            dict set record $stage [lmap decision [dict get $record $stage] \
+                other [dict get $reference $stage] {
+                    lreplace $decision 1 2 [lindex $other 1] [lindex $other 2]
+                }]
+        }
+        lappend adopted $record
+    }
+    return $adopted
 }
 
 # analysis time that ngspice gives for the run, seconds
@@ -530,8 +537,7 @@ proc transfer::analysis_seconds {folder} {
 proc transfer::figures {runner params points folder} {
     variable lsb
     set model [model_records $runner $params $points $folder]
-    lassign [model_terms $model] thresholds scales
-    set transistor [transistor_records $folder [llength $points] $thresholds $scales]
+    set transistor [transistor_records $folder $model]
     set errors [code_error $model $transistor]
     set spacing [spacing $model $transistor]
 

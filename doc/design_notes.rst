@@ -624,6 +624,26 @@ Stage-2 inputs far from the threshold
    moves. model_code_error_lsb counts the inputs by value only within 1 LSB of the
    threshold, where the scale changes them by less than 0.03 LSB.
 
+comp1's threshold after the first decision
+   A transfer run at tt on the centres of codes 255, 256, 543 and 544 (deck run alone on
+   the model bench's tt parameters of commit c684d9e) took stage-1 code 7 at code 256.5,
+   where the model took 8. Before comp1's second decision its top plates stood 0.77 mV
+   (0.57 LSB at the input) above the DAC level of weight 16 decided low, but its kickback
+   at the clock edge turned that into -1 to -4 mV before the latch resolved. The codes
+   agreed only through the redundancy, and near a stage-1 threshold the two paths differ by
+   the gap that the inter-stage gain leaves (0.22 LSB at code 256), the size of the
+   difference between the model and whole-converter DC levels there. On comp1's own array
+   the switching point of the second decision lay 2.72 mV above the DAC level with weight
+   16 low and 2.72 mV below it with weight 16 high, against -0.09 mV at the first decision;
+   with weights 16 low and 8 high it lay at 1.22 mV at the third decision, with both low
+   at 4.59 mV, and without a first decision at 3.47 mV. The kit's driver cells on the clock
+   and the array inputs left it at 2.72 mV, resamp in reset on the top plates moved it to
+   2.53 mV, and the converter switched between 0.9 and 2.3 mV. The model now moves comp1's
+   threshold by comp1_kickback_v for each weight decided, in proportion to its capacitance
+   and with the sign of its decision, from two bisections on comp1's array with resamp. The
+   linear form misses 0.6 mV with weights 16 and 8 both low. The mechanism of the
+   kickback's difference was not taken further than these runs.
+
 Production test
 ---------------
 

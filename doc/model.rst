@@ -45,9 +45,12 @@ charge Q = Σ C·(v_side − V) against its sampled input v_side = vcm ± vs/2, 
 bottom-plate level of that half (vrefp or vrefn as d1_set and d1_bit select, and the dummy
 unit held neutral). comp1 sees the top plates referred back to the input,
 
-   x1 = (top_n − top_p)·(C1 + Cp1)/C1 − comp1_offset_v − comp1_noise_v·ξ,
+   x1 = (top_n − top_p)·(C1 + Cp1)/C1 − comp1_offset_v − comp1_kickback_v·k − comp1_noise_v·ξ,
 
-with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0.
+with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0. k is the sum
+over the weights already decided of C_w/C_16, positive for a weight decided low and
+negative for one decided high, so that it is 0 at the first decision and 1 at the second
+when weight 16 went low.
 
 Residue amplifier. The charge transferred at the end of the search gives
 r = Q_p/CF_p − Q_n/CF_n, with the feedback capacitors drawn unit by unit like the array.
@@ -124,6 +127,11 @@ model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain 
        threshold up
      - bisection of the switching point on each comparator's own array, wired as in
        cahow_analog
+   * - comp1_kickback_v
+     - 0
+     - move of comp1's threshold at the input with weight 16 decided low (k = 1)
+     - half the difference of comp1's switching points at the second decision, after weight
+       16 decided low and high, on its array with resamp in reset on the top plates
    * - comp1_noise_v, comp2_noise_v
      - 0
      - comparator noise, rms a decision
@@ -212,6 +220,11 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
    * - comp1, comp2
      - each comparator on its array, eight bisection steps of benches/comp1_offset.inc
      - comparator offsets
+   * - comp1_low, comp1_high
+     - comp1 on its array with resamp and bias, weight 16 set low or high after the first
+       decision, eight bisection steps of the second decision within ±12 mV of -0.4 V or
+       +0.4 V
+     - comp1_kickback_v
    * - transfer
      - the whole converter as the convert benches hold it (benches/converter.spice), one
        warm-up conversion and four conversions, each read before every decision of both
@@ -243,16 +256,17 @@ converts four inputs, each changed 37.5 ns after the sampling instant before.
    * - -12.5 mV, 62.5 mV
      - test, forced code 16
      - stage-2 transitions 8 and 56 (the tester's gain points)
-   * - -0.78 mV, +0.78 mV
+   * - -399.2 mV, -397.7 mV
      - normal
-     - comp1's first decision, stage-2 transitions 48 (stage-1 code 15) and 16 (code 16),
-       the centres of codes 511 and 512
+     - comp1's second decision after weight 16 decided low, 0.5 and 1.5 LSB above the
+       stage-1 threshold at code 256, and a stage-2 transition near 48 (the centres of codes
+       256 and 257)
 
 The deck reads the top-plate difference of each comparator at its clock's rising edge in
 the logic, before the driver cell passes it on, and the comparator's output 10 ns later.
 The model converts the same inputs with ``+trace``. Both inputs are referred to the
-converter's input through the model's scales and taken from the threshold that the
-comparator's offset sets.
+converter's input through the model's scales and taken from the model's threshold of that
+decision, which for comp1 moves with the weights decided before.
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +275,12 @@ comparator's offset sets.
      - Definition
    * - model_code_error_lsb
      - largest difference of a decision's input, model against transistors, in LSB at the
-       input (1.5625 mV). Decisions within 1 LSB of their threshold count by value. A
-       decision taken the other way counts the sum of both distances from the threshold,
-       so that a clear decision taken the other way is an error and one on the threshold
-       is not, and the rest of that stage is left out; a stage-1 decision taken the other
-       way leaves out stage 2 as well.
+       input (1.5625 mV). Decisions within 1 LSB of their threshold count by value. Where
+       the two decide differently, each distance is first taken to the side of its own
+       decision (an input on the other side counts as on the threshold), so that a clear
+       decision taken the other way is an error and one on the threshold is not, and the
+       rest of that stage is left out. A stage-1 decision taken the other way leaves out
+       stage 2 as well.
    * - spacing_lsb, spacing_error_lsb
      - spacing of stage-2 transitions 8 and 56 at forced code 16 on the transistors, each
        placed as the conversion's input less its deciding comparator's distance from the
@@ -286,7 +301,48 @@ Results
 In the CI run of commit bc0a906 the bench gave, over the five corners, SNDR of 59.7 to
 60.3 dB (worst ff_hot), SFDR of 74.4 to 75.8 dB, gain_error_pct of 0.00006 to 0.0069 and
 residue_error_mv of 0.22 to 0.51 (worst ss_cold), and with the planted fault 28.1 dB of
-SNDR at every corner.
+SNDR at every corner. Those runs had neither the transfer run nor comp1_kickback_v, and
+took their residues from the tester's deck at ten points.
+
+The transfer figures below come from ``signoff sim signoff/cahow.toml model --corner tt -j
+3`` on the tree of the commit that brought comp1_kickback_v, with resamp and bias extracted
+and the other blocks from their schematics (model against whole converter). The column
+without comp1_kickback_v compares the same transistor run with the model at zero kickback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - With comp1_kickback_v
+     - Without
+   * - comp1_kickback_mv
+     - 2.58
+     - 0
+   * - model_code_error_lsb
+     - 0.087, comp1's second decision at code 257.5, which the transistors took high 0.087
+       LSB below the model's threshold
+     - 0.563, the same decision at code 256.5, which the transistors took low 0.56 LSB
+       above the DAC level
+   * - largest stage-2 difference within 1 LSB of the threshold
+     - 0.020 LSB
+     - 0.020 LSB
+   * - transitions 8 and 56 of code 16, transistors less model
+     - +0.004 and -0.005 LSB
+     - same
+   * - spacing_lsb, spacing_error_lsb
+     - 47.665, -0.009
+     - same
+   * - residue_error_mv (two test-mode points)
+     - 0.048
+     - 0.048
+   * - sndr_db, sfdr_db
+     - 60.06, 76.07
+     - 60.03, 75.80
+
+Without the kickback the model chose stage-1 code 8 at code 256.5 where the transistors
+chose 7. At tt the inter-stage gain leaves 0.22 LSB between the two paths there, so near
+a stage-1 threshold whose decision comes after others the model's codes could differ from
+the whole converter's by that much.
 
 The first figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
 commit 4d1adae, with resamp and bias extracted and the other blocks from their schematics.

@@ -37,6 +37,7 @@ module cahow_model (
   integer c2_units[0:5] = '{1, 2, 4, 8, 16, 33};
 
   real comp1_offset_v = 0.0;
+  real comp1_kickback_v = 0.0;
   real comp1_noise_v = 0.0;
   real comp2_offset_v = 0.0;
   real comp2_noise_v = 0.0;
@@ -174,6 +175,7 @@ module cahow_model (
       else if (name == "c2_units_w4") c2_units[4] = units(value, path, line_number);
       else if (name == "c2_units_fixed") c2_units[5] = units(value, path, line_number);
       else if (name == "comp1_offset_v") comp1_offset_v = value;
+      else if (name == "comp1_kickback_v") comp1_kickback_v = value;
       else if (name == "comp1_noise_v") comp1_noise_v = value;
       else if (name == "comp2_offset_v") comp2_offset_v = value;
       else if (name == "comp2_noise_v") comp2_noise_v = value;
@@ -302,15 +304,31 @@ module cahow_model (
     step2 = 0;
   end
 
+  // comp1's threshold at the input. Once weights are decided, comp1's kickback at its clock
+  // edge leaves a difference on the top plates before it resolves, so the transistors switch
+  // away from the DAC level. Weight 16 decided low moves the threshold by comp1_kickback_v,
+  // and every decided weight adds its share by capacitance, with the sign of its decision.
+  function automatic real comp1_threshold();
+    real imbalance;
+    imbalance = 0.0;
+    for (int weight = 0; weight < 5; weight++)
+      if (d1_set[weight])
+        imbalance += (d1_bit[weight] ? -1.0 : 1.0) *
+            (c1_cap[0][weight][0] + c1_cap[0][weight][1] + c1_cap[1][weight][0] + c1_cap[1][weight][1]);
+    return comp1_offset_v + comp1_kickback_v * imbalance /
+        (c1_cap[0][4][0] + c1_cap[0][4][1] + c1_cap[1][4][0] + c1_cap[1][4][1]);
+  endfunction
+
   // comp1: c1_out high when the input lies above the DAC level
   always @(posedge c1_clk) begin : comp1
-    real x;
-    x = stage1_difference() - comp1_offset_v;
+    real x, threshold;
+    threshold = comp1_threshold();
+    x = stage1_difference() - threshold;
     if (comp1_noise_v != 0.0) x -= comp1_noise_v * gauss();
     c1_out <= !pd_analog && x > 0.0;
     if (trace != 0)
       $fdisplay(trace, "c1 %0d %0d %.9e %.9e %.9e %0d", samples - 1, step1,
-                stage1_difference() * stage1_attenuation(), comp1_offset_v * stage1_attenuation(),
+                stage1_difference() * stage1_attenuation(), threshold * stage1_attenuation(),
                 stage1_scale(), !pd_analog && x > 0.0);
     step1++;
   end

@@ -9,9 +9,6 @@ proc case_text {name} {
     return [measure::read_text [file join $::cases $name]]
 }
 
-set thresholds [dict create c1 -9e-5 c2 1.74e-4]
-set scales [dict create c1 0.95 c2 7.5]
-
 # a decision {top threshold scale bit} that lies the given LSB from its threshold
 proc decision {lsb {bit {}} {scale 7.5} {threshold 0.0}} {
     if {$bit eq ""} {
@@ -26,9 +23,9 @@ proc record {vin stage2} {
     return [dict create vin $vin code 0 stage1 0 stage2 0 valid 1 residue 0.0 c1 $far c2 $stage2]
 }
 
-test transfer-points-1 {forced code 16 on transitions 8 and 56, and half an LSB either side of 512} -body {
+test transfer-points-1 {forced code 16 on transitions 8 and 56, and the centres of codes 256 and 257} -body {
     lmap point [transfer::points] {format "%.6f %d %d" {*}$point}
-} -result {{-0.012500 1 16} {0.062500 1 16} {-0.000781 0 0} {0.000781 0 0}}
+} -result {{-0.012500 1 16} {0.062500 1 16} {-0.399219 0 0} {-0.397656 0 0}}
 
 test transfer-steps-1 {a level changes 37.5 ns after the sampling instant before, the first repeated} -body {
     transfer::steps [list 0 "{vdd}" "{vdd}" 0]
@@ -47,23 +44,22 @@ test transfer-deck-1 {the deck runs to the last code of the warm-up and four con
 } -result {1 1 0}
 
 test transfer-run-1 {decisions, residues and codes of the judged conversions} -body {
-    set records [transfer::read_run [case_text transfer_known.log] 3 $thresholds $scales]
+    set records [transfer::read_run [case_text transfer_known.log] 3]
     set record [lindex $records 2]
     list [llength $records] [dict get $record code] [dict get $record stage2] [dict get $record residue] \
         [lindex [dict get $record c2] 2] [lindex [dict get $record c1] 4]
-} -result {3 552 56 0.301826 {0.0017159 1.74e-4 7.5 1} {0.0120592 -9e-5 0.95 1}}
+} -result {3 552 56 0.301826 {0.0017159 0.0 1.0 1} {0.0120592 0.0 1.0 1}}
 
 test transfer-run-2 {a garbled decision fails} -body {
-    transfer::read_run [case_text transfer_garbled.log] 3 $thresholds $scales
+    transfer::read_run [case_text transfer_garbled.log] 3
 } -returnCodes error -result {garbled line: decision 2 2 3 nan 0}
 
 test transfer-run-3 {a missing decision fails} -body {
-    transfer::read_run [case_text transfer_short.log] 3 $thresholds $scales
+    transfer::read_run [case_text transfer_short.log] 3
 } -returnCodes error -result {conversion 2 has 5 stage-1 and 5 stage-2 decisions}
 
 test transfer-run-4 {a conversion printed twice fails} -body {
-    transfer::read_run "[case_text transfer_known.log]conversion 1 -0.0125 503 16 7 1\n" 3 \
-        $thresholds $scales
+    transfer::read_run "[case_text transfer_known.log]conversion 1 -0.0125 503 16 7 1\n" 3
 } -returnCodes error -result {conversion 1 printed twice}
 
 test transfer-residues-1 {residues of the judged conversions, the warm-up left out} -body {
@@ -72,6 +68,9 @@ test transfer-residues-1 {residues of the judged conversions, the warm-up left o
     list [transfer::residues $folder 2] [transfer::analysis_seconds $folder]
 } -result {{-0.302356 0.301826} 193.2}
 
+# transfer_known.trace is the model's own trace (+trace) of the two test-mode points on the tt
+# parameters of the model bench of commit c684d9e; transfer_known.log holds values of a
+# transfer deck run at tt
 test transfer-trace-1 {the listed conversions are the last samples but one} -body {
     set records [transfer::read_trace [case_text transfer_known.trace] 2]
     set record [lindex $records 1]
@@ -96,10 +95,16 @@ test transfer-stage-1 {the decisions near their threshold count by value, 0.05 L
 
 test transfer-stage-2 {a decision taken the other way adds both distances and ends the stage} -body {
     set model [list [decision -24] [decision 0.5] [decision 0.01]]
-    set transistor [list [decision -24] [decision 0.3 0] [decision 0.01]]
+    set transistor [list [decision -24] [decision -0.3 0] [decision 0.01]]
     lassign [transfer::compare_stage $model $transistor 1.5625e-3] error count split
     list [format %.3f [expr {$error / 1.5625e-3}]] $count $split
 } -result {0.800 1 1}
+
+test transfer-stage-4 {an input on the side of the other decision counts as on the threshold} -body {
+    set model [list [decision -0.18 0]]
+    set transistor [list [decision -0.18 1]]
+    format %.3f [expr {[lindex [transfer::compare_stage $model $transistor 1.5625e-3] 0] / 1.5625e-3}]
+} -result 0.180
 
 test transfer-stage-3 {a decision on its threshold taken the other way is no error} -body {
     set model [list [decision 0.01 1]]
@@ -167,3 +172,27 @@ test transfer-tester-2 {tester points that the deck does not convert fail} -setu
     set ::tester::residue_codes $saved
     set ::transfer::gain_edges $edges
 } -returnCodes error -match glob -result {the tester's residue point 0.0625* 16 is not the transfer deck's 0.05* 16}
+
+test transfer-kickback-1 {comp1's move with weight 16 low, the first decision's offset cancelled} -body {
+    format %.3e [model::comp1_kickback 2.6e-3 -2.8e-3]
+} -result 2.700e-03
+
+test transfer-kickback-2 {switching points in the other order give the opposite sign} -body {
+    format %.3e [model::comp1_kickback -2.8e-3 2.6e-3]
+} -result -2.700e-03
+
+test transfer-kickback-3 {the second decision's deck sets weight 16 and clocks comp1 twice} -body {
+    set deck [model::comp1_step_deck 1]
+    list [regexp {vbit4 bit4 0 pwl\(0 0 135n 0 135.1n \{vdd\}\)} $deck] \
+        [regexp {147.6n \{vdd\} 160n} $deck] [regexp {decide_at = 157e-9} $deck] \
+        [regexp {\{vcm \+ \(0.4 \+ vd\)/2\}} $deck] [regexp {set4 lo lo lo lo bit4} $deck] \
+        [regexp {outp outn lo s2top s2bot ibias vcm vrefp pd avdd 0 resamp} $deck]
+} -result {1 1 1 1 1 1}
+
+test transfer-adopt-1 {transistor decisions take the model's threshold and scale of the same step} -body {
+    set folder [makeDirectory transfer_adopt]
+    file copy -force [file join $cases transfer_known.log] [file join $folder run.log]
+    set model [transfer::read_trace [case_text transfer_known.trace] 2]
+    set records [transfer::transistor_records $folder $model]
+    list [lindex [dict get [lindex $records 1] c2] 2] [lindex [dict get [lindex $model 1] c2] 2]
+} -result {{0.0017159 1.742853692e-04 7.489402629e+00 1} {1.661746854e-03 1.742853692e-04 7.489402629e+00 1}}
