@@ -619,7 +619,8 @@ cregister decision 0 5f
 
 # comp1's switching point at the second decision, once weight 16 is decided low (bit 0) or
 # high (bit 1), about the DAC level of -0.4 V or +0.4 V. resamp in reset loads the top plates
-# as in the converter, which moves the point by 0.2 mV at tt.
+# as in the converter, which moves the point by 0.2 mV at tt. A sampling phase of 40 ns in
+# place of 100 ns left the point as it was at tt and saves a quarter of the run.
 proc model::comp1_step_deck {bit} {
     set level [expr {$bit ? 0.4 : -0.4}]
     set body [comp1_deck]
@@ -627,9 +628,12 @@ proc model::comp1_step_deck {bit} {
             "{vcm + vd/2}" "{vcm + ($level + vd)/2}" \
             "{vcm - vd/2}" "{vcm - ($level + vd)/2}" \
             "smp trk lo lo lo lo lo lo lo lo lo lo vrefp" "smp trk set4 lo lo lo lo bit4 lo lo lo lo vrefp" \
-            "135n {vdd} 135.1n 0)" "135n {vdd} 135.1n 0 147.5n 0 147.6n {vdd} 160n {vdd} 160.1n 0)" \
+            "vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)" \
+            "vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0)" \
+            "vclk clk 0 pwl(0 0 122.5n 0 122.6n {vdd} 135n {vdd} 135.1n 0)" \
+            "vclk clk 0 pwl(0 0 62.5n 0 62.6n {vdd} 75n {vdd} 75.1n 0 87.5n 0 87.6n {vdd} 100n {vdd} 100.1n 0)" \
             "search_range = 24e-3" "search_range = 12e-3" \
-            "decide_at = 132e-9" "decide_at = 157e-9"] {
+            "decide_at = 132e-9" "decide_at = 97e-9"] {
         if {[string first $old $body] < 0} {
             error "the comp1 deck holds no '$old'"
         }
@@ -637,8 +641,8 @@ proc model::comp1_step_deck {bit} {
     }
     set high [expr {$bit ? "{vdd}" : 0}]
     return "$body
-vset4 set4 0 pwl(0 0 135n 0 135.1n {vdd})
-vbit4 bit4 0 pwl(0 0 135n 0 135.1n $high)
+vset4 set4 0 pwl(0 0 75n 0 75.1n {vdd})
+vbit4 bit4 0 pwl(0 0 75n 0 75.1n $high)
 vpd pd 0 0
 xbias ibias pd avdd 0 bias
 xdut topp topn outp outn outp outn lo s2top s2bot ibias vcm vrefp pd avdd 0 resamp"

@@ -644,6 +644,21 @@ comp1's threshold after the first decision
    linear form misses 0.6 mV with weights 16 and 8 both low. The mechanism of the
    kickback's difference was not taken further than these runs.
 
+Residue after the conversion before at ss_cold
+   The transfer run of the model bench at ss_cold (signoff sim, commit 0236453) gave
+   model_code_error_lsb = 0.195 at code 256.5, the first normal-mode conversion after the
+   test-mode conversion at 62.5 mV. Its stage-1 top plates agreed with the model within
+   0.004 LSB before comp1's second decision, but its residue came out 2.29 mV above the
+   model's, while the next conversion, at code 257.5 with a residue of 218 mV against 206,
+   was 0.49 mV above. The deck run alone on four other conversions (codes 264.5 and 256.5
+   in normal mode, 62.5 mV in test mode at code 16, code 256.5 again) gave the residue of
+   code 256.5 0.28 mV above the model's after code 264.5 (residue -93 mV before) and 2.63
+   mV above after the test-mode conversion (residue +300 mV before). Both conversions
+   before left stage 2 with the same lift of 17 half units to one side, so the difference
+   follows the residue or the stage-1 code of the conversion before, inside resamp. At tt
+   the same conversions differ by 0.11 mV or less. The model holds no such memory, and the
+   cause is not found yet.
+
 Production test
 ---------------
 

@@ -305,44 +305,64 @@ SNDR at every corner. Those runs had neither the transfer run nor comp1_kickback
 took their residues from the tester's deck at ten points.
 
 The transfer figures below come from ``signoff sim signoff/cahow.toml model --corner tt -j
-3`` on the tree of the commit that brought comp1_kickback_v, with resamp and bias extracted
-and the other blocks from their schematics (model against whole converter). The column
-without comp1_kickback_v compares the same transistor run with the model at zero kickback.
+3`` and ``--corner ss_cold`` on the tree of the commit that brought comp1_kickback_v, with
+resamp and bias extracted and the other blocks from their schematics (model against whole
+converter). The last column compares the same tt transistor run with the model at zero
+kickback.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, tt
-     - With comp1_kickback_v
-     - Without
+   * - Figure
+     - tt
+     - ss_cold
+     - tt, comp1_kickback_v at zero
    * - comp1_kickback_mv
      - 2.58
+     - 3.28
      - 0
    * - model_code_error_lsb
-     - 0.087, comp1's second decision at code 257.5, which the transistors took high 0.087
-       LSB below the model's threshold
-     - 0.563, the same decision at code 256.5, which the transistors took low 0.56 LSB
-       above the DAC level
+     - 0.087
+     - 0.195
+     - 0.563
+   * - decision that sets it
+     - comp1's second decision at code 257.5, taken high by the transistors 0.087 LSB
+       below the model's threshold
+     - stage-2 decisions at code 256.5, whose residue the transistors gave 2.29 mV higher
+     - comp1's second decision at code 256.5, taken low by the transistors 0.56 LSB above
+       the DAC level
    * - largest stage-2 difference within 1 LSB of the threshold
      - 0.020 LSB
+     - 0.195 LSB
      - 0.020 LSB
    * - transitions 8 and 56 of code 16, transistors less model
-     - +0.004 and -0.005 LSB
-     - same
+     - +0.004, -0.005 LSB
+     - +0.030, -0.051 LSB
+     - +0.004, -0.005 LSB
    * - spacing_lsb, spacing_error_lsb
      - 47.665, -0.009
-     - same
+     - 47.940, -0.081
+     - 47.665, -0.009
    * - residue_error_mv (two test-mode points)
      - 0.048
+     - 0.446
      - 0.048
    * - sndr_db, sfdr_db
      - 60.06, 76.07
+     - 60.35, 75.77
      - 60.03, 75.80
 
 Without the kickback the model chose stage-1 code 8 at code 256.5 where the transistors
 chose 7. At tt the inter-stage gain leaves 0.22 LSB between the two paths there, so near
 a stage-1 threshold whose decision comes after others the model's codes could differ from
 the whole converter's by that much.
+
+At ss_cold the stage-2 weights and comp2 agree as at tt, but the residue of the whole
+converter differs from the model's by 0.09, 0.45, 2.29 and 0.49 mV in the four conversions,
+in that order, against 0.11 mV or less at tt. The two normal-mode conversions have nearly
+the same residue (206 and 218 mV), so the difference follows what the conversion before
+left in the converter, which the model does not hold (design notes, "Residue after the
+conversion before at ss_cold").
 
 The first figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
 commit 4d1adae, with resamp and bias extracted and the other blocks from their schematics.

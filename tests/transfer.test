@@ -183,8 +183,8 @@ test transfer-kickback-2 {switching points in the other order give the opposite 
 
 test transfer-kickback-3 {the second decision's deck sets weight 16 and clocks comp1 twice} -body {
     set deck [model::comp1_step_deck 1]
-    list [regexp {vbit4 bit4 0 pwl\(0 0 135n 0 135.1n \{vdd\}\)} $deck] \
-        [regexp {147.6n \{vdd\} 160n} $deck] [regexp {decide_at = 157e-9} $deck] \
+    list [regexp {vbit4 bit4 0 pwl\(0 0 75n 0 75.1n \{vdd\}\)} $deck] \
+        [regexp {87.6n \{vdd\} 100n} $deck] [regexp {decide_at = 97e-9} $deck] \
         [regexp {\{vcm \+ \(0.4 \+ vd\)/2\}} $deck] [regexp {set4 lo lo lo lo bit4} $deck] \
         [regexp {outp outn lo s2top s2bot ibias vcm vrefp pd avdd 0 resamp} $deck]
 } -result {1 1 1 1 1 1}
