@@ -13,15 +13,16 @@ namespace eval transfer {
     # Test mode at stage-1 code 16 on stage-2 transitions 8 and 56 (the tester's gain
     # points), and normal mode at the centres of codes 256 and 257, above the stage-1
     # threshold at code 256. comp1 takes that decision second, after weight 16 decided low,
-    # and its kickback has moved its threshold by 1 to 2 LSB by then.
+    # and its kickback has moved its threshold by about 2 LSB by then.
     variable forced_code 16
     variable gain_edges {8 56}
     variable threshold_code 256
     variable threshold_sides {0.5 1.5}
 
     # Decisions within 1 LSB of their threshold are compared by value, the others by their
-    # output alone. Farther off the inputs differ by a share of the distance (1.5 % in stage 2
-    # at tt), since the comparator's input capacitance is not linear, and that moves no code.
+    # output alone. Farther off the inputs differ by a share of the distance (1 to 3 % in
+    # stage 2 at tt), since the comparator's input capacitance is not linear, and that moves
+    # no code.
     variable window_lsb 1.0
 }
 
