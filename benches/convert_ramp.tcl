@@ -29,15 +29,7 @@ proc convert_ramp::expand {path} {
 proc convert_ramp::prepare {folder deck} {
     global env
     variable root
-    file mkdir $folder
-    measure::spiceinit $folder
-
-    # each run reads its own copy of the logic
-    set vvp [file join $root build rtl cahow_cosim.vvp]
-    if {![file exists $vvp]} {
-        error "$vvp is missing: run make first"
-    }
-    file copy -force $vvp [file join $folder cosim.vvp]
+    measure::cosim_folder $folder $root
 
     set text [expand [file join $root $deck]]
     set text [string map [list $vvp ./cosim.vvp] $text]

@@ -6,6 +6,7 @@ source [file join $model_root benches lib measure.tcl]
 source [file join $model_root benches noise.tcl]
 source [file join $model_root scripts spectrum.tcl]
 source [file join $model_root benches ota_gain.tcl]
+source [file join $model_root benches model_transfer.tcl]
 
 namespace eval model {
     variable root $::model_root
@@ -493,6 +494,43 @@ cregister decision 0 5f
 .include [file join $root benches comp1_offset.inc]"
 }
 
+# comp1's switching point at the second decision, once weight 16 is decided low (bit 0) or
+# high (bit 1), about the DAC level of -0.4 V or +0.4 V. resamp in reset loads the top plates
+# as in the converter, which moves the point by 0.2 mV at tt. A sampling phase of 40 ns in
+# place of 100 ns left the point as it was at tt and saves a quarter of the run.
+proc model::comp1_step_deck {bit} {
+    set level [expr {$bit ? 0.4 : -0.4}]
+    set body [comp1_deck]
+    foreach {old new} [list \
+            "{vcm + vd/2}" "{vcm + ($level + vd)/2}" \
+            "{vcm - vd/2}" "{vcm - ($level + vd)/2}" \
+            "smp trk lo lo lo lo lo lo lo lo lo lo vrefp" "smp trk set4 lo lo lo lo bit4 lo lo lo lo vrefp" \
+            "vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)" \
+            "vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0)" \
+            "vclk clk 0 pwl(0 0 122.5n 0 122.6n {vdd} 135n {vdd} 135.1n 0)" \
+            "vclk clk 0 pwl(0 0 62.5n 0 62.6n {vdd} 75n {vdd} 75.1n 0 87.5n 0 87.6n {vdd} 100n {vdd} 100.1n 0)" \
+            "search_range = 24e-3" "search_range = 12e-3" \
+            "decide_at = 132e-9" "decide_at = 97e-9"] {
+        if {[string first $old $body] < 0} {
+            error "the comp1 deck holds no '$old'"
+        }
+        set body [string map [list $old $new] $body]
+    }
+    set high [expr {$bit ? "{vdd}" : 0}]
+    return "$body
+vset4 set4 0 pwl(0 0 75n 0 75.1n {vdd})
+vbit4 bit4 0 pwl(0 0 75n 0 75.1n $high)
+vpd pd 0 0
+xbias ibias pd avdd 0 bias
+xdut topp topn outp outn outp outn lo s2top s2bot ibias vcm vrefp pd avdd 0 resamp"
+}
+
+# the move of comp1's threshold with weight 16 decided low, from the switching points of both
+# decisions, so that the offset of the first decision cancels
+proc model::comp1_kickback {low high} {
+    return [expr {($low - $high) / 2.0}]
+}
+
 proc model::comp2_deck {} {
     variable root
     return "[references]
@@ -519,8 +557,7 @@ cregister decision 0 5f
 # polarities through its own drivers and rails, then a known charge into each top plate and
 # a step of each reference. Stage 1 then samples a second input, which gives the capacitance
 # that samples the input, and stage 2 samples at the fall of amp before its own steps. The
-# top plates are read at the end of every slot. The pwl sources come from tester.tcl, which
-# main sources first.
+# top plates are read at the end of every slot.
 proc model::weight_slots {} {
     set slots {{base {} 0 0 0 0} {inject {} 0 1 0 0}}
     foreach weight {4 3 2 1 0} {
@@ -585,7 +622,7 @@ proc model::weight_deck {} {
             }
         }
         foreach side {p n} {
-            append sources "iq$stage$side 0 xadc.top$stage$side [::tester::pwl [concat {0 0} $inject]]\n"
+            append sources "iq$stage$side 0 xadc.top$stage$side [measure::pwl [concat {0 0} $inject]]\n"
         }
     }
     lappend measures {*}[top_reads 1 resampled [expr {$resample + 140e-9}]]
@@ -598,16 +635,16 @@ proc model::weight_deck {} {
         [expr {$amp_rise + 150e-9}] "{vdd}" [expr {$amp_rise + 150.1e-9}] 0]
     set change [expr {$resample - 5e-9}]
     foreach side {p n} sign {+ -} {
-        set input($side) [::tester::pwl [list 0 "{vcm}" $change "{vcm}" [expr {$change + 1e-9}] \
+        set input($side) [measure::pwl [list 0 "{vcm}" $change "{vcm}" [expr {$change + 1e-9}] \
             "{vcm$sign[expr {$weight_input / 2}]}"]]
     }
 
     return ".include [file join $root cells cahow_analog.spice]
 vavdd avdd 0 {vdd}
-vrefp_src vrefp_ext 0 [::tester::pwl $refp]
+vrefp_src vrefp_ext 0 [measure::pwl $refp]
 rrefp vrefp_ext vrefp_l 10
 lrefp vrefp_l vrefp 1n
-vrefn_src vrefn_ext 0 [::tester::pwl $refn]
+vrefn_src vrefn_ext 0 [measure::pwl $refn]
 rrefn vrefn_ext vrefn_l 10
 lrefn vrefn_l vrefn 1n
 vcm_src vcm_ext 0 {vcm}
@@ -620,8 +657,8 @@ rinn vinn_src vinn 50
 vpd pd 0 0
 vc1 c1_clk 0 0
 vc2 c2_clk 0 0
-vsmp smp 0 [::tester::pwl $smp]
-vamp amp 0 [::tester::pwl $amp]
+vsmp smp 0 [measure::pwl $smp]
+vamp amp 0 [measure::pwl $amp]
 $sources
 xadc vinp vinn vrefp vrefn vcm smp c1_clk d1_set4 d1_set3 d1_set2 d1_set1 d1_set0
 + d1_bit4 d1_bit3 d1_bit2 d1_bit1 d1_bit0 amp c2_clk d2_set4 d2_set3 d2_set2 d2_set1 d2_set0
@@ -662,7 +699,7 @@ proc model::slot_levels {levels start} {
         }
         incr index
     }
-    return [::tester::pwl $pairs]
+    return [measure::pwl $pairs]
 }
 
 # Capacitances from the top-plate steps, as the model's parameters. values: the top plates
@@ -810,6 +847,63 @@ proc model::write_stimulus {path} {
     measure::write_text $path $text
 }
 
+# The tester's residue points, both transitions of forced codes 0, 8, 15, 16 and 31 or of
+# every code. The transfer deck converts those of its own forced code, and the tester's
+# decks the others.
+proc model::residue_points {every_code} {
+    if {$every_code} {
+        set ::tester::residue_codes {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend ::tester::residue_codes $code
+        }
+    }
+    set points [::tester::residue_points]
+    set own [lsearch -all -inline -index 1 -exact $points $::transfer::forced_code]
+    set expected [transfer::test_points]
+    if {[llength $own] != [llength $expected]} {
+        error "the tester lists [llength $own] residue points at code $::transfer::forced_code, the transfer deck [llength $expected]"
+    }
+    foreach point $own other $expected {
+        if {abs([lindex $point 0] - [lindex $other 0]) > 1e-9} {
+            error "the tester's residue point $point is not the transfer deck's $other"
+        }
+    }
+    return $points
+}
+
+# transistor residues in the order of the points, from the transfer deck at its forced code
+# and from the tester's decks elsewhere
+proc model::transistor_residues {points transfer_residues deck_residues} {
+    set residues {}
+    foreach point $points {
+        if {[lindex $point 1] == $::transfer::forced_code} {
+            set transfer_residues [lassign $transfer_residues residue]
+        } else {
+            set deck_residues [lassign $deck_residues residue]
+        }
+        if {$residue eq ""} {
+            error "too few transistor residues for the points"
+        }
+        lappend residues $residue
+    }
+    if {[llength $transfer_residues] || [llength $deck_residues]} {
+        error "more transistor residues than points"
+    }
+    return $residues
+}
+
+# decisions of the transfer deck against the model's on the corner's parameters
+proc model::transfer_figures {params folder} {
+    variable runner
+    set start [clock milliseconds]
+    set figures [transfer::figures $runner $params [transfer::points] $folder]
+    timing "transfer deck" [transfer::analysis_seconds $folder]
+    timing "transfer model" [expr {([clock milliseconds] - $start) / 1000.0}]
+    measure::figure model_code_error_lsb [dict get $figures code_error_lsb]
+    measure::figure spacing_lsb [dict get $figures spacing_transistor_lsb]
+    measure::figure spacing_error_lsb [dict get $figures spacing_error_lsb]
+}
+
 proc model::main {{every_code 0}} {
     global env
     variable root
@@ -826,7 +920,7 @@ proc model::main {{every_code 0}} {
     set flat [is_flat [measure::read_text $env(SIGNOFF_NETLIST)] resamp]
     lassign [kit_mismatch $env(SIGNOFF_HEADER)] coefficient area_cap
 
-    # tester procedure, whose transistor deck runs with the block runs
+    # tester procedure, whose transistor residues come from its own decks and the transfer deck
     set tester [file join $root scripts tester.tcl]
     if {![file exists $tester]} {
         error "the tester procedure $tester is missing"
@@ -835,22 +929,20 @@ proc model::main {{every_code 0}} {
     if {[info commands ::tester::bench_figures] eq ""} {
         error "$tester has no tester::bench_figures"
     }
-    if {$every_code} {
-        set ::tester::residue_codes {}
-        for {set code 0} {$code < 32} {incr code} {
-            lappend ::tester::residue_codes $code
-        }
-    }
     measure::spiceinit $dir
-    set points [::tester::residue_points]
-    set parts [expr {min(4, int(ceil([llength $points] / 5.0)))}]
-    set tester_decks [::tester::transistor_decks $points $dir $env(SIGNOFF_HEADER) \
+    set points [residue_points $every_code]
+    set transfer_folder [transfer::prepare [file join $dir transfer] [transfer::points] \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set deck_points [lsearch -all -inline -not -index 1 -exact $points $::transfer::forced_code]
+    set parts [expr {min(4, int(ceil([llength $deck_points] / 5.0)))}]
+    set tester_decks [::tester::transistor_decks $deck_points $dir $env(SIGNOFF_HEADER) \
         $env(SIGNOFF_NETLIST) $parts]
 
     # block runs, side by side at a lower priority, so that in a full sign-off run they
     # take the cores that the other benches leave and the whole-converter runs go first
     set decks [dict create weight [weight_deck] sampling [sampling_deck] noise [noise_deck] \
-        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck]]
+        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck] \
+        comp1_low [comp1_step_deck 0] comp1_high [comp1_step_deck 1]]
     set jobs {}
     dict for {name body} $decks {
         if {$flat} {
@@ -861,10 +953,15 @@ proc model::main {{every_code 0}} {
     foreach deck $tester_decks {
         lappend jobs [list $dir [lindex $deck 0] [lindex $deck 1] 5]
     }
+    lappend jobs [list $transfer_folder run.sp run.log 5]
     set start [clock milliseconds]
     measure::run_parallel $jobs
     timing "block runs" [expr {([clock milliseconds] - $start) / 1000.0}]
-    set transistor [::tester::transistor_read $dir $tester_decks]
+    set own_count [expr {[llength $points] - [llength $deck_points]}]
+    set transistor [transistor_residues $points \
+        [lrange [transfer::residues $transfer_folder [llength [transfer::points]]] \
+            0 [expr {$own_count - 1}]] \
+        [::tester::transistor_read $dir $tester_decks]]
 
     set folder [check_deck sampling]
     set values [measure::read_values [file join $folder sampling_values.txt] \
@@ -920,6 +1017,8 @@ proc model::main {{every_code 0}} {
         [dict create c1 $c1 cp1 $cp1 csum [dict get $noise_values csum_f]] 0.5]
 
     set comp1_offset [offset_of [check_deck comp1]]
+    set comp1_kickback [comp1_kickback [offset_of [check_deck comp1_low]] \
+        [offset_of [check_deck comp1_high]]]
     set comp2_offset [offset_of [check_deck comp2]]
 
     # corner parameters, no mismatch and no noise
@@ -929,7 +1028,7 @@ proc model::main {{every_code 0}} {
         samp_k3 [dict get $sampling samp_k3] input_noise_v 0.0 \
         {*}$capacitors cf_f [dict get $amplifier cf] sum_parasitic_f [dict get $amplifier cx] \
         cap_match 0.0 \
-        comp1_offset_v $comp1_offset comp1_noise_v 0.0 \
+        comp1_offset_v $comp1_offset comp1_kickback_v $comp1_kickback comp1_noise_v 0.0 \
         comp2_offset_v $comp2_offset comp2_noise_v 0.0 \
         ota_gain [dict get $amplifier ota_gain] ota_offset_v [dict get $amplifier ota_offset_v] \
         amp_start_v [dict get $amplifier amp_start_v] \
@@ -947,6 +1046,7 @@ proc model::main {{every_code 0}} {
     measure::figure settle_ppm [expr {1e6 * [dict get $amplifier amp_settle_frac]}]
     measure::figure range_mv [expr {1e3 * [dict get $amplifier amp_range_v]}]
     measure::figure comp1_offset_mv [expr {1e3 * $comp1_offset}]
+    measure::figure comp1_kickback_mv [expr {1e3 * $comp1_kickback}]
     measure::figure comp2_offset_mv [expr {1e3 * $comp2_offset}]
     measure::figure noise_uv [expr {1e6 * [noise::total $terms]}]
     measure::figure comp1_noise_uv [expr {1e6 * [noise::comp1 $noise_values]}]
@@ -994,6 +1094,7 @@ proc model::main {{every_code 0}} {
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]
     }
 
+    transfer_figures $params_file $transfer_folder
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]
     set names {residue_error_mv}

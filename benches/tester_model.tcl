@@ -165,19 +165,6 @@ proc tester::residue_points {} {
     return $points
 }
 
-proc tester::pwl {pairs} {
-    set text "pwl("
-    set count 0
-    foreach {time value} $pairs {
-        if {$count > 0 && $count % 4 == 0} {
-            append text "\n+"
-        }
-        append text [format " %.4fn %s" [expr {1e9 * $time}] $value]
-        incr count
-    }
-    return "$text)"
-}
-
 # logic source high between pairs of times
 proc tester::pulses {intervals} {
     if {[llength $intervals] == 0} {
@@ -187,7 +174,7 @@ proc tester::pulses {intervals} {
     foreach {rise fall} $intervals {
         lappend pairs $rise 0 [expr {$rise + 0.1e-9}] "{vdd}" $fall "{vdd}" [expr {$fall + 0.1e-9}] 0
     }
-    return [pwl $pairs]
+    return [measure::pwl $pairs]
 }
 
 # real sequence, P0 of the first conversion at time zero
@@ -241,8 +228,8 @@ proc tester::residue_deck {points header netlist} {
     set deck "tester_residue: stage-1 residue at the tester's test-mode points\n"
     append deck ".include $header\n.include $netlist\n"
     append deck ".include [file join $root cells cahow_analog.spice]\n\n"
-    append deck "vinp_src vinp_src 0 [pwl $plus]\n"
-    append deck "vinn_src vinn_src 0 [pwl $minus]\n"
+    append deck "vinp_src vinp_src 0 [measure::pwl $plus]\n"
+    append deck "vinn_src vinn_src 0 [measure::pwl $minus]\n"
     append deck "vsmp smp 0 [pulses $smp]\n"
     append deck "vamp amp 0 [pulses $amp]\n"
     append deck "vc1 c1_clk 0 [pulses $clock]\n"

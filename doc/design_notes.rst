@@ -633,6 +633,61 @@ Icarus and formatted names
    name matched inside the nested loops. The reader now takes the side, weight and half
    from single characters of the name.
 
+Codes of the transfer deck
+   The first transfer deck included benches/conversions.inc, which the harness
+   benches/converter.spice already includes, so every conversion was printed twice. It also
+   stopped 2,210 ns into the run, before the code of its last conversion was registered at
+   2,240 ns, and ngspice kept the failed measures' previous values, so that conversion read
+   code 511 where its decisions made 512. The deck now leaves the reading to the harness and
+   runs 200 ns past the start of its last conversion's successor, and the reader fails on a
+   conversion or residue printed twice.
+
+Stage-2 inputs far from the threshold
+   In the first transfer run at tt (deck run alone on the parameters of the model bench at
+   commit c684d9e) every stage-2 input of the transistors lay closer to the threshold than
+   the model's by 1.2 to 2.5 % of its distance, more at each step of the search (0.10 LSB
+   at 8 LSB, 0.064 LSB at 3.8 LSB, 0.020 LSB at 0.8 LSB), while the four decisions nearest
+   their thresholds agreed within 0.006 LSB. The model holds the top-plate parasitic as a
+   fixed capacitance from the noise deck, while comp2's input capacitance grows with the
+   common mode that the monotonic search raises, so the input is scaled and no transition
+   moves. model_code_error_lsb counts the inputs by value only within 1 LSB of the
+   threshold, where the scale changes them by less than 0.03 LSB.
+
+comp1's threshold after the first decision
+   A transfer run at tt on the centres of codes 255, 256, 543 and 544 (deck run alone on
+   the model bench's tt parameters of commit c684d9e) took stage-1 code 7 at code 256.5,
+   where the model took 8. Before comp1's second decision its top plates stood 0.77 mV
+   (0.57 LSB at the input) above the DAC level of weight 16 decided low, but its kickback
+   at the clock edge turned that into -1 to -4 mV before the latch resolved. The codes
+   agreed only through the redundancy, and near a stage-1 threshold the two paths differ by
+   the gap that the inter-stage gain leaves (0.22 LSB at code 256), the size of the
+   difference between the model and whole-converter DC levels there. On comp1's own array
+   the switching point of the second decision lay 2.72 mV above the DAC level with weight
+   16 low and 2.72 mV below it with weight 16 high, against -0.09 mV at the first decision;
+   with weights 16 low and 8 high it lay at 1.22 mV at the third decision, with both low
+   at 4.59 mV, and without a first decision at 3.47 mV. The kit's driver cells on the clock
+   and the array inputs left it at 2.72 mV, resamp in reset on the top plates moved it to
+   2.53 mV, and the converter switched between 0.9 and 2.3 mV. The model now moves comp1's
+   threshold by comp1_kickback_v for each weight decided, in proportion to its capacitance
+   and with the sign of its decision, from two bisections on comp1's array with resamp. The
+   linear form misses 0.6 mV with weights 16 and 8 both low. The mechanism of the
+   kickback's difference was not taken further than these runs.
+
+Residue after the conversion before at ss_cold
+   The transfer run of the model bench at ss_cold (signoff sim, commit 0236453) gave
+   model_code_error_lsb = 0.195 at code 256.5, the first normal-mode conversion after the
+   test-mode conversion at 62.5 mV. Its stage-1 top plates agreed with the model within
+   0.004 LSB before comp1's second decision, but its residue came out 2.29 mV above the
+   model's, while the next conversion, at code 257.5 with a residue of 218 mV against 206,
+   was 0.49 mV above. The deck run alone on four other conversions (codes 264.5 and 256.5
+   in normal mode, 62.5 mV in test mode at code 16, code 256.5 again) gave the residue of
+   code 256.5 0.28 mV above the model's after code 264.5 (residue -93 mV before) and 2.63
+   mV above after the test-mode conversion (residue +300 mV before). Both conversions
+   before left stage 2 with the same lift of 17 half units to one side, so the difference
+   follows the residue or the stage-1 code of the conversion before, inside resamp. At tt
+   the same conversions differ by 0.11 mV or less. The model holds no such memory, and the
+   cause is not found yet.
+
 Production test
 ---------------
 

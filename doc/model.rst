@@ -46,9 +46,12 @@ charge Q = Σ C·(v_side − V) against its sampled input v_side = vcm ± vs/2, 
 bottom-plate level of that half (vrefp or vrefn as d1_set and d1_bit select, and the dummy
 unit held neutral). comp1 sees the top plates referred back to the input,
 
-   x1 = (top_n − top_p)·(C1 + Cp1)/C1 − comp1_offset_v − comp1_noise_v·ξ,
+   x1 = (top_n − top_p)·(C1 + Cp1)/C1 − comp1_offset_v − comp1_kickback_v·k − comp1_noise_v·ξ,
 
-with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0.
+with top = vrefp − Q/(C1 + Cp1) on each side, and c1_out is high for x1 > 0. k is the sum
+over the weights already decided of C_w/C_16, positive for a weight decided low and
+negative for one decided high, so that it is 0 at the first decision and 1 at the second
+when weight 16 went low.
 
 Residue amplifier. The charge transferred at the end of the search gives
 r = Q_p/CF_p − Q_n/CF_n, with each feedback capacitor drawn from cf_f like the array.
@@ -121,6 +124,11 @@ model/nominal.params: ideal capacitors, no offset, no noise and the plan's gain 
        threshold up
      - bisection of the switching point on each comparator's own array, wired as in
        cahow_analog
+   * - comp1_kickback_v
+     - 0
+     - move of comp1's threshold at the input with weight 16 decided low (k = 1)
+     - half the difference of comp1's switching points at the second decision, after weight
+       16 decided low and high, on its array with resamp in reset on the top plates
    * - comp1_noise_v, comp2_noise_v
      - 0
      - comparator noise, rms a decision
@@ -148,11 +156,35 @@ conversions with the first line's input, so that the first listed conversion com
 with valid high, and runs one more after the last. O holds one line a listed conversion,
 ``index vin code stage1 stage2 valid residue``. A missing or garbled S stops with $fatal.
 
+``+trace=T`` writes a line for each sample and each comparator decision to T. Samples are
+numbered from the reset, and the first is the start of smp, so the listed conversions are
+the last samples but one. A decision line gives its comparator's input as the difference of
+the top plates, which the model does not otherwise form, and leaves the model's arithmetic
+as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Fields
+   * - ``sample``
+     - sample number, vin
+   * - ``c1``, ``c2``
+     - sample whose decision it is, step (0 for the first), top-plate difference (V), the
+       comparator's offset as a top-plate difference (V), top-plate difference a volt at the
+       converter's input, output
+   * - ``residue``
+     - sample, the residue that stage 2 samples (V)
+
+Stage 1 is referred to the input through samp_gain and its attenuation C1/(C1 + Cp1),
+stage 2 through samp_gain, the amplifier's small-signal gain (C1/CF)/(1 + 1/(A·β))·(1 −
+amp_settle_frac) and C2/(C2 + Cp2).
+
 Model bench
 -----------
 
 The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It runs
-its block decks and the tester's transistor deck, in two parts, through
+its block decks, the tester's transistor deck in two parts and the transfer deck through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, and writes the
 corner's parameters (cahow.params, without mismatch or noise). It then passes them to the
 tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz sine at
@@ -190,6 +222,17 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
    * - comp1, comp2
      - each comparator on its array, eight bisection steps of benches/comp1_offset.inc
      - comparator offsets
+   * - comp1_low, comp1_high
+     - comp1 on its array with resamp and bias, weight 16 set low or high after the first
+       decision, eight bisection steps of the second decision within ±12 mV of -0.4 V or
+       +0.4 V
+     - comp1_kickback_v
+   * - transfer
+     - the whole converter as the convert benches hold it (benches/converter.spice), one
+       warm-up conversion and four conversions, each read before every decision of both
+       stages
+     - model_code_error_lsb, spacing_lsb, spacing_error_lsb, the transistor residues of
+       residue_error_mv
 
 The residue run holds the stage-1 weights neutral, so that its residue is the sampled input
 whatever the weights hold, and the weights act only through the model's charge equations.
@@ -210,13 +253,132 @@ comp1's noise comes from the noise deck, referred to the stage-1 input by the to
 attenuation, and the model draws it for every decision. Stage 2 corrects every stage-1
 decision within the redundancy, so it stays out of the input-noise sum.
 
+Transfer run
+------------
+
+The transfer run (benches/model_transfer.tcl and model_transfer.inc) is the only run in
+which the model's stage 2 meets the transistors: its weights, comp2's offset, the charge of
+the stage-2 sampling switches and comp1's kickback on the stage-1 top plates. The logic is
+co-simulated through d_cosim and reaches the analog core through the kit's driver cells,
+with test and each force_code bit on a source of its own. After one warm-up conversion it
+converts four inputs, each changed 37.5 ns after the sampling instant before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Mode
+     - Decisions near their threshold
+   * - -12.5 mV, 62.5 mV
+     - test, forced code 16
+     - stage-2 transitions 8 and 56 (the tester's gain points)
+   * - -399.2 mV, -397.7 mV
+     - normal
+     - comp1's second decision after weight 16 decided low, 0.5 and 1.5 LSB above the
+       stage-1 threshold at code 256, and a stage-2 transition near 48 (the centres of codes
+       256 and 257)
+
+The deck reads the top-plate difference of each comparator at its clock's rising edge in
+the logic, before the driver cell passes it on, and the comparator's output 10 ns later.
+The model converts the same inputs with ``+trace``. Both inputs are referred to the
+converter's input through the model's scales and taken from the model's threshold of that
+decision, which for comp1 moves with the weights decided before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - model_code_error_lsb
+     - largest difference of a decision's input, model against transistors, in LSB at the
+       input (1.5625 mV). Decisions within 1 LSB of their threshold count by value. Where
+       the two decide differently, each distance is first taken to the side of its own
+       decision (an input on the other side counts as on the threshold), so that a clear
+       decision taken the other way is an error and one on the threshold is not, and the
+       rest of that stage is left out. A stage-1 decision taken the other way leaves out
+       stage 2 as well.
+   * - spacing_lsb, spacing_error_lsb
+     - spacing of stage-2 transitions 8 and 56 at forced code 16 on the transistors, each
+       placed as the conversion's input less its deciding comparator's distance from the
+       threshold, and its difference from the model's spacing (transistors less model)
+
+Farther than 1 LSB from the threshold the stage-2 inputs differ by 1.2 to 2.5 % of their
+distance (at tt), growing with each step of the search. The model's top-plate parasitic
+is a fixed capacitance, while comp2's input capacitance grows with the top-plate common
+mode that the monotonic search raises. This scales comp2's input and moves no transition.
+
+residue_error_mv compares the tester's model residues with the residues of the two
+test-mode conversions, read as outn - outp just before stage 2 samples. ``make
+model-residue`` runs the tester's own deck at both points of all 32 forced codes instead.
+
 Results
 -------
 
 In the CI run of commit bc0a906 the bench gave, over the five corners, SNDR of 59.7 to
 60.3 dB (worst ff_hot), SFDR of 74.4 to 75.8 dB, gain_error_pct of 0.00006 to 0.0069 and
 residue_error_mv of 0.22 to 0.51 (worst ss_cold), and with the planted fault 28.1 dB of
-SNDR at every corner.
+SNDR at every corner. Those runs had neither the transfer run nor comp1_kickback_v, and
+took their residues from the tester's deck at ten points.
+
+The transfer figures below come from ``signoff sim signoff/cahow.toml model --corner tt -j
+3`` and ``--corner ss_cold`` on the tree of the commit that brought comp1_kickback_v, with
+resamp and bias extracted and the other blocks from their schematics (model against whole
+converter). The last column compares the same tt transistor run with the model at zero
+kickback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - tt, comp1_kickback_v at zero
+   * - comp1_kickback_mv
+     - 2.58
+     - 3.28
+     - 0
+   * - model_code_error_lsb
+     - 0.087
+     - 0.195
+     - 0.563
+   * - decision that sets it
+     - comp1's second decision at code 257.5, taken high by the transistors 0.087 LSB
+       below the model's threshold
+     - stage-2 decisions at code 256.5, whose residue the transistors gave 2.29 mV higher
+     - comp1's second decision at code 256.5, taken low by the transistors 0.56 LSB above
+       the DAC level
+   * - largest stage-2 difference within 1 LSB of the threshold
+     - 0.020 LSB
+     - 0.195 LSB
+     - 0.020 LSB
+   * - transitions 8 and 56 of code 16, transistors less model
+     - +0.004, -0.005 LSB
+     - +0.030, -0.051 LSB
+     - +0.004, -0.005 LSB
+   * - spacing_lsb, spacing_error_lsb
+     - 47.665, -0.009
+     - 47.940, -0.081
+     - 47.665, -0.009
+   * - residue_error_mv (two test-mode points)
+     - 0.048
+     - 0.446
+     - 0.048
+   * - sndr_db, sfdr_db
+     - 60.06, 76.07
+     - 60.35, 75.77
+     - 60.03, 75.80
+
+Without the kickback the model chose stage-1 code 8 at code 256.5 where the transistors
+chose 7. At tt the inter-stage gain leaves 0.22 LSB between the two paths there, so near
+a stage-1 threshold whose decision comes after others the model's codes could differ from
+the whole converter's by that much.
+
+At ss_cold the stage-2 weights and comp2 agree as at tt, but the residue of the whole
+converter differs from the model's by 0.09, 0.45, 2.29 and 0.49 mV in the four conversions,
+in that order, against 0.11 mV or less at tt. The two normal-mode conversions have nearly
+the same residue (206 and 218 mV), so the difference follows what the conversion before
+left in the converter, which the model does not hold (design notes, "Residue after the
+conversion before at ss_cold").
 
 The first figures below come from ``signoff sim signoff/cahow.toml model`` at tt and ss_hot on
 commit 4d1adae, with resamp and bias extracted and the other blocks from their schematics.

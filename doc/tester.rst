@@ -219,12 +219,15 @@ converts each batch in an order of its own and puts the results back in order. I
 order given, a level would meet the same draws in every round. The figures of each seed go
 to tester_seeds.txt in the run folder, and the residues to tester_residues.txt.
 
-The transistor deck simulates stage 1 with its bootstrapped switches, sar1_dac and comp1,
-resamp from its extracted layout and stage 2 as its load, in the real sequence with the
-stage-1 code forced through the array's own drivers. Stage 2's search is left idle because
-it starts after the sampling instant. The points are the nominal transitions 8 and 56 of
-forced codes 0, 8, 15, 16 and 31, after one warm-up conversion. The residue is read as
-outn - outp just before stage 2 samples.
+The transistor residues are read as outn - outp just before stage 2 samples, on the
+nominal transitions 8 and 56 of forced codes 0, 8, 15, 16 and 31. Those of code 16 come from
+the model bench's transfer run, the whole converter in test mode, and the others from the
+tester's own transistor deck, in two parts. That deck simulates stage 1 with its
+bootstrapped switches, sar1_dac and comp1, resamp from its extracted layout and stage 2 as
+its load, in the real sequence with the stage-1 code forced through the array's own
+drivers, after one warm-up conversion. Stage 2's search is left idle because it starts
+after the sampling instant. ``make model-residue`` runs that deck at both points of all 32
+forced codes.
 
 The figures below come from ``signoff sim signoff/cahow.toml model --corner tt -j 3`` on
 commit 81c57d9 (model, with resamp and bias extracted on the transistor side). The gain

@@ -35,6 +35,7 @@ module cahow_model (
   real cap_match = 0.0;
 
   real comp1_offset_v = 0.0;
+  real comp1_kickback_v = 0.0;
   real comp1_noise_v = 0.0;
   real comp2_offset_v = 0.0;
   real comp2_noise_v = 0.0;
@@ -185,6 +186,7 @@ module cahow_model (
       else if (name == "sum_parasitic_f") sum_parasitic_f = value;
       else if (name == "cap_match") cap_match = value;
       else if (name == "comp1_offset_v") comp1_offset_v = value;
+      else if (name == "comp1_kickback_v") comp1_kickback_v = value;
       else if (name == "comp1_noise_v") comp1_noise_v = value;
       else if (name == "comp2_offset_v") comp2_offset_v = value;
       else if (name == "comp2_noise_v") comp2_noise_v = value;
@@ -250,11 +252,10 @@ module cahow_model (
 
   // stage-1 top plates referred to the input: vin less the DAC level
   function automatic real stage1_difference();
-    real top_p, top_n, attenuation;
+    real top_p, top_n;
     top_p = -charge1(0) / (c1_total[0] + c1_top[0]);
     top_n = -charge1(1) / (c1_total[1] + c1_top[1]);
-    attenuation = (c1_total[0] + c1_total[1]) / (c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1]);
-    return (top_n - top_p) / attenuation;
+    return (top_n - top_p) / stage1_attenuation();
   endfunction
 
   // sampling path
@@ -265,12 +266,89 @@ module cahow_model (
     if (input_noise_v != 0.0) vsampled += input_noise_v * gauss();
   end
 
+  // decision trace when +trace names a file: each decision's top-plate difference, its
+  // threshold there, the top-plate difference a volt at the converter's input, and the output
+  integer trace = 0;
+  integer samples = 0;
+  integer residue_sample = -1;
+  integer step1 = 0;
+  integer step2 = 0;
+
+  initial begin : trace_file
+    string path;
+    if ($value$plusargs("trace=%s", path)) begin
+      trace = $fopen(path, "w");
+      if (trace == 0) $fatal(1, "cannot write the trace %s", path);
+    end
+  end
+
+  // top-plate difference per volt at the converter's input
+  function automatic real stage1_attenuation();
+    return (c1_total[0] + c1_total[1]) / (c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1]);
+  endfunction
+
+  function automatic real stage2_attenuation();
+    return (c2_total[0] + c2_total[1]) / (c2_total[0] + c2_total[1] + c2_top[0] + c2_top[1]);
+  endfunction
+
+  function automatic real stage1_scale();
+    return samp_gain * stage1_attenuation();
+  endfunction
+
+  // feedback factor of the residue amplifier
+  function automatic real amplifier_beta();
+    return (cf_cap[0] + cf_cap[1]) /
+        (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1] +
+         2.0 * sum_parasitic_f);
+  endfunction
+
+  // through the residue amplifier's small-signal gain
+  function automatic real stage2_scale();
+    real gain;
+    gain = (c1_total[0] + c1_total[1]) / (cf_cap[0] + cf_cap[1]) /
+        (1.0 + 1.0 / (ota_gain * amplifier_beta()))
+        * (1.0 - amp_settle_frac);
+    return samp_gain * gain * stage2_attenuation();
+  endfunction
+
+  always @(negedge smp) begin : trace_sample
+    if (trace != 0) $fdisplay(trace, "sample %0d %.9e", samples, vin);
+    samples++;
+    step1 = 0;
+  end
+
+  always @(negedge amp) begin : trace_residue
+    residue_sample = samples - 1;
+    step2 = 0;
+  end
+
+  // comp1's threshold at the input. Once weights are decided, comp1's kickback at its clock
+  // edge leaves a difference on the top plates before it resolves, so the transistors switch
+  // away from the DAC level. Weight 16 decided low moves the threshold by comp1_kickback_v,
+  // and every decided weight adds its share by capacitance, with the sign of its decision.
+  function automatic real comp1_threshold();
+    real imbalance;
+    imbalance = 0.0;
+    for (int weight = 0; weight < 5; weight++)
+      if (d1_set[weight])
+        imbalance += (d1_bit[weight] ? -1.0 : 1.0) *
+            (c1_cap[0][weight][0] + c1_cap[0][weight][1] + c1_cap[1][weight][0] + c1_cap[1][weight][1]);
+    return comp1_offset_v + comp1_kickback_v * imbalance /
+        (c1_cap[0][4][0] + c1_cap[0][4][1] + c1_cap[1][4][0] + c1_cap[1][4][1]);
+  endfunction
+
   // comp1: c1_out high when the input lies above the DAC level
   always @(posedge c1_clk) begin : comp1
-    real x;
-    x = stage1_difference() - comp1_offset_v;
+    real x, threshold;
+    threshold = comp1_threshold();
+    x = stage1_difference() - threshold;
     if (comp1_noise_v != 0.0) x -= comp1_noise_v * gauss();
     c1_out <= !pd_analog && x > 0.0;
+    if (trace != 0)
+      $fdisplay(trace, "c1 %0d %0d %.9e %.9e %.9e %0d", samples - 1, step1,
+                stage1_difference() * stage1_attenuation(), threshold * stage1_attenuation(),
+                stage1_scale(), !pd_analog && x > 0.0);
+    step1++;
   end
 
   // residue amplifier at the end of amplify; residue is outn - outp, positive when the input
@@ -278,8 +356,7 @@ module cahow_model (
   always @(negedge amp) begin : amplifier
     real ideal, beta, final_value, ending;
     ideal = charge1(0) / cf_cap[0] - charge1(1) / cf_cap[1];
-    beta = (cf_cap[0] + cf_cap[1]) /
-        (cf_cap[0] + cf_cap[1] + c1_total[0] + c1_total[1] + c1_top[0] + c1_top[1] + 2.0 * sum_parasitic_f);
+    beta = amplifier_beta();
     final_value = ideal / (1.0 + 1.0 / (ota_gain * beta)) + ota_offset_v / beta;
     ending = final_value + (amp_start_v - final_value) * amp_settle_frac;
     ending += amp_k2 * ending * ending + amp_k3 * ending * ending * ending;
@@ -299,7 +376,7 @@ module cahow_model (
   // stage-2 top plates referred to the residue
   function automatic real stage2_difference();
     real top[0:1];
-    real attenuation, sampled;
+    real sampled;
     for (int side = 0; side < 2; side++) begin
       sampled = side == 0 ? vcm - residue_held / 2.0 : vcm + residue_held / 2.0;
       top[side] = c2_fixed[side] * (vrefn - sampled);
@@ -307,8 +384,7 @@ module cahow_model (
         top[side] += c2_switched[side][weight] * (level2(side, weight) - sampled);
       top[side] /= c2_total[side] + c2_top[side];
     end
-    attenuation = (c2_total[0] + c2_total[1]) / (c2_total[0] + c2_total[1] + c2_top[0] + c2_top[1]);
-    return (top[0] - top[1]) / attenuation;
+    return (top[0] - top[1]) / stage2_attenuation();
   endfunction
 
   // comp2: c2_out high when the residue lies above the DAC level
@@ -317,6 +393,13 @@ module cahow_model (
     x = stage2_difference() - comp2_offset_v;
     if (comp2_noise_v != 0.0) x -= comp2_noise_v * gauss();
     c2_out <= !pd_analog && x > 0.0;
+    if (trace != 0) begin
+      $fdisplay(trace, "c2 %0d %0d %.9e %.9e %.9e %0d", residue_sample, step2,
+                stage2_difference() * stage2_attenuation(), comp2_offset_v * stage2_attenuation(),
+                stage2_scale(), !pd_analog && x > 0.0);
+      if (step2 == 0) $fdisplay(trace, "residue %0d %.9e", residue_sample, residue_held);
+    end
+    step2++;
   end
 
 endmodule

@@ -170,6 +170,32 @@ proc measure::spice_log {name path} {
     return $log
 }
 
+# pwl source text from {time value} pairs, times in seconds, four pairs a line
+proc measure::pwl {pairs} {
+    set text "pwl("
+    set count 0
+    foreach {time value} $pairs {
+        if {$count > 0 && $count % 4 == 0} {
+            append text "\n+"
+        }
+        append text [format " %.4fn %s" [expr {1e9 * $time}] $value]
+        incr count
+    }
+    return "$text)"
+}
+
+# a run folder for the logic's co-simulation, with the start-up file and its own copy of
+# the compiled logic
+proc measure::cosim_folder {folder root} {
+    file mkdir $folder
+    spiceinit $folder
+    set vvp [file join $root build rtl cahow_cosim.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing: run make first"
+    }
+    file copy -force $vvp [file join $folder cosim.vvp]
+}
+
 # a word for sh, quoted
 proc measure::shell_word {word} {
     return "'[string map [list ' '\\''] $word]'"
