@@ -673,6 +673,16 @@ comp1's threshold after the first decision
    linear form misses 0.6 mV with weights 16 and 8 both low. The mechanism of the
    kickback's difference was not taken further than these runs.
 
+comp1's threshold with the measured weights
+   Once the model took its capacitors from the weight run, the model bench at tt
+   (signoff sim on commit 21defc4) gave model_code_error_lsb = 0.112 against 0.087 on the
+   counted weights. The largest difference is again comp1's second decision at the centre
+   of code 257, where the transistors decided high 0.132 mV below the model's threshold
+   and the model decided low 0.175 mV below it. The kickback term comes from comp1's array
+   with resamp in reset, where the threshold moved by 2.58 mV, while in the converter it
+   moved by 0.9 to 2.3 mV, so the linear term is not closer than about 0.2 mV there. The
+   row model_transfer stays listed in signoff/pending.
+
 Residue after the conversion before at ss_cold
    The transfer run of the model bench at ss_cold (signoff sim, commit 0236453) gave
    model_code_error_lsb = 0.195 at code 256.5, the first normal-mode conversion after the

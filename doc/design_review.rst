@@ -253,9 +253,12 @@ repair in the project yet and are listed in signoff/pending.
      - medium
      - The gain step runs on each of the ten parts of the SNDR runs, with their capacitor
        mismatch, input noise and comparator noise, against the least-squares slope of that
-       part's own residue over the input; tester_gain is the worst part. The spacing on
-       transistors is open.
-     - model bench at every corner (gain_error_seed1_pct to gain_error_seed10_pct)
+       part's own residue over the input; tester_gain is the worst part. The model bench's
+       transfer deck converts forced code 16 on stage-2 transitions 8 and 56 on the whole
+       converter, and the spacing of the two transitions from its comparator inputs is held
+       against the model's.
+     - model bench at every corner (gain_error_seed1_pct to gain_error_seed10_pct, row
+       stage2_spacing)
    * - 29
      - The production test applied 18,151 DC levels, which a precision source cannot settle
        in the 7.3 ms stated.
