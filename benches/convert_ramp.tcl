@@ -29,7 +29,7 @@ proc convert_ramp::expand {path} {
 proc convert_ramp::prepare {folder deck} {
     global env
     variable root
-    measure::cosim_folder $folder $root
+    set vvp [measure::cosim_folder $folder $root]
 
     set text [expand [file join $root $deck]]
     set text [string map [list $vvp ./cosim.vvp] $text]

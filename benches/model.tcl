@@ -25,6 +25,11 @@ namespace eval model {
     variable long_point 0.045
     variable long_amplify 400e-9
 
+    # Block runs at once, a bench. Every ngspice run with the kit's models takes 0.6 to
+    # 0.7 GB, and in the CI run of commit 905d32d twelve block runs at each of five corners
+    # beside the other benches ran the machine's 24 GB out, so the kernel killed them.
+    variable block_lanes 2
+
     # weight run: slot length, charges into the stage-1 and stage-2 top plates, reference
     # step and the differential step of the second sampled input
     variable weight_slot 20e-9
@@ -931,37 +936,49 @@ proc model::main {{every_code 0}} {
     }
     measure::spiceinit $dir
     set points [residue_points $every_code]
-    set transfer_folder [transfer::prepare [file join $dir transfer] [transfer::points] \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    set deck_points [lsearch -all -inline -not -index 1 -exact $points $::transfer::forced_code]
+    if {![info exists env(SIGNOFF_CORNER)]} {
+        error "SIGNOFF_CORNER is not set"
+    }
+    set deck_points $points
+    set transfer_folder {}
+    if {$env(SIGNOFF_CORNER) in $::transfer::corners} {
+        set transfer_folder [transfer::prepare [file join $dir transfer] [transfer::points] \
+            $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+        set deck_points [lsearch -all -inline -not -index 1 -exact $points $::transfer::forced_code]
+    }
     set parts [expr {min(4, int(ceil([llength $deck_points] / 5.0)))}]
     set tester_decks [::tester::transistor_decks $deck_points $dir $env(SIGNOFF_HEADER) \
         $env(SIGNOFF_NETLIST) $parts]
 
     # block runs, side by side at a lower priority, so that in a full sign-off run they
-    # take the cores that the other benches leave and the whole-converter runs go first
-    set decks [dict create weight [weight_deck] sampling [sampling_deck] noise [noise_deck] \
-        residue [residue_deck] ota_gain [ota_gain_deck] comp1 [comp1_deck] comp2 [comp2_deck] \
-        comp1_low [comp1_step_deck 0] comp1_high [comp1_step_deck 1]]
+    # take the cores that the other benches leave and the whole-converter runs go first; the
+    # longest first, two at a time
     set jobs {}
+    if {$transfer_folder ne ""} {
+        lappend jobs [list $transfer_folder run.sp run.log 5]
+    }
+    foreach deck $tester_decks {
+        lappend jobs [list $dir [lindex $deck 0] [lindex $deck 1] 5]
+    }
+    set decks [dict create residue [residue_deck] noise [noise_deck] \
+        comp1_low [comp1_step_deck 0] comp1_high [comp1_step_deck 1] weight [weight_deck] \
+        ota_gain [ota_gain_deck] sampling [sampling_deck] comp1 [comp1_deck] comp2 [comp2_deck]]
     dict for {name body} $decks {
         if {$flat} {
             set body [flat_probes $body xdut]
         }
         lappend jobs [list [prepare_deck $name $body] run.sp run.log 5]
     }
-    foreach deck $tester_decks {
-        lappend jobs [list $dir [lindex $deck 0] [lindex $deck 1] 5]
-    }
-    lappend jobs [list $transfer_folder run.sp run.log 5]
     set start [clock milliseconds]
-    measure::run_parallel $jobs
+    variable block_lanes
+    measure::run_parallel $jobs $block_lanes
     timing "block runs" [expr {([clock milliseconds] - $start) / 1000.0}]
-    set own_count [expr {[llength $points] - [llength $deck_points]}]
-    set transistor [transistor_residues $points \
-        [lrange [transfer::residues $transfer_folder [llength [transfer::points]]] \
-            0 [expr {$own_count - 1}]] \
-        [::tester::transistor_read $dir $tester_decks]]
+    set transistor [::tester::transistor_read $dir $tester_decks]
+    if {$transfer_folder ne ""} {
+        set own [lrange [transfer::residues $transfer_folder [llength [transfer::points]]] \
+            0 [expr {[llength $points] - [llength $deck_points] - 1}]]
+        set transistor [transistor_residues $points $own $transistor]
+    }
 
     set folder [check_deck sampling]
     set values [measure::read_values [file join $folder sampling_values.txt] \
@@ -1094,7 +1111,9 @@ proc model::main {{every_code 0}} {
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]
     }
 
-    transfer_figures $params_file $transfer_folder
+    if {$transfer_folder ne ""} {
+        transfer_figures $params_file $transfer_folder
+    }
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]
     set names {residue_error_mv}

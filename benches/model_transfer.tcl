@@ -24,6 +24,11 @@ namespace eval transfer {
     # stage 2 at tt), since the comparator's input capacitance is not linear, and that moves
     # no code.
     variable window_lsb 1.0
+
+    # The deck takes five whole-converter conversions, about 6.5 CPU-minutes, so the model
+    # bench runs it at the typical corner and at the slow, cold one, where the residue
+    # settles worst; its rows are judged there.
+    variable corners {tt ss_cold}
 }
 
 # nominal transfer, volts at the input

@@ -828,6 +828,16 @@ Model bench time-out
    convert_ramp 16.8 and each convert_offset run about 4, and the faults 145 s in place of
    429 s.
 
+Memory of the block runs
+   The CI run of commit 905d32d ended SIGNOFF FAIL. The model bench then started all
+   twelve of its block runs at once at each of the five corners, beside the whole-converter
+   runs and the resamp configuration, about sixty ngspice processes, and each takes 0.6 to
+   0.7 GB with the kit's models loaded. The machine's 24 GB ran out, and the kernel killed
+   ngspice runs of the model, noise, power and convert_dc benches. The model bench now runs
+   its block runs two at a time, longest first. The same run failed convert_ramp on its
+   own: a shared helper for the co-simulation folders had taken over the copy of the logic,
+   and the bench still read the path of the copy from a variable that was gone.
+
 Length of the power bench
    The power bench ended at 1.45 us to register a second judged code (sample 2, at the
    centre of code 255) and averaged conversion 2. On the machine of 2026-12-21 its first

@@ -95,6 +95,45 @@ test measure-parallel-3 {a missing program fails} -setup {
     removeDirectory parallel_three
 } -returnCodes error -match glob -result {no_such_program_here exited with 127 *}
 
+test measure-pool-1 {a pool of two lanes runs every job, never more than two at once} -setup {
+    set folder [makeDirectory pool_one]
+} -body {
+    set jobs {}
+    foreach name {a b c d e} {
+        lappend jobs [list $folder [list sh -c "echo + >> trace; sleep 0.2; echo - >> trace;\
+            echo $name > $name.txt"] $name.log 0]
+    }
+    measure::run_pool $jobs 2
+    set running 0
+    set most 0
+    foreach mark [split [string trim [measure::read_text [file join $folder trace]]] \n] {
+        incr running [expr {$mark eq "+" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    list $most [lmap name {a b c d e} {string trim [measure::read_text [file join $folder $name.txt]]}]
+} -cleanup {
+    removeDirectory pool_one
+} -result {2 {a b c d e}}
+
+test measure-pool-2 {a job that exits non-zero fails the pool once every job has ended} -setup {
+    set folder [makeDirectory pool_two]
+} -body {
+    set jobs [list [list $folder {sh -c {exit 3}} three.log 0] \
+        [list $folder {sh -c {sleep 0.2; echo done > late.txt}} late.log 0]]
+    catch {measure::run_pool $jobs 1} message
+    list $message [file exists [file join $folder late.txt]]
+} -cleanup {
+    removeDirectory pool_two
+} -match glob -result {{sh exited with 3 in */pool_two, see */pool_two/three.log} 1}
+
+test measure-pool-3 {a missing program fails the pool} -setup {
+    set folder [makeDirectory pool_three]
+} -body {
+    measure::run_pool [list [list $folder {no_such_program_here} run.log 0]] 2
+} -cleanup {
+    removeDirectory pool_three
+} -returnCodes error -match glob -result {no_such_program_here exited with 127 *}
+
 test measure-spice-log-1 {a clean log is returned, an error, failed measure or aborted run fails} -body {
     set results {}
     foreach text {

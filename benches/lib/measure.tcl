@@ -185,7 +185,7 @@ proc measure::pwl {pairs} {
 }
 
 # a run folder for the logic's co-simulation, with the start-up file and its own copy of
-# the compiled logic
+# the compiled logic; returns the path of the compiled logic that it copied
 proc measure::cosim_folder {folder root} {
     file mkdir $folder
     spiceinit $folder
@@ -194,6 +194,7 @@ proc measure::cosim_folder {folder root} {
         error "$vvp is missing: run make first"
     }
     file copy -force $vvp [file join $folder cosim.vvp]
+    return $vvp
 }
 
 # a word for sh, quoted
@@ -236,11 +237,69 @@ proc measure::finish_parallel {channel jobs} {
     }
 }
 
-# ngspice runs side by side, one thread each: jobs are {folder deck log priority}
-proc measure::run_parallel {jobs} {
+# ngspice runs side by side, one thread each: jobs are {folder deck log priority}. With
+# lanes, at most that many run at once, each next job starting as one ends.
+proc measure::run_parallel {jobs {lanes 0}} {
     set runs [lmap job $jobs {
         lassign $job folder deck log priority
         list $folder [list ngspice -b $deck] $log $priority
     }]
-    finish_parallel [start_parallel $runs] $runs
+    if {$lanes > 0} {
+        run_pool $runs $lanes
+    } else {
+        finish_parallel [start_parallel $runs] $runs
+    }
+}
+
+# commands {folder words log priority} in a pool of lanes; a run that exited non-zero fails
+# them all once every run has ended
+proc measure::run_pool {runs lanes} {
+    variable pool
+    variable pool_done
+    set pool [dict create queue $runs running 0 failed {}]
+    while {[dict get $pool running] < $lanes && [llength [dict get $pool queue]]} {
+        pool_next
+    }
+    if {[dict get $pool running] == 0} {
+        return
+    }
+    vwait measure::pool_done
+    foreach {run code} [dict get $pool failed] {
+        lassign $run folder words log
+        error "[lindex $words 0] exited with $code in $folder, see [file join $folder $log]"
+    }
+}
+
+proc measure::pool_next {} {
+    variable pool
+    set queue [dict get $pool queue]
+    set run [lindex $queue 0]
+    dict set pool queue [lrange $queue 1 end]
+    lassign $run folder words log priority
+    set command [join [lmap word $words {shell_word $word}]]
+    set channel [open |[list sh -c "cd [shell_word $folder] && exec nice -n $priority $command\
+        > [shell_word $log] 2>&1"] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list measure::pool_end $channel $run]
+    dict incr pool running
+}
+
+proc measure::pool_end {channel run} {
+    variable pool
+    variable pool_done
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        dict lappend pool failed $run $code
+    }
+    dict incr pool running -1
+    if {[llength [dict get $pool queue]]} {
+        pool_next
+    } elseif {[dict get $pool running] == 0} {
+        set pool_done 1
+    }
 }
