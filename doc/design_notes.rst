@@ -627,6 +627,16 @@ Stage-2 steps seen on both sides
    model's own DC transfer at tt. Each half is now the sum of its step on both sides, in
    the same way as the array, and the gain error fell to 0.025 %.
 
+Stage-2 unit at ff_hot
+   With the capacitors from the weight run, tester_gain came out at 0.40 % at ff_hot
+   (signoff sim of the model bench on commit 905d32d plus the block-run pool), against
+   0.09 % at tt and 0.10 % at ss_cold. The stage-2 half of weight 1, read from its 0.8 V
+   lift, stands 0.45 % below a 64th of the array read from the 20 mV step of vrefn at
+   ff_hot, against 0.04 % at tt and 0.05 % at ss_cold, so the stage-2 step that the tester
+   takes as 12.5 mV at the residue is 12.44 mV in the model there. The spacing of stage-2
+   transitions on the whole converter is compared with the model's at tt and ss_cold
+   only, so whether the transistors' stage-2 step is as small at ff_hot was not run.
+
 Icarus and formatted names
    The first parameter reader built each capacitor name with $sformatf from string slices,
    which compiled in Icarus 13 but crashed the simulator with a segmentation fault when a

@@ -184,13 +184,15 @@ Model bench
 -----------
 
 The bench ``model`` (benches/model.tcl) runs at the corner that signoff gives it. It runs
-its block decks, the tester's transistor deck in two parts and the transfer deck through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST side by side at a lower priority, and writes the
-corner's parameters (cahow.params, without mismatch or noise). It then passes them to the
-tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz sine at
--1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and the noise of seeds
-1 to 10, one run a seed, side by side. SNDR and SFDR are the worst over the seeds, from an unwindowed FFT of the codes
-(scripts/spectrum.tcl) with DC left out.
+its block decks, the tester's transistor deck in two parts and, at tt and ss_cold, the
+transfer deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two at a time, longest first,
+at a lower priority, and writes the corner's parameters (cahow.params, without mismatch or
+noise). Every ngspice run with the kit's models takes 0.6 to 0.7 GB, so more at once would
+run the machine's memory out beside the other benches of a sign-off run. It then passes
+the parameters to the tester procedure and, at the same time, runs the model on a coherent
+1.1987 MHz sine at -1 dBFS (491 cycles in 1,024 conversions) with the capacitor draws and
+the noise of seeds 1 to 10, one run a seed, side by side. SNDR and SFDR are the worst over
+the seeds, from an unwindowed FFT of the codes (scripts/spectrum.tcl) with DC left out.
 
 .. list-table::
    :header-rows: 1
@@ -227,12 +229,13 @@ tester procedure and, at the same time, runs the model on a coherent 1.1987 MHz 
        decision, eight bisection steps of the second decision within ±12 mV of -0.4 V or
        +0.4 V
      - comp1_kickback_v
-   * - transfer
+   * - transfer, at tt and ss_cold
      - the whole converter as the convert benches hold it (benches/converter.spice), one
        warm-up conversion and four conversions, each read before every decision of both
        stages
      - model_code_error_lsb, spacing_lsb, spacing_error_lsb, the transistor residues of
-       residue_error_mv
+       residue_error_mv at forced code 16 (the tester's deck gives them at the other
+       corners)
 
 The residue run holds the stage-1 weights neutral, so that its residue is the sampled input
 whatever the weights hold, and the weights act only through the model's charge equations.
