@@ -629,10 +629,11 @@ Stage-2 steps seen on both sides
 
 Stage-2 unit at ff_hot
    With the capacitors from the weight run, tester_gain came out at 0.40 % at ff_hot
-   (signoff sim of the model bench on commit 905d32d plus the block-run pool), against
-   0.09 % at tt and 0.10 % at ss_cold. The stage-2 half of weight 1, read from its 0.8 V
-   lift, stands 0.45 % below a 64th of the array read from the 20 mV step of vrefn at
-   ff_hot, against 0.04 % at tt and 0.05 % at ss_cold, so the stage-2 step that the tester
+   (signoff sim of the model bench on the tree of commit aa87dd8, then with three block
+   runs at a time), against 0.09 % at tt and 0.10 % at ss_cold. The mean stage-2 unit, the
+   switched halves read from their 0.8 V lifts over 31, stands 0.45 % below a 64th of the
+   array read from the 20 mV step of vrefn at ff_hot, against 0.04 % at tt and 0.05 % at
+   ss_cold, so the stage-2 step that the tester
    takes as 12.5 mV at the residue is 12.44 mV in the model there. The spacing of stage-2
    transitions on the whole converter is compared with the model's at tt and ss_cold
    only, so whether the transistors' stage-2 step is as small at ff_hot was not run.
