@@ -502,7 +502,9 @@ cregister decision 0 5f
 # comp1's switching point at the second decision, once weight 16 is decided low (bit 0) or
 # high (bit 1), about the DAC level of -0.4 V or +0.4 V. resamp in reset loads the top plates
 # as in the converter, which moves the point by 0.2 mV at tt. A sampling phase of 40 ns in
-# place of 100 ns left the point as it was at tt and saves a quarter of the run.
+# place of 100 ns left the point as it was at tt and saves a quarter of the run. The point
+# is sought within 24 mV, as for the first decision: with one unit too many in weight 8 the
+# DAC level itself lies 12 mV from 0.4 V, and a 12 mV search stopped the bench.
 proc model::comp1_step_deck {bit} {
     set level [expr {$bit ? 0.4 : -0.4}]
     set body [comp1_deck]
@@ -514,7 +516,6 @@ proc model::comp1_step_deck {bit} {
             "vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0)" \
             "vclk clk 0 pwl(0 0 122.5n 0 122.6n {vdd} 135n {vdd} 135.1n 0)" \
             "vclk clk 0 pwl(0 0 62.5n 0 62.6n {vdd} 75n {vdd} 75.1n 0 87.5n 0 87.6n {vdd} 100n {vdd} 100.1n 0)" \
-            "search_range = 24e-3" "search_range = 12e-3" \
             "decide_at = 132e-9" "decide_at = 97e-9"] {
         if {[string first $old $body] < 0} {
             error "the comp1 deck holds no '$old'"
@@ -638,6 +639,8 @@ proc model::weight_deck {} {
         [expr {$resample + 100e-9}] "{vdd}" [expr {$resample + 100.1e-9}] 0]
     set amp [list 0 0 $amp_rise 0 [expr {$amp_rise + 0.1e-9}] "{vdd}" \
         [expr {$amp_rise + 150e-9}] "{vdd}" [expr {$amp_rise + 150.1e-9}] 0]
+    set hold [list 0 0 $amp_rise 0 [expr {$amp_rise + 0.1e-9}] "{vdd}" \
+        [expr {$amp_rise + 160e-9}] "{vdd}" [expr {$amp_rise + 160.1e-9}] 0]
     set change [expr {$resample - 5e-9}]
     foreach side {p n} sign {+ -} {
         set input($side) [measure::pwl [list 0 "{vcm}" $change "{vcm}" [expr {$change + 1e-9}] \
@@ -668,6 +671,16 @@ $sources
 xadc vinp vinn vrefp vrefn vcm smp c1_clk d1_set4 d1_set3 d1_set2 d1_set1 d1_set0
 + d1_bit4 d1_bit3 d1_bit2 d1_bit1 d1_bit0 amp c2_clk d2_set4 d2_set3 d2_set2 d2_set1 d2_set0
 + d2_bit4 d2_bit3 d2_bit2 d2_bit1 d2_bit0 pd c1_out c2_out avdd 0 cahow_analog
+
+* Stage 2 samples vcm on both sides, so that its top plates sit near 0.93 V as in a
+* conversion. Left to the amplifier, whose common mode takes eight conversions to settle
+* from power-up, it sampled about 0.3 V, its top plates stood at 1.53 V and rose to 1.72 V
+* with weight 16, and at the hot corners its steps came out up to 0.7 % short.
+vhold hold 0 [measure::pwl $hold]
+vheld held 0 {vcm}
+sholdp xadc.outp held hold 0 hold_switch
+sholdn xadc.outn held hold 0 hold_switch
+.model hold_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12
 
 * Gear integration: with the trapezoidal rule the floating top plates rang by 0.3 mV from one
 * time point to the next, a hundredth of the smallest step read here.
@@ -1111,8 +1124,8 @@ proc model::main {{every_code 0}} {
         measure::figure sndr_seed${seed}_db [dict get $record sndr_db]
     }
 
-    if {$transfer_folder ne ""} {
-        transfer_figures $params_file $transfer_folder
+    if {$transfer_folder ne "" && [catch {transfer_figures $params_file $transfer_folder} message]} {
+        puts stderr "model: the transfer comparison failed, so its figures are left out: $message"
     }
     measure::figure sndr_db [spectrum::worst $records sndr_db]
     measure::figure sfdr_db [spectrum::worst $records sfdr_db]

@@ -627,16 +627,19 @@ Stage-2 steps seen on both sides
    model's own DC transfer at tt. Each half is now the sum of its step on both sides, in
    the same way as the array, and the gain error fell to 0.025 %.
 
-Stage-2 unit at ff_hot
-   With the capacitors from the weight run, tester_gain came out at 0.40 % at ff_hot
-   (signoff sim of the model bench on the tree of commit aa87dd8, then with three block
-   runs at a time), against 0.09 % at tt and 0.10 % at ss_cold. The mean stage-2 unit, the
-   switched halves read from their 0.8 V lifts over 31, stands 0.45 % below a 64th of the
-   array read from the 20 mV step of vrefn at ff_hot, against 0.04 % at tt and 0.05 % at
-   ss_cold, so the stage-2 step that the tester
-   takes as 12.5 mV at the residue is 12.44 mV in the model there. The spacing of stage-2
-   transitions on the whole converter is compared with the model's at tt and ss_cold
-   only, so whether the transistors' stage-2 step is as small at ff_hot was not run.
+Stage-2 steps at the hot corners
+   In the CI run of commit aa87dd8, tester_gain came out at 0.58 % at ss_hot and 0.40 % at
+   ff_hot, against at most 0.10 % at the other corners, over the specification's 0.5 %.
+   The mean stage-2 unit of the weight run, the switched halves read from their 0.8 V lifts
+   over 31, stood 0.70 % and 0.45 % below a 64th of the array read from the 20 mV step of
+   vrefn there, against 0.02 to 0.05 % at tt, ss_cold and ff_cold, so the stage-2 step
+   that the tester takes as 12.5 mV at the residue was 12.41 mV in the model at ss_hot.
+   The weight run had let the amplifier give stage 2 its input, once, from power-up, where
+   its common mode takes eight conversions to settle, so stage 2 sampled about 0.3 V, and
+   its top plates stood at 1.53 V and rose to 1.72 V with weight 16, far above the 0.93 V
+   of a conversion. The weight run now holds both stage-2 inputs at vcm through switches
+   while stage 2 samples. The unit then stands within 0.01 % of a 64th at ss_hot and
+   0.02 % at tt (the deck run alone with the corners' headers of that CI run).
 
 Icarus and formatted names
    The first parameter reader built each capacitor name with $sformatf from string slices,
