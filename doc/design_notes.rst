@@ -639,7 +639,9 @@ Stage-2 steps at the hot corners
    its top plates stood at 1.53 V and rose to 1.72 V with weight 16, far above the 0.93 V
    of a conversion. The weight run now holds both stage-2 inputs at vcm through switches
    while stage 2 samples. The unit then stands within 0.01 % of a 64th at ss_hot and
-   0.02 % at tt (the deck run alone with the corners' headers of that CI run).
+   0.02 % at tt (the deck run alone with the corners' headers of that CI run), and in the CI
+   run of commit 2a50388 tester_gain was 0.089 to 0.129 % over the five corners (worst
+   ff_cold).
 
 Icarus and formatted names
    The first parameter reader built each capacitor name with $sformatf from string slices,
@@ -694,8 +696,11 @@ comp1's threshold with the measured weights
    of code 257, where the transistors decided high 0.132 mV below the model's threshold
    and the model decided low 0.175 mV below it. The kickback term comes from comp1's array
    with resamp in reset, where the threshold moved by 2.58 mV, while in the converter it
-   moved by 0.9 to 2.3 mV, so the linear term is not closer than about 0.2 mV there. The
-   row model_transfer stays listed in signoff/pending.
+   moved by 0.9 to 2.3 mV, so the linear term is not closer than about 0.2 mV there. With
+   the kickback's search widened to 24 mV (commit 2a50388, whose coarser bisection gave
+   2.53 mV at tt in place of 2.58 mV), the CI run of that commit gave 0.082 LSB at tt, at the same
+   decision, and 0.225 LSB at ss_cold from the residue after the conversion before (below),
+   so the row model_transfer stays listed in signoff/pending.
 
 Residue after the conversion before at ss_cold
    The transfer run of the model bench at ss_cold (signoff sim, commit 0236453) gave

@@ -424,6 +424,14 @@ on the machine.
      - 208 s (14, 93, 68, 21, 13)
      - 210 s (12, 85, 83, 19, 12)
 
+In the CI run of commit 2a50388, with every capacitor from the weight run, the tester on
+the ten seeds and the transfer deck at tt and ss_cold, the bench gave SNDR of 59.7 to
+60.4 dB (worst ff_hot), SFDR of 75.3 to 76.9 dB, gain_error_pct of 0.089 to 0.129 (worst
+ff_cold), residue_error_mv of 0.45 to 0.90 (worst ss_hot), comp1_noise_uv of 239 to 385,
+model_code_error_lsb of 0.082 at tt and 0.225 at ss_cold, and spacing_error_lsb of -0.021
+at tt and -0.092 at ss_cold (resamp and bias extracted, the other blocks from their
+schematics).
+
 With the planted fault of nine half units in each half of weight 8 of stage 1, not eight,
 the same bench gave 28.09 dB of SNDR and 31.64 dB of SFDR at tt. Sign-off catches it through
 the project row sndr_typical, the SNDR at tt, so that the fault costs one run of the bench.

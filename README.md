@@ -30,21 +30,23 @@ mode are one SystemVerilog block for sky130_fd_sc_hd.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 2d5b48f in a clean clone with an
+The figures below come from one run of `.ci/run` on commit 2a50388 in a clean clone with an
 empty HOME, which ran `signoff run` on both configurations, side by side, at every corner of
-the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 34.3 minutes on 8 cores
-(2,059 s) and 237.4 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI aims at,
-on a machine on which a convert_dc conversion took 51 to 68 s of wall time against 36 to 50
-s for the same deck in the CI run of commit 78b13e6 (206.7 CPU-minutes, 33 minutes). It
-ended SIGNOFF PASS for signoff/cahow.toml (30 rows, 4 planted faults caught) and for
-signoff/resamp.toml. The worst corner is given. *Extracted* means that the bench simulates
-resamp and bias from their extracted layouts, the other blocks from their schematics;
-*schematic* means that the bench holds no drawn block; *model* figures come from the
-real-number model, parameterised at each corner by the model bench's own block runs with
-resamp extracted. The entry marked *sim* is a separate `signoff sim --schematic` run on
-commit 98858d1, whose circuits are unchanged since. A pass is not a release: the rows of the
-crossed corners and the every-code residue sweep are outside CI, and signoff/pending lists
-the cells not drawn yet and the findings of the design review not repaired yet.
+the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). It took 43.7 minutes on 8 cores
+and 273.6 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI aims at (the CI
+run of commit 2d5b48f, before the weight and transfer runs of the model bench, took 34.3
+minutes and 237.4 CPU-minutes). It ended SIGNOFF OPEN for signoff/cahow.toml (31 of 32 rows,
+5 planted faults caught), with the one row that failed, model_transfer at ss_cold, on the
+pending list, and SIGNOFF PASS for signoff/resamp.toml. The worst corner is given.
+*Extracted* means that the bench simulates resamp and bias from their extracted layouts,
+the other blocks from their schematics; *schematic* means that the bench holds no drawn
+block; *model* figures come from the real-number model, parameterised at each corner by
+the model bench's own block runs with resamp extracted, every capacitor of both arrays
+from its weight run. The entry marked *sim* is a separate `signoff sim --schematic` run on
+commit 98858d1, whose circuits are unchanged since. Only SIGNOFF PASS is signed off, and a
+pass is not a release: the rows of the crossed corners and the every-code residue sweep
+are outside CI, and signoff/pending lists the cells not drawn yet, the rows missed and the
+findings of the design review not repaired yet.
 
 | row | limit | result | margin | from |
 |---|---|---|---|---|
@@ -71,10 +73,12 @@ the cells not drawn yet and the findings of the design review not repaired yet.
 | sampling_hd3 (project row) | at most -62 dBc | -100.8 dBc at ss_hot | 38.8 dB | schematic |
 | slow_switch_ron (project row) | at most 230 kohm | 106 kohm at ss_cold | 124 kohm | schematic |
 | sndr, 1.2 MHz, -1 dBFS, worst of 10 seeds | at least 57 dB | 59.7 dB at ff_hot | 2.7 dB | model |
-| sndr_typical (project row), the row that catches the planted weight fault | at least 57 dB | 60.0 dB at tt | 3.0 dB | model |
-| sfdr_stretch | at least 72 dB | 74.4 dB at ff_cold | 2.4 dB | model, stretch met |
-| tester_gain | at most 0.5 % | 0.0069 % at ff_cold | 0.49 % | model |
-| model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold, commit bc0a906) | at most 2 mV | 0.51 mV at ss_cold | 1.49 mV | model against extracted |
+| sndr_typical (project row), the row that catches the planted array faults | at least 57 dB | 60.1 dB at tt | 3.1 dB | model |
+| sfdr_stretch | at least 72 dB | 75.3 dB at ff_hot | 3.3 dB | model, stretch met |
+| tester_gain, worst of 10 mismatch seeds with noise, each against its own DC-transfer gain | at most 0.5 % | 0.129 % at ff_cold | 0.37 % | model |
+| model_residue, 10 test-mode points (all 64 by `make model-residue`: 0.76 mV at ss_cold, commit bc0a906) | at most 2 mV | 0.90 mV at ss_hot | 1.10 mV | model against extracted |
+| model_transfer (project row), every comparator decision of 4 whole-converter conversions, tt and ss_cold | at most 0.1 LSB | 0.225 LSB at ss_cold (0.082 LSB at tt), missed, in signoff/pending | -0.125 LSB | model against extracted |
+| stage2_spacing (project row), stage-2 transitions 8 and 56 at forced code 16, tt and ss_cold | -0.1 to 0.1 LSB | -0.092 LSB at ss_cold | 0.008 LSB | model against extracted |
 | logic_bench | 0 failures | 0 | | Icarus |
 | logic_reset | 0 unknown outputs | 0 | | Icarus |
 | flow_routing | 0 violations | 0 | | OpenROAD |
@@ -85,8 +89,10 @@ Both drawn cells have no DRC error in the kit's KLayout deck or in Magic's full 
 match their schematics in LVS (resamp 174 devices and 15 ports, bias 17 devices and 4
 ports). The planted faults are caught: the boost capacitor with a misplaced decimal point by
 sampling_hd3, a feedback unit wired to the other side and Miller capacitors mistyped in the
-schematic by LVS, one unit too many in a stage-1 weight by sndr_typical, the SNDR at tt (the
-model's SNDR falls to about 28 dB), and test registered a period late and pd_analog driven
+schematic by LVS, one unit too many in a stage-1 weight and the bit nets of two stage-1
+weights swapped by sndr_typical, the SNDR at tt, through the capacitors that the weight run
+reads from the top plates (the model's SNDR falls to about 28 and 13 dB), and test
+registered a period late and pd_analog driven
 from the pin in place of the power-down register by the logic bench. Each run of the
 redundancy row converts three levels 11.5 codes from the stage-1 thresholds, with comp1's
 input pair skewed for about 20 mV of offset one way or the other and the levels on the side
