@@ -698,9 +698,9 @@ comp1's threshold with the measured weights
    with resamp in reset, where the threshold moved by 2.58 mV, while in the converter it
    moved by 0.9 to 2.3 mV, so the linear term is not closer than about 0.2 mV there. With
    the kickback's search widened to 24 mV (commit 2a50388, whose coarser bisection gave
-   2.53 mV at tt in place of 2.58 mV), the CI run of that commit gave 0.082 LSB at tt, at the same
-   decision, and 0.225 LSB at ss_cold from the residue after the conversion before (below),
-   so the row model_transfer stays listed in signoff/pending.
+   2.53 mV at tt in place of 2.58 mV), the CI run of that commit gave 0.082 LSB at tt, at
+   the same decision, and 0.225 LSB at ss_cold from the residue after the conversion before
+   (below), so the row model_transfer stays listed in signoff/pending.
 
 Residue after the conversion before at ss_cold
    The transfer run of the model bench at ss_cold (signoff sim, commit 0236453) gave
