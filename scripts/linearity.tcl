@@ -119,6 +119,9 @@ proc linearity::figures {counts start step} {
 }
 
 proc linearity::magnitude {record key} {
+    if {![dict exists $record ${key}_min] || ![dict exists $record ${key}_max]} {
+        error "a record has no $key"
+    }
     set low [dict get $record ${key}_min]
     set high [dict get $record ${key}_max]
     return [expr {max(abs($low), abs($high))}]
@@ -126,19 +129,7 @@ proc linearity::magnitude {record key} {
 
 # record of the largest magnitude of dnl or inl, the first of equals
 proc linearity::worst {records key} {
-    if {[llength $records] == 0} {
-        error "no records to pick the worst $key from"
-    }
-    set worst {}
-    foreach record $records {
-        if {![dict exists $record ${key}_min] || ![dict exists $record ${key}_max]} {
-            error "a record has no $key"
-        }
-        if {$worst eq "" || [magnitude $record $key] > [magnitude $worst $key]} {
-            set worst $record
-        }
-    }
-    return $worst
+    return [measure::largest $records $key linearity::magnitude]
 }
 
 # runs
@@ -263,19 +254,8 @@ proc linearity::report {results} {
 proc linearity::main {arguments} {
     variable corners
     variable hits
-    set options [dict create -corners [join $corners ,] -out build/linearity -name "" -plot ""]
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name] && $name ne "-run"} {
-            error "unknown option $name"
-        }
-        dict set options $name $value
-    }
-    if {![dict exists $options -run]} {
-        error "no -run folder"
-    }
+    set options [measure::options $arguments \
+        [dict create -corners [join $corners ,] -out build/linearity -name "" -plot ""] -run]
     set run [dict get $options -run]
     set chosen [split [dict get $options -corners] ,]
 

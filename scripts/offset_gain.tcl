@@ -82,36 +82,19 @@ proc offset_gain::read_run {path} {
 
 # record of the largest magnitude of a figure, the first of equals
 proc offset_gain::worst {records key} {
-    if {[llength $records] == 0} {
-        error "no records to pick the worst $key from"
+    return [measure::largest $records $key offset_gain::magnitude]
+}
+
+proc offset_gain::magnitude {record key} {
+    if {![dict exists $record $key]} {
+        error "a record has no $key"
     }
-    set worst {}
-    foreach record $records {
-        if {![dict exists $record $key]} {
-            error "a record has no $key"
-        }
-        if {$worst eq "" || abs([dict get $record $key]) > abs([dict get $worst $key])} {
-            set worst $record
-        }
-    }
-    return $worst
+    return [expr {abs([dict get $record $key])}]
 }
 
 proc offset_gain::main {arguments} {
     variable corners
-    set options [dict create -corners [join $corners ,] -name ""]
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name] && $name ne "-run"} {
-            error "unknown option $name"
-        }
-        dict set options $name $value
-    }
-    if {![dict exists $options -run]} {
-        error "no -run folder"
-    }
+    set options [measure::options $arguments [dict create -corners [join $corners ,] -name ""] -run]
     set run [dict get $options -run]
 
     puts "convert_dc of [file normalize $run], [dict get $options -name]"

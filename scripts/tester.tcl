@@ -105,6 +105,22 @@ proc tester::fraction_above {values boundary} {
     return [expr {double($above) / [llength $values]}]
 }
 
+# each input converted count times, in one batch; the results of each input as a list
+proc tester::levels_of {callback inputs count} {
+    variable levels
+    set batch {}
+    foreach input $inputs {
+        lappend batch {*}[lrepeat $count $input]
+    }
+    set results [convert $callback $batch]
+    incr levels [llength $inputs]
+    set groups {}
+    for {set offset 0} {$offset < [llength $results]} {incr offset $count} {
+        lappend groups [lrange $results $offset [expr {$offset + $count - 1}]]
+    }
+    return $groups
+}
+
 # Every task is searched by successive halving, all of them side by side in one batch a
 # round. A task is a dict of key, name, test, force, field (stage1 or stage2), boundary,
 # centre and half_width of its first window, limit (the farthest the transition may lie
@@ -114,7 +130,6 @@ proc tester::fraction_above {values boundary} {
 # at or above the boundary. Where all of them agree this is plain halving; inside the noise
 # the move is in proportion to the fraction, and the last move gives the transition.
 proc tester::search {callback tasks rounds count} {
-    variable levels
     set found [dict create]
     set active {}
     foreach task $tasks {
@@ -125,19 +140,11 @@ proc tester::search {callback tasks rounds count} {
 
     while {[llength $active] > 0} {
         for {set round 1} {$round <= $rounds} {incr round} {
-            set batch {}
-            foreach task $active {
-                set input [list [dict get $task at] [dict get $task test] [dict get $task force]]
-                lappend batch {*}[lrepeat $count $input]
-            }
-            set results [convert $callback $batch]
-            incr levels [llength $active]
-
+            set inputs [lmap task $active {
+                list [dict get $task at] [dict get $task test] [dict get $task force]
+            }]
             set moved {}
-            set offset 0
-            foreach task $active {
-                set own [lrange $results $offset [expr {$offset + $count - 1}]]
-                incr offset $count
+            foreach task $active own [levels_of $callback $inputs $count] {
                 set column [expr {[dict get $task field] eq "stage1" ? 1 : 2}]
                 set values [lmap result $own {lindex $result $column}]
                 if {[dict get $task check] ne ""} {
@@ -180,7 +187,6 @@ proc tester::search {callback tasks rounds count} {
 # onto the transition, until a level reads within one code of it. guesses holds the first
 # level of each {code boundary}.
 proc tester::coarse {callback guesses count tries} {
-    variable levels
     set pending [dict keys $guesses]
     set means [dict create]
     for {set try 0} {[llength $pending] > 0} {incr try} {
@@ -189,22 +195,13 @@ proc tester::coarse {callback guesses count tries} {
             error "stage-2 transition $boundary of forced code $code not found: stage-2 code\
                 [format %.2f [dict get $means [lindex $pending 0]]] after $tries levels"
         }
-        set batch {}
-        foreach key $pending {
-            set input [list [dict get $guesses $key] 1 [lindex $key 0]]
-            lappend batch {*}[lrepeat $count $input]
-        }
-        set results [convert $callback $batch]
-        incr levels [llength $pending]
-
+        set inputs [lmap key $pending {list [dict get $guesses $key] 1 [lindex $key 0]}]
         set still {}
-        set offset 0
-        foreach key $pending {
+        foreach key $pending own [levels_of $callback $inputs $count] {
             set sum 0.0
-            foreach result [lrange $results $offset [expr {$offset + $count - 1}]] {
+            foreach result $own {
                 set sum [expr {$sum + [lindex $result 2]}]
             }
-            incr offset $count
             set mean [expr {$sum / $count}]
             dict set means $key $mean
             set away [expr {[lindex $key 1] - 0.5 - $mean}]

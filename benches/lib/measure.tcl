@@ -197,6 +197,43 @@ proc measure::cosim_folder {folder root} {
     return $vvp
 }
 
+# command-line options as a dict, in pairs, over the given defaults; each required one must
+# be given and no other name is taken
+proc measure::options {arguments defaults required} {
+    if {[llength $arguments] % 2 != 0} {
+        error "options come in pairs"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name] && $name ni $required} {
+            error "unknown option $name"
+        }
+        dict set defaults $name $value
+    }
+    foreach name $required {
+        if {![dict exists $defaults $name]} {
+            error "no $name folder"
+        }
+    }
+    return $defaults
+}
+
+# record of the largest magnitude, the first of equals; magnitude is a command prefix given
+# a record and key
+proc measure::largest {records key magnitude} {
+    if {[llength $records] == 0} {
+        error "no records to pick the worst $key from"
+    }
+    set worst {}
+    foreach record $records {
+        set size [{*}$magnitude $record $key]
+        if {$worst eq "" || $size > $largest} {
+            set worst $record
+            set largest $size
+        }
+    }
+    return $worst
+}
+
 # a word for sh, quoted
 proc measure::shell_word {word} {
     return "'[string map [list ' '\\''] $word]'"
